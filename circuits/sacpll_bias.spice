@@ -1,0 +1,82 @@
+* sacpll bias: beta multiplier, vmid and the c1 hold buffer
+
+.subckt sacpll_bias vdd vss pd hold_en c1 ibias_cp ibias_vco
+
+* beta multiplier
+xmp1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for headroom at 1.71 V, long for matching
+xmp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as xmp1
+xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit, near weak inversion at 10 uA
+xmn2 pbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; four units
+xrs nsrc vss vss sky130_fd_pr__res_high_po w=1 l=18.4 ; about 6.2 kOhm for 10 uA
+
+* bias outputs
+xmpc ibias_cp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with xmp2
+xmpv ibias_vco pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with xmp2
+
+* start-up
+* su sits high while nbias is dead, and xmsi then pulls pbias down until the loop carries current.
+xmsp su pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, about 0.3 uA of pull-up
+xmss su nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; outruns xmsp tenfold once nbias is up
+xmsd su pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xmsi pbias su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small, it only has to start the loop
+
+* power-down
+xipn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xipp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum
+xmpd pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+
+* vmid ladder, 0.47 vdd at about 4.5 uA
+xrt vdd vmid vss sky130_fd_pr__res_high_po w=0.69 l=450 ; upper part, head and switch included in the ratio
+xrb vmid vlo vss sky130_fd_pr__res_high_po w=0.69 l=398 ; lower part
+xmlad vlo pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; under 1 kOhm against 400 kOhm
+xcvm vmid vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF against kickback from xmi2
+
+* hold enable, forced off by pd
+xnda hold_onb hold_en nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; doubled for the stack
+xndb nd pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; doubled for the stack
+xnpa hold_onb hold_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum
+xnpb hold_onb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum
+xihn hold_on hold_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xihp hold_on hold_onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum
+
+* hold buffer bias
+xmhp nbias hold_on nh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate line only, no current
+xmhd nh hold_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xmbs vbp nh vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.86 as=1.86 pd=13.38 ps=13.38 ; 7.5 uA, short like xmt
+xmb3 pline pline vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24 ; one finger of xmop
+xmb4 vbp vbp pline vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of xmfp
+xmbn vbn pline vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.33 l=0.5 ad=0.97 as=0.97 pd=7.24 ps=7.24 ; 7.5 uA, copy of xmb3
+xmb1 vbn vbn nmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xmfn
+xmb2 nmid nmid vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.48 as=0.48 pd=3.92 ps=3.92 ; one finger of xmon
+
+* hold buffer input stage
+* xmi1 senses c1 on the filter side of xmsw, so the switch drops out of the hold error.
+xmt tail nh vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; 30 uA, short so nbias dips little at turn-on
+xmi1 mir c1 tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt for tail headroom, area for offset
+xmi2 gn vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as xmi1
+xml1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; wide so xml2 stays saturated when hot, area for offset
+xml2 gp mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; same as xml1
+
+* class-AB control
+xmfn gp vbn gn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 7.5 uA, half the stage current
+xmfp gn vbp gp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 7.5 uA, half the stage current
+
+* output stage
+* Cc is taken from bout rather than c1, so pulling gp up at turn-off does not kick the filter.
+xmop bout gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=12 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 12 fingers, about 70 uA idle, mA peaks
+xmon bout gn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 12 fingers, about 70 uA idle, mA peaks
+xcc gp zc sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5 ; 6.4 pF, 30 uA tail gives 4.7 V/us
+xrz zc bout vss sky130_fd_pr__res_high_po w=1 l=12 ; about 4 kOhm, phase margin 67 deg or more
+
+* hold switch
+xmsw bout hold_on c1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 300 Ohm at vmid, so xmop stays saturated near the end of a slew
+
+* off state
+* bout is parked at vdd, which keeps xmsw reverse biased for c1 from 0.3 to 1.5 V.
+xmgp gp hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xmgn gn hold_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xmvp vbp hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xmvn vbn hold_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xmpk bout hold_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+
+.ends sacpll_bias

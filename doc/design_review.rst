@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation only. Each finding below held for the plan as first written. The
+table gives the failing case, how serious it was, what we changed, and the run
+or test that covers it now. Where the covering part is not built yet, the last
+column names its key in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Slow corner, cold start: a 60 uA hold buffer needs 1.25 us to bring
+       92.5 pF to vmid, so the first band count runs with vctrl near 0.1 V and
+       the search picks a band that never locks.
+     - serious
+     - Class-AB hold buffer of 250 uA or more, 80-cycle start-up, slew in
+       the model.
+     - bias bench (hold_slew_up_us, hold_slew_dn_us) at three corners;
+       cold starts in the logic bench: ``logic_bench``
+   * - 2
+     - Three counts give eight outcomes for nine target positions, so at
+       typical N = 25 keeps a band whose top is 0.963 GHz, and at slow
+       N = 27 cannot tell "band 0 reaches" from "no band does".
+     - serious
+     - A fourth count of the neighbour or end band, nearest band by ratio,
+       cal_error beyond 10 %; bands reach +-12 % and lie at most 18 % apart.
+     - vco rows (vco_low, vco_high, vco_overlap); band boundary and
+       no-band cases: ``logic_bench``
+   * - 3
+     - A trim that reads the vmid secant of a curved gain puts typical N = 25
+       at 1.42 or 2.56 MHz; at the lowest product N = 27 needs code 77 of a
+       6-bit trim.
+     - serious
+     - Slope at the predicted lock point from three counts; gain within
+       +-15 % of the secant over 0.55 to 1.15 V; 7-bit trim.
+     - vco bench per-band curves; bandwidth rows: ``model_bench``
+   * - 4
+     - A 2 kOhm hold switch in series with R1 reads the product 11 % high at
+       the slow corner, and the filter block had no pins to drive it.
+     - serious
+     - Switch in sacpll_bias inside the hold buffer's loop, sensing c1 on the
+       filter side; sacpll_lf brings out c1.
+     - bias bench hold_error_mv with 60 uA through R1
+   * - 5
+     - A preset vctrl error of 10 mV alone gives a 35 % step disagreement
+       with a perfect model, and at slow a 5 us run leaves -31 ps in the
+       static phase error window.
+     - serious
+     - The model starts from the run's own measured phase and frequency
+       error; the run goes on until the drift is under 2 ps over 1 us
+       (6 us at most); 3 ns initial phase error.
+     - loop bench (step_error_pct, phase_error_ps, settle_time_us)
+   * - 6
+     - With no band covering the target the loop rails and nothing ever
+       flags an error; a wrong band hangs silently.
+     - serious
+     - 240-cycle acquisition time-out sets acq_error and, with auto_recal,
+       retries from the neighbouring band.
+     - ``logic``, ``logic_bench``
+   * - 7
+     - A stopped reference freezes the logic with locked still set while
+       vctrl falls and the output collapses.
+     - serious
+     - Watchdog in the divider's clock clears locked and sets ref_lost.
+     - ``logic``, ``logic_bench``
+   * - 8
+     - 5 us at a 20 ps step limit is 250,000 points before edges cut the
+       step, so a loop corner may pass 30 minutes.
+     - serious
+     - The loop bench fits only what the comparison needs; its CPU time is
+       recorded at typical; over 25 minutes it takes the two-run form.
+     - runs/loop_typical.md
+   * - 9
+     - A 200 MHz/V ring cannot reach +-12 % over 0.7 V of control.
+     - moderate
+     - 400 MHz/V nominal with 37.5 uA at code 30, the same loop gain.
+     - vco bench kvco figures
+   * - 10
+     - The gain measurement at code 10 reached 0.544 V at slow, 44 mV from
+       the pump's compliance edge.
+     - moderate
+     - Kelvin-sensed hold and 12.5 uA keep cp at 0.57 V or above.
+     - pump bench over 0.5 to 1.2 V at 1.71 V
+   * - 11
+     - A dynamic TSPC divider cannot count a ring that stops at vctrl 0 V.
+     - moderate
+     - The ring runs at 0.3 of its vmid frequency at 0 V; the divider's
+       range runs from the ring's lowest to 1.2 times its highest frequency.
+     - vco bench; digital bench (div_ratio_lo, div_ratio_hi)
+   * - 12
+     - The 4x stability margin written in natural frequency failed at every
+       corner.
+     - moderate
+     - The margin is stated in loop gain.
+     - model tests (stability margin)
+   * - 13
+     - The static phase error row applies before any trim.
+     - moderate
+     - The loop run uses the nominal trim code 30.
+     - loop bench
+   * - 14
+     - A 1 ns lock window needs a delay reference that the logic lacks.
+     - moderate
+     - Count-based lock flag; lock time takes the phase error from the model.
+     - ``logic``, ``model_bench``
+   * - 15
+     - The reference spur is near -90 dBc, below a bench's numerical noise.
+     - moderate
+     - The spur bench must resolve microvolts and distrust a high reading.
+     - ``spur_bench``
+   * - 16
+     - Pump mismatch checked only at the nominal code misses the codes that
+       calibration uses.
+     - moderate
+     - Mismatch at codes 16, 30 and 127.
+     - pump bench (mismatch_pct over the three codes)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Calibrated at -40 C midway between two bands, the chosen band has
+       3 % of reach left; warming to 125 C while locked needs more control
+       voltage than the pump can give.
+     - serious
+     - Band reach budgeted for drift after calibration, by biasing the
+       starving devices near their zero temperature coefficient and by the
+       band overlap.
+     - ``band_drift``
+   * - 2
+     - The 16-cycle vmid count scaled to 64 cycles makes the trim's slope
+       estimate wrong by up to a third at N = 25 with the band 8 % off.
+     - serious
+     - Count the chosen band again at vmid for 64 cycles; budget the slope
+       error at the largest band offset.
+     - ``trim_slope_window``
+   * - 3
+     - A binary 3-bit capacitor bank cannot give a 3.2x range with steps of
+       at most 18 %, because period is linear in load capacitance.
+     - serious
+     - band[2:0] is decoded inside the ring into seven capacitors switched
+       in one after another, sized for equal frequency ratios.
+     - vco rows (vco_overlap); sacpll_vco
+   * - 4
+     - With a count that is cleared every window, a ring held 1 % off still
+       reads as locked forever.
+     - serious
+     - The reference-to-divider count difference accumulates while locked,
+       and a difference of two clears locked.
+     - ``lock_accumulate``

@@ -1,0 +1,60 @@
+"""Lock transient plot from a loop bench run."""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from model import measure
+
+RUN = Path("build/signoff/sacpll.sim.loop/spec/loop/typical")
+
+
+def lock_transient(run_folder, output, vdd, label):
+    table = measure.read_wrdata(run_folder / "loop.txt")
+    t = table["time"]
+    ref_edges = measure.rising_edges(t, table["v(ref_clk)"], vdd / 2)
+    div_edges = measure.rising_edges(t, table["v(div)"], vdd / 2)
+    errors = measure.phase_errors(ref_edges, div_edges)
+    cycle_times = ref_edges[: errors.size]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    top.plot(cycle_times * 1e6, errors * 1e9, ".-", markersize=3)
+    top.set_ylabel("phase error (ns)")
+    top.grid(True, alpha=0.3)
+    inset = top.inset_axes([0.45, 0.18, 0.5, 0.45])
+    tail = cycle_times > cycle_times[-1] - 2e-6
+    inset.plot(cycle_times[tail] * 1e6, errors[tail] * 1e12, ".", markersize=2)
+    inset.set_ylabel("ps", fontsize=7)
+    inset.tick_params(labelsize=7)
+    inset.grid(True, alpha=0.3)
+
+    step = max(1, t.size // 20000)
+    bottom.plot(t[::step] * 1e6, table["v(xpll.vctrl)"][::step], linewidth=0.8)
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=RUN)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--output", type=Path, default=Path("doc/lock_transient_typical.png"))
+    args = parser.parse_args(argv)
+    lock_transient(args.run, args.output, args.vdd,
+                   "Lock from a 3 ns phase step, typical corner, schematic\n"
+                   "run: signoff sim signoff/sacpll.toml loop --corner typical")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
