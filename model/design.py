@@ -127,9 +127,11 @@ def read_figures(path, corner="typical"):
             except (TypeError, ValueError) as error:
                 raise ValueError(f"{path}:{number}: unreadable row {row!r}") from error
     else:
+        # A bench log also echoes its own working measures, often more than once.
         for line in text.splitlines():
             for name, value in FIGURE.findall(line):
-                add(name, float(value))
+                if BAND_GAIN.match(name) or BAND_CENTRE.match(name):
+                    add(name, float(value))
     return figures
 
 

@@ -50,6 +50,7 @@ class Corner:
         absent = [name for name in BLOCKS if name not in self.cells]
         if absent:
             raise SimulationError(f"the netlist lacks {', '.join(absent)}")
+        self.support = [text for name, text in self.cells.items() if name not in BLOCKS]
 
 
 class LoopDeck:
@@ -69,6 +70,7 @@ class LoopDeck:
         lines = [title, f".include {self.corner.header}"]
         if self.params:
             lines.append(".param " + " ".join(f"{k}={v:.6g}" for k, v in self.params.items()))
+        lines += self.corner.support
         lines += [self.cell(name) for name in names]
         lines += ["vdd vdd 0 {vdd}", "vlow low 0 0", "vhigh high 0 {vdd}"]
         return lines
@@ -109,9 +111,9 @@ def ring_curve(corner, deck, sim):
             levels = [corner.vdd if b else 0 for b in bits(band, 3)]
             lines += [f"alter vb2 dc={levels[0]}", f"alter vb1 dc={levels[1]}", f"alter vb0 dc={levels[2]}",
                       f"alter vctrl_src dc={vctrl:.4f}",
-                      "tran 5p 60n 0 10p",
-                      f"meas tran ta when v(vco)={corner.vdd / 2} rise=20",
-                      f"meas tran tb when v(vco)={corner.vdd / 2} rise=40",
+                      "tran 5p 50n 0 20p",
+                      f"meas tran ta when v(vco)={corner.vdd / 2} rise=6",
+                      f"meas tran tb when v(vco)={corner.vdd / 2} rise=16",
                       f"echo \"freq_{index} = $&ta $&tb\"",
                       "destroy all"]
         lines += [".endc", ".end"]
@@ -119,13 +121,13 @@ def ring_curve(corner, deck, sim):
         freqs = []
         for index in range(len(band_points)):
             ta, tb = sim.figure_pair(output, f"freq_{index}")
-            freqs.append(20.0 / (tb - ta))
+            freqs.append(10.0 / (tb - ta))
         return np.array(freqs)
 
     target = N * FREF
     vmid_freqs = ring_deck([(band, corner.vmid) for band in range(8)])
     band = int(np.argmin(np.abs(np.log(vmid_freqs / target))))
-    grid = np.round(np.arange(0.45, 1.301, 0.05), 3)
+    grid = np.round(np.arange(0.45, 1.351, 0.1), 3)
     freqs = ring_deck([(band, v) for v in grid])
     if np.any(np.diff(freqs) <= 0):
         raise SimulationError(f"band {band} curve is not monotonic: {freqs}")

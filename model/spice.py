@@ -33,6 +33,8 @@ def subcircuits(text):
             if not current:
                 raise SimulationError(f".ends without .subckt: {line}")
             current[1].append(line)
+            if current[0] in cells:
+                raise SimulationError(f".subckt {current[0]} is defined twice")
             cells[current[0]] = "\n".join(current[1])
             current = None
         elif current:

@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what fixed it. Figures come from
+schematic runs at the corner named, either through ``signoff sim`` or from
+design decks kept outside the repository.
+
+Bias and hold
+-------------
+
+Start-up device set the bias current
+   The first start-up sizing (sense device 1/1 against a 0.42/8 pull-up) left
+   its sense node near 0.8 V while the reference ran, so the injector stayed
+   on and held ibias near 14 uA whatever the resistor (typical). A 4/1 sense
+   device and a 0.42/16 pull-up leave that node near 10 mV, and the resistor
+   sets the current again.
+
+Split Miller capacitor cost phase margin
+   Splitting the hold buffer's compensation as 3.2 pF to each output gate gave
+   45 degrees (AC loop gain, typical). One 6.4 pF capacitor to the PMOS gate
+   with a 4 kOhm nulling resistor gives 67 degrees at the worst corner.
+
+Hold buffer drew current while off
+   With the class-AB control pair left floating when the hold was off, the
+   pair conducted between the two gate pull-ups and drew 13 uA (typical).
+   Its two bias nodes are now pulled to the rails as well.
+
+Compensation capacitor kicked c1
+   With the Miller capacitor returned to c1, the gate pull-up at power-up
+   lifted c1 by 70 to 140 mV, and the same coupling would act at every hold
+   release. The capacitor now returns to the buffer side of the hold switch,
+   and releasing the hold moves c1 by under 0.82 mV at every corner.
+
+Parked output drained into vmid
+   Parking the buffer's output at vmid through a small switch let the
+   compensation capacitor's charge leak into the 400 kOhm ladder, and vmid
+   read 0.93 V three microseconds after power-up. The output now parks at
+   vdd, and the c1 leakage stays at the junction value (0.22 nA at 125 C).
+
+Mirror too narrow when hot
+   A 4/2 low-Vt mirror in the buffer's first stage fell into triode at 125 C,
+   giving 12 mV of offset and 16 mV of hold error. A 32/4 mirror with a 16/4
+   input pair brings the systematic offset under 2 mV at every corner.
+
+Bias node dipped at hold turn-on
+   Switching the buffer's long bias sinks onto nbias shared their gate charge
+   and dipped ibias_cp by 35 %. Note that in this PDK a 1 um copy of a 2 um
+   device at the same W/L carries only 0.64 of the current. The sinks are now
+   short (0.5 um) and resized, and the dip is 9 to 15 % for 0.14 us.
+
+Charge pump
+-----------
+
+Narrow DAC legs fell into another model bin
+   Legs narrower than 7 um took other nfet_01v8 model parameters, and bit 2
+   gave 0.72 uA in place of 1.25 uA (operating point, typical). Every leg is
+   now built from 8 um fingers, and each bit is within 0.4 % of its weight.
+
+Amplifier tail starved at low output voltage
+   At code 127 and cp = 0.5 V the replica amplifier's tail had 44 mV across it
+   and the mismatch read 1.8 % (pump bench, typical). Wide, short tail devices
+   and a doubled sink width fixed it.
+
+Amplifier output left saturation
+   The replica amplifier first drew current from the sink diode directly, so
+   one drain sat at vbn (0.58 V at the slow corner), and above cp = 0.9 V the
+   replica stopped following cp by 10 to 37 mV. A low-Vt PMOS mirror with
+   matched diodes on both drains now feeds the diode.
+
+Idle buffer too weak
+   With its tail at Icp/4 the idle-node follower let the idle node run to
+   1.69 V while the down branch was measured, and the off up switch leaked
+   into cp (1.47 % at code 16, slow). A tail of 1.5 Icp brings it to 0.13 %.
+
+Net charge of a reset pulse
+   With 40 um PMOS switches and a 7 mV buffer offset, a 200 ps pulse on both
+   branches left +1.7 fC, about 45 ps of static phase error. Switches of
+   12 um and longer buffer devices leave -0.58 to +0.17 fC at every corner.
+
+Negative conductance at cp
+   The idle follower's large input gate gave cp up to -105 uS near 100 MHz
+   (AC, typical). A 40 kOhm res_high_po now feeds that gate from cp, and cp
+   stays passive above 5 MHz.
+
+Replica loop peaking
+   A 1.8 pF replica capacitor peaked the replica loop by 2.5 dB at code 127
+   (fast, AC). 3.2 pF keeps it under 1 dB at every corner.
