@@ -85,3 +85,63 @@ Negative conductance at cp
 Replica loop peaking
    A 1.8 pF replica capacitor peaked the replica loop by 2.5 dB at code 127
    (fast, AC). 3.2 pF keeps it under 1 dB at every corner.
+
+Ring oscillator
+---------------
+
+Ring not controlled by its current
+   The first ring had wide starving devices and standard-threshold inverters.
+   Doubling the starving current raised the frequency by only 35 to 45 %,
+   with the slope varying twofold between corners, because the ring's nodes
+   never reached the rails and swing, not current, set the delay. Low-Vt
+   inverters at their shortest practical length follow the current closely.
+
+Supply pushing
+   A standard PMOS inverter (threshold near 1 V) moved the frequency by 10 to
+   12 % from 1.71 to 1.89 V at a fixed bias (typical), since its switching
+   point follows vdd. A low-Vt PMOS brings it to -2.2 and +0.3 % (vco bench).
+
+Small-swing mode
+   With 20 to 28 um starving devices, band 7 at the fast corner with vctrl at
+   0 V decayed into a small-swing oscillation near 3.3 GHz, and a frequency
+   measurement after a vctrl step read twice the true value. The charge on
+   the starving devices' drains let the inverters run as linear amplifiers.
+   Narrower starving devices fixed it, and full swing is now checked at vctrl
+   0 and 1.8 V in bands 0, 4 and 7 at every corner.
+
+Control follower out of headroom
+   A PMOS follower in front of the control transistor ran out of room at
+   vctrl 1.2 V and at 1.71 V, compressing the gain, and its offset drifted
+   with temperature (-22 % from -40 to 125 C). A wide low-Vt NMOS driven
+   directly from vctrl fixed both.
+
+Uneven step at the band2 boundary
+   The step from band 3 to band 4 came out between 3 and 19 % on the first
+   sizings, because the frequency does not scale as 1/C and the node shared
+   by bands 4 to 7 adds about 18 fF when it floats. The capacitors were sized
+   from a fitted curve over repeated runs, and that node's switch was narrowed
+   from 9 to 4 um.
+
+Loop bench
+----------
+
+Ring measured while it was still starting
+   The loop bench first measured the ring with en already high, so the ring
+   grew out of its metastable operating point and read 1.000 GHz at
+   vctrl = 0.843 V. Started by en, as it is in the loop, the same ring runs at
+   1.016 GHz there. The loop was preset 46 mV too high, had to slew C1 through
+   a 16 MHz frequency error, and had not settled after 6 us (typical). The
+   bench now starts the ring with en and measures from its eighth cycle, and
+   the preset moved to 0.806 V.
+
+Divided edge taken before the detector was enabled
+   The behavioural divider gives an edge at 0.5 ns, before en rises, so the
+   reference was placed 3 ns after an edge the detector never saw. The first
+   real comparison then started with a 22 ns up pulse. The bench now takes the
+   first divided edge after 2 ns.
+
+Per-cycle drift read as settling noise
+   Judging settling by the peak-to-peak spread of the per-cycle phase error
+   never passed, because the timestep alone scatters single edges by a few
+   picoseconds. The bench now compares the mean of the last 20 cycles with the
+   mean of 20 cycles one microsecond earlier.

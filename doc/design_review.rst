@@ -143,9 +143,10 @@ Second review
        3 % of reach left; warming to 125 C while locked needs more control
        voltage than the pump can give.
      - serious
-     - Band reach budgeted for drift after calibration, by biasing the
-       starving devices near their zero temperature coefficient and by the
-       band overlap.
+     - The ring's bias current comes from the beta multiplier, whose rise
+       with temperature offsets the ring's slowing. At a fixed band 4 and
+       vctrl the ring drifts -3.1 % at -40 C and +1.0 % at 125 C (typical,
+       schematic, with sacpll_bias), but band 0 still moves by about 8 %.
      - ``band_drift``
    * - 2
      - The 16-cycle vmid count scaled to 64 cycles makes the trim's slope
@@ -158,9 +159,11 @@ Second review
      - A binary 3-bit capacitor bank cannot give a 3.2x range with steps of
        at most 18 %, because period is linear in load capacitance.
      - serious
-     - band[2:0] is decoded inside the ring into seven capacitors switched
-       in one after another, sized for equal frequency ratios.
-     - vco rows (vco_overlap); sacpll_vco
+     - band[2:0] is decoded inside the ring. To save transistors, band2
+       switches a base capacitor together with a scaled copy of the lower
+       steps, and a small decoder drives the rest, so the steps are 11 to 16 %
+       at every corner rather than exactly equal.
+     - vco rows (vco_overlap); vco bench vmid frequencies per band
    * - 4
      - With a count that is cleared every window, a ring held 1 % off still
        reads as locked forever.

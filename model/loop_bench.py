@@ -92,7 +92,12 @@ class LoopDeck:
 
 
 def ring_curve(corner, deck, sim):
-    """Vmid frequency of every band, then the chosen band's curve."""
+    """Vmid frequency of every band, then the chosen band's curve.
+
+    The ring is started by en, as in the loop. Started from its operating point
+    with en high, it grows out of the metastable state and reads about 1.6 % slow
+    for its first twenty cycles (typical).
+    """
     def ring_deck(band_points):
         lines = deck.preamble("ring curve", ["sacpll_bias", "sacpll_vco", "sacpll_div", "sacpll_buf"])
         lines += ["xbias vdd 0 low low c1 ibias_cp ibias_vco sacpll_bias",
@@ -101,7 +106,9 @@ def ring_curve(corner, deck, sim):
                   "vctrl_src ctrl_src 0 dc 0.8",
                   "rctrl ctrl_src vctrl 1k",
                   "vb2 b2 0 0", "vb1 b1 0 0", "vb0 b0 0 0",
-                  "xvco vdd 0 vctrl b2 b1 b0 ibias_vco high vco sacpll_vco",
+                  "ven en_src 0 pulse(0 {vdd} 1n 100p 100p 1 2)",
+                  "ren en_src en 1k",
+                  "xvco vdd 0 vctrl b2 b1 b0 ibias_vco en vco sacpll_vco",
                   "xdiv vdd 0 vco " + " ".join("high" if b else "low" for b in bits(N - 16, 4)) + " div div4 sacpll_div",
                   "xbuf vdd 0 vco clk_out sacpll_buf",
                   f"cload clk_out 0 {LOAD}",
@@ -111,9 +118,9 @@ def ring_curve(corner, deck, sim):
             levels = [corner.vdd if b else 0 for b in bits(band, 3)]
             lines += [f"alter vb2 dc={levels[0]}", f"alter vb1 dc={levels[1]}", f"alter vb0 dc={levels[2]}",
                       f"alter vctrl_src dc={vctrl:.4f}",
-                      "tran 5p 50n 0 20p",
-                      f"meas tran ta when v(vco)={corner.vdd / 2} rise=6",
-                      f"meas tran tb when v(vco)={corner.vdd / 2} rise=16",
+                      "tran 5p 45n 0 20p",
+                      f"meas tran ta when v(vco)={corner.vdd / 2} rise=8",
+                      f"meas tran tb when v(vco)={corner.vdd / 2} rise=18",
                       f"echo \"freq_{index} = $&ta $&tb\"",
                       "destroy all"]
         lines += [".endc", ".end"]
@@ -275,6 +282,7 @@ def judge(corner, data_file, t_ref):
             "duty_pct": duty * 100,
             "errors": errors,
             "cycle_times": cycle_times,
+            "points": int(t.size),
             "end_time": float(t[-1])}
 
 
@@ -294,7 +302,6 @@ def main(argv=None):
     parser.add_argument("--behavioural", default="",
                         help="blocks to replace by their behavioural models, such as vco,div")
     args = parser.parse_args(argv)
-    started = time.process_time()
     wall = time.time()
 
     corner = Corner()
@@ -323,9 +330,8 @@ def main(argv=None):
     params = LoopParams(icp=0.5 * (icp_up + icp_dn), kvco=kvco, n=N, fref=FREF, **filt)
     error_pct = step_error(result, params, ring_start - N * FREF)
 
-    cpu = time.process_time() - started
     sys.stderr.write(f"loop bench: {time.time() - wall:.0f} s wall, ngspice CPU {sim.cpu_seconds:.0f} s, "
-                     f"{sim.points} time points over {result['end_time'] * 1e9:.0f} ns\n")
+                     f"{result['points']} time points over {result['end_time'] * 1e9:.0f} ns\n")
     print(f"band = {band}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
@@ -336,6 +342,7 @@ def main(argv=None):
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"duty_pct = {result['duty_pct']:.2f}")
     print(f"settle_time_us = {result['end_time'] * 1e6:.2f}")
+    print(f"points_per_ns = {result['points'] / (result['end_time'] * 1e9):.1f}")
     return 0
 
 

@@ -1,0 +1,68 @@
+# sacpll
+
+sacpll is an integer-N charge-pump PLL for SKY130 at 1.8 V. It multiplies a
+40 MHz reference by N = 20 to 27 and drives the 1.0 GHz forwarded clock of a
+die-to-die link (N = 25) into 0.5 pF of clock tree. The loop is Gardner's
+charge-pump PLL with a third-order passive filter, sized with his
+discrete-time model so that the 2 MHz bandwidth, a twentieth of the reference,
+is set with the sampling accounted for.
+
+```
+            +------+ up/upb +------+ cp   +------+ vctrl +---------+ vco  +-----+  clk_out
+ref_clk --->| PFD  |------->| pump |----->|filter|------>|ring VCO |--+-->| buf |--> 0.5 pF
+       +--->|      | dn/dnb |+ buf |      |R1 C1 |       |3 stages |  |   +-----+
+       |    +------+        +------+      |C2 R3 |       |7 bands  |  |
+       |                       ^ trim     |C3    |       +---------+  |
+       |                       |          +--+---+            ^ band  |
+       |   bias: beta multiplier, vmid, c1 hold buffer        |       |
+       |                                         div4, div    |       |
+       +------------------------------- divider 2/3 x4 <------+-------+
+```
+
+Every block is a hand-written SPICE subcircuit of SKY130 devices in
+`circuits/`, and `circuits/sacpll.spice` wires them with estimated wire loads.
+The calibration logic (band search, gain trim, lock detection and registers)
+is not written yet, so the loop runs here from preset band and trim codes.
+
+## Results
+
+RESULTS_TABLE
+
+![Lock transient at typical](doc/lock_transient_typical.png)
+
+The plot is made by `make plots` from the loop bench's own run folder.
+
+## Set-up and use
+
+The project needs the `signoff` command, the project's sign-off tool, which
+is installed on the design machines together with ngspice 45 and the SKY130
+PDK under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending
+list in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make signoff` | sets up the Python environment, then runs `signoff run` on every configuration in `signoff/` and prints the pending list |
+| `make test` | sets up the Python environment, then runs the pytest suite of the model and the measurements |
+
+While designing, one bench at one corner is run as
+`signoff sim signoff/sacpll.toml BENCH --corner typical`. Other targets:
+`make design` sizes the filter from the ring bench, `make plots` draws the
+lock transient, and `benches/loop_swaps.sh` closes the loop with blocks
+swapped for their behavioural models (`benches/behavioural/`).
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one subcircuit a block, and the top level |
+| `benches/` | ngspice decks for the ring, pump, bias and digital blocks, and the behavioural blocks |
+| `model/` | the phase-domain model, the measurements, the loop design script and the loop bench |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the specification's locked limits, and the pending list |
+| `doc/` | the design review table, design failure notes and plots |
+| `runs/` | recorded runs |
+
+References are cited by title: F. M. Gardner, "Charge-Pump Phase-Lock
+Loops", IEEE Transactions on Communications, 1980; L. Collamati, *The Charge
+Pump Phase Locked Loop: Models and Simulations* (in Italian), chapter 1.
