@@ -57,7 +57,7 @@ xndivload 0 div 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xpdivload vdd_load div vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cwire_div div 0 20f
 cwire_div4 div4 0 10f
-* output buffer's input on the same ring node
+* output buffer's input on the same ring node (estimate)
 cvco_buf vco 0 4f
 
 *** Output buffer at 1 GHz for 20 cycles
@@ -70,7 +70,9 @@ cload clk_out 0 0.5p
 
 .tran 10p 650n
 
-* reset pulse, taken where ref and div rise together (fourth cycle)
+* reset pulse, taken where ref and div rise together
+* The first cycle starts from the operating point and read long at -40 C in early runs,
+* so the overlap is taken on the fourth.
 .meas tran up_rise when v(up)={0.5*vdd} rise=4
 .meas tran up_fall when v(up)={0.5*vdd} fall=4
 .meas tran dn_rise when v(dn)={0.5*vdd} rise=4

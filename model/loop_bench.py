@@ -25,6 +25,8 @@ BLOCKS = ("sacpll_bias", "sacpll_pfd", "sacpll_cp", "sacpll_lf",
 
 SETTLE_WINDOW = 1e-6
 SETTLE_DRIFT = 2e-12
+LOCK_PHASE = 1e-9
+LOCK_DRIFT = 100e-12
 STOPS = (3e-6, 3.5e-6, 4e-6, 4.5e-6, 5e-6, 5.5e-6, 6e-6)
 STEP_WINDOW = 3e-6
 LAST_CYCLES = 20
@@ -268,15 +270,20 @@ def judge(corner, data_file, t_ref):
     div_edges = measure.rising_edges(t, table["v(div)"], half)
     errors = measure.phase_errors(ref_edges, div_edges)
     cycle_times = ref_edges[: len(errors)]
-    settled = abs(measure.mean_drift(cycle_times, errors, SETTLE_WINDOW, LAST_CYCLES)) < SETTLE_DRIFT
+    drift = abs(measure.mean_drift(cycle_times, errors, SETTLE_WINDOW, LAST_CYCLES))
+    settled = drift < SETTLE_DRIFT
     last = errors[-LAST_CYCLES:]
     window = (cycle_times[-LAST_CYCLES], cycle_times[-1])
     power = measure.mean_power(t, -table["i(vdd)"], corner.vdd, *window)
     duty = measure.duty_cycle(t, table["v(clk_out)"], half, *window)
-    div_period = float(np.mean(np.diff(div_edges[-LAST_CYCLES:])))
-    frequency_ok = abs(div_period * FREF - 1.0) < 1e-3
+    # Locked: every reference edge of the last microsecond has its divided edge
+    # (phase_errors refuses a slip), the phase error is inside 1 ns, and it moves
+    # by less than 100 ps a microsecond, a frequency error under 100 ppm. Settling
+    # to 2 ps is judged apart, for the static phase error.
+    locked = abs(np.mean(last)) < LOCK_PHASE and drift < LOCK_DRIFT
     return {"settled": settled,
-            "locked": int(settled and frequency_ok and abs(np.mean(last)) < 1e-9),
+            "drift_ps": drift * 1e12,
+            "locked": int(locked),
             "phase_error_ps": abs(float(np.mean(last))) * 1e12,
             "power_mw": power * 1e3,
             "duty_pct": duty * 100,
@@ -341,6 +348,8 @@ def main(argv=None):
     print(f"step_error_pct = {error_pct:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"duty_pct = {result['duty_pct']:.2f}")
+    print(f"settled = {int(result['settled'])}")
+    print(f"drift_ps = {result['drift_ps']:.2f}")
     print(f"settle_time_us = {result['end_time'] * 1e6:.2f}")
     print(f"points_per_ns = {result['points'] / (result['end_time'] * 1e9):.1f}")
     return 0
