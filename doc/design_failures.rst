@@ -145,3 +145,40 @@ Per-cycle drift read as settling noise
    never passed, because the timestep alone scatters single edges by a few
    picoseconds. The bench now compares the mean of the last 20 cycles with the
    mean of 20 cycles one microsecond earlier.
+
+Phase detector, divider and buffer
+----------------------------------
+
+Charge sharing in the TSPC first stage
+   With the clocked PMOS of each first-stage stack at the vdd end, a falling
+   flop output while the clock was high shared the stack's inner charge onto
+   the floating-low first-stage node and lifted it to about 1.1 V. The second
+   stage then discharged, and the chain divided by 4 instead of 25 (2 GHz,
+   typical). The clocked PMOS now sits next to the first-stage node.
+
+Leakage at the lowest input frequency
+   At the fast process, 125 C and 1.71 V with a 0.2 GHz input, cells 2 and 3
+   hold a clock phase for 10 to 60 ns, a floating node leaked up to 0.5 V and
+   the chain counted 8. Cells 2 and 3 now have a clocked weak pull-down and a
+   weak feedback inverter. The same keepers on cell 1 broke the 2 GHz count at
+   the slow corner, because its modulus output reaches cell 0 with under one
+   input period to spare, so cells 0 and 1 have none and still count at
+   0.1 GHz.
+
+Detector tuned against capacitors rather than the pump
+   Centred on 14 fF loads, the detector lost overlap (150 ps at fast), put up
+   11 to 23 ps behind dn and reached 19 ps of complementary skew once loaded
+   with sacpll_cp, because the low-Vt switch gates' charge shifts with
+   temperature. Strong symmetric output inverters with a weak cross-coupled
+   pair and a longer reset inverter (0.39 um) give at most 16.5 ps of skew and
+   13.6 ps between up and dn over every run.
+
+Keeper too large on the detector state node
+   A 2 um keeper slowed the output path until the reset won, leaving runt
+   pulses of 1.0 to 1.4 V. At 1 um the outputs swing fully, and the digital
+   bench's overlap_peak_pct now shows a runt.
+
+First-cycle measurement in the digital bench
+   Taken on the first cycle after the operating point, the reset overlap read
+   247 ps at -40 C against 202 ps in steady state. The bench now measures the
+   fourth cycle.
