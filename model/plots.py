@@ -49,10 +49,11 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=RUN)
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--output", type=Path, default=Path("doc/lock_transient_typical.png"))
+    parser.add_argument("--made-by", default="signoff sim signoff/sacpll.toml loop --corner typical",
+                        help="the command whose run folder is plotted, for the title")
     args = parser.parse_args(argv)
     lock_transient(args.run, args.output, args.vdd,
-                   "Lock from a 3 ns phase step, typical corner, schematic\n"
-                   "run: signoff sim signoff/sacpll.toml loop --corner typical")
+                   f"Lock from a 3 ns phase step, typical corner, schematic\nrun: {args.made_by}")
     return 0
 
 

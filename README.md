@@ -26,7 +26,32 @@ is not written yet, so the loop runs here from preset band and trim codes.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/sacpll.toml` by
+`.ci/run` on a clean clone, on the transistor schematics with estimated wire
+loads (no layout is extracted yet). The last run ended SIGNOFF OPEN once the
+pending list in `signoff/pending` was in place; the rows marked unmet are on it.
+
+| Row (specification) | Limit | Typical | Slow | Fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| Lowest output frequency, all bands, vctrl 0.5 V | at most 0.8 GHz | 0.512 | 0.454 | 0.538 | vco | schematic |
+| Highest output frequency, all bands, vctrl 1.2 V | at least 1.08 GHz | 1.650 | 1.262 | 2.015 | vco | schematic |
+| Least overlap of adjacent bands | at least 10 % | 56.2 | 18.9 | 73.9 | vco | schematic |
+| Pump up/down mismatch, 0.5 to 1.2 V, codes 16, 30, 127 | at most 3 % | 0.139 | 0.139 | 0.164 | pump | schematic |
+| The same, worst of 20 mismatch samples | at most 3 % | 1.02 | | | pump | schematic |
+| Closed loop locks from preset codes and a 3 ns phase error | locked | yes | yes | yes | loop | schematic |
+| Static phase error, before trim | at most 80 ps | 46.2 | 81.3 (unmet) | 41.5 | loop | schematic |
+| Model against transistors, phase step | at most 20 % | 9.96 | 24.6 (unmet) | 10.3 | loop | schematic and model |
+| Power in lock, buffer and 0.5 pF included | at most 20 mW | 4.70 | | | loop | schematic |
+| Output duty cycle (stretch) | 45 to 55 % | 48.9 | 47.9 | 49.8 | loop | schematic |
+
+The loop runs stop at 6 us. Neither the typical nor the slow run had settled
+to the specification's 2 ps a microsecond by then, so their phase errors are
+the values at 6 us, still falling (`runs/loop_typical.md`). Bandwidth,
+peaking, lock time, jitter and the reference spur need the model bench and
+the spur bench, which are not built yet. The loop filter was sized by
+`python -m model.design` from the ring bench's band 4 at typical
+(409 MHz/V): 2.00 MHz bandwidth, 0.90 dB peaking and a stability margin of
+24.3 times in loop gain at N = 25 (z-domain model, untrimmed pump code 30).
 
 ![Lock transient at typical](doc/lock_transient_typical.png)
 
