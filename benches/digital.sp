@@ -88,7 +88,7 @@ cload clk_out 0 0.5p
 .meas tran dn_peak max v(dn) from=77n to=78n
 .meas tran overlap_peak_pct param='min(up_peak,dn_peak)/vdd*100'
 
-* pulse width against lead
+* pulse width against phase offset
 .meas tran up_width_lead100 trig v(up) val={0.5*vdd} rise=2 targ v(up) val={0.5*vdd} fall=2
 .meas tran up_width_lead1000 trig v(up) val={0.5*vdd} rise=3 targ v(up) val={0.5*vdd} fall=3
 .meas tran dn_width_lead1000 trig v(dn) val={0.5*vdd} rise=5 targ v(dn) val={0.5*vdd} fall=5

@@ -182,3 +182,20 @@ First-cycle measurement in the digital bench
    Taken on the first cycle after the operating point, the reset overlap read
    247 ps at -40 C against 202 ps in steady state. The bench now measures the
    fourth cycle.
+
+Ring frequency creeps after start-up
+   In lock at typical, vctrl falls by about 4 mV over 5 us and the phase
+   error keeps drifting (3.7 ps over the last microsecond at 6 us), so the
+   loop run never meets the 2 ps settling criterion. The ring alone at a fixed
+   vctrl shows the cause: in band 4 it runs at 1.0028, 1.0038 and 1.0044 GHz
+   at 0.4, 1.4 and 2.9 us after en (typical, design deck), while band 2 moves
+   a quarter as much. Band 4 leaves the largest network of bottom plates
+   floating (com and the plates behind it), whose level is set only by
+   junction rectification and leakage. Not fixed yet: the plates need a
+   defined level when their switch is open, and the ring must then be
+   checked again at every corner.
+   A first attempt held each open plate at the average of its ring node
+   through a 0.42/2 um PMOS gated by the band decode. The PMOS gates added
+   about 7 fF each to the ring nodes, bands 1 to 3 slowed by up to 10 %, and
+   band 7 at the slow corner fell to 0.97 GHz, so the vco rows failed at slow
+   and fast (vco bench). The attempt was withdrawn.

@@ -80,7 +80,8 @@ First review
      - serious
      - The loop bench fits only what the comparison needs; its CPU time is
        recorded at typical; over 25 minutes it takes the two-run form.
-     - runs/loop_typical.md
+     - runs/loop_typical.md (24 to 30 minutes a corner); the two-run form:
+       ``loop_two_run``
    * - 9
      - A 200 MHz/V ring cannot reach +-12 % over 0.7 V of control.
      - moderate
@@ -97,7 +98,8 @@ First review
      - moderate
      - The ring runs at 0.3 of its vmid frequency at 0 V; the divider's
        range runs from the ring's lowest to 1.2 times its highest frequency.
-     - vco bench; digital bench (div_ratio_lo, div_ratio_hi)
+     - vco bench; digital bench (div_ratio_lo at 0.2 GHz, div_ratio_hi at
+       2 GHz)
    * - 12
      - The 4x stability margin written in natural frequency failed at every
        corner.

@@ -55,7 +55,9 @@ the spur bench, which are not built yet. The loop filter was sized by
 
 ![Lock transient at typical](doc/lock_transient_typical.png)
 
-The plot is made by `make plots` from the loop bench's own run folder.
+The plot was drawn by `python -m model.plots` from the loop bench's typical
+run folder of that sign-off run. `make plots` draws it again from the folder
+that `signoff sim signoff/sacpll.toml loop --corner typical` leaves.
 
 ## Set-up and use
 

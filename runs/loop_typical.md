@@ -23,8 +23,10 @@ planned for the next step (`loop_two_run` in `signoff/pending`).
 "settled" is the specification's criterion, a drift of the 20-cycle mean
 phase error under 2 ps over the last microsecond. Neither the typical nor the
 slow run met it within the 6 us cap. At typical, vctrl creeps down by about
-4 mV over 5 us while the loop stays locked, so the ring speeds up slowly; the
-phase error falls with it, and the printed figure is the value at 6 us. At
+4 mV over 5 us while the loop stays locked, because the ring itself speeds up
+by about 0.16 % over its first 3 us at a fixed vctrl (a design deck of the
+ring alone, band 4); the phase error falls with it, and the printed figure is
+the value at 6 us. At
 slow, the loop gain before trim is half of typical (Kvco 226 MHz/V), and the
 phase error was still falling 28 ps a microsecond at 6 us.
 
