@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -252,7 +251,7 @@ def closed_loop(corner, deck, sim, band, vlock, t_first):
             else:
                 session.command(["delete all", f"stop when time > {stop:.4e}", "resume"])
             session.command([f"wrdata {data_file} {vectors}"])
-            result = judge(corner, data_file, t_ref)
+            result = judge(corner, data_file)
             sys.stderr.write(f"loop at {stop * 1e6:.1f} us: settled={result['settled']} "
                              f"phase error {result['phase_error_ps']:.1f} ps\n")
             if result["settled"]:
@@ -262,7 +261,7 @@ def closed_loop(corner, deck, sim, band, vlock, t_first):
     return result
 
 
-def judge(corner, data_file, t_ref):
+def judge(corner, data_file):
     table = measure.read_wrdata(data_file)
     t = table["time"]
     half = corner.vdd / 2
@@ -276,7 +275,7 @@ def judge(corner, data_file, t_ref):
     window = (cycle_times[-LAST_CYCLES], cycle_times[-1])
     power = measure.mean_power(t, -table["i(vdd)"], corner.vdd, *window)
     duty = measure.duty_cycle(t, table["v(clk_out)"], half, *window)
-    # Locked: every reference edge of the last microsecond has its divided edge
+    # Locked: every reference edge has a divided edge within half a period
     # (phase_errors refuses a slip), the phase error is inside 1 ns, and it moves
     # by less than 100 ps a microsecond, a frequency error under 100 ppm. Settling
     # to 2 ps is judged apart, for the static phase error.
@@ -315,7 +314,7 @@ def main(argv=None):
     deck = LoopDeck(corner)
     sim = Ngspice(corner.folder)
 
-    band, vmid_freqs, grid, freqs, vlock, kvco = ring_curve(corner, deck, sim)
+    band, _, grid, freqs, vlock, kvco = ring_curve(corner, deck, sim)
     icp_up, icp_dn = pump_current(corner, deck, sim, vlock)
     filt = filter_values(corner, deck, sim)
     sys.stderr.write(f"band {band}, vctrl at lock {vlock:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V, "
@@ -358,6 +357,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except SimulationError as error:
+    except (SimulationError, ValueError) as error:
         sys.stderr.write(f"loop bench failed: {error}\n")
         sys.exit(1)
