@@ -12,6 +12,10 @@ ngspice 45, trap, 20 ps step limit, one thread.
 | slow | 6 | 0.570 | 226 | 40.67 | 1 | 81.3 | 27.7 | no | 24.6 | 4.15 | 47.9 | 6.0 | 51.0 | 1274 | 1284 |
 | fast | 2 | 0.963 | 608 | 39.03 | 1 | 41.5 | 0.9 | yes | 10.3 | 5.48 | 49.8 | 5.0 | 53.5 | 1329 | 1336 |
 
+The final `.ci/run` on a clean clone gave the same figures at every corner,
+with more load on the machine: 1801 s (1761 s of ngspice CPU) at typical,
+1647 s at slow and 1697 s at fast.
+
 An earlier run of the same bench at typical alone (`signoff sim signoff/sacpll.toml
 loop --corner typical`, with an earlier revision of the detector's output
 stage) took 1770 s of ngspice CPU and 1784 s in all for 314,602 time points
