@@ -22,7 +22,7 @@ signoff: $(VENV)/stamp
 
 design: $(VENV)/stamp
 	signoff sim signoff/sacpll.toml vco --corner typical
-	$(PYTHON) -m model.design --from-values build/signoff/sacpll.sim.vco/spec/values.csv
+	$(PYTHON) -m model.design --from-values build/signoff/sacpll.sim.vco/spec/vco/typical/run.log
 
 plots: $(VENV)/stamp
 	$(PYTHON) -m model.plots

@@ -105,35 +105,14 @@ def phase_errors(reference_edges, divided_edges):
     return errors
 
 
-def _window(times, values, window):
-    times, values = _waveform(times, values)
-    if not window > 0:
-        raise ValueError("window must be positive")
-    if times[-1] - times[0] < window:
-        raise ValueError(f"record of {times[-1] - times[0]:.4g} s is shorter than the window of {window:.4g} s")
-    tail = values[times >= times[-1] - window]
-    if tail.size < 2:
-        raise ValueError("fewer than two values fall in the window")
-    return tail
-
-
-def drift(times, values, window):
-    """Peak-to-peak spread of the values over the last window seconds of the record."""
-    tail = _window(times, values, window)
-    return float(np.max(tail) - np.min(tail))
-
-
-def settled(times, values, window, bound):
-    """True when the values stay within bound of each other over the last window seconds."""
-    return drift(times, values, window) < bound
-
-
 def mean_drift(times, values, window, count):
     """Change of the mean of count values over the last window seconds of the record.
 
     Taking means first keeps cycle-to-cycle noise out of a slow drift.
     """
     times, values = _waveform(times, values)
+    if not window > 0:
+        raise ValueError("window must be positive")
     if count < 1:
         raise ValueError("count must be at least 1")
     earlier = np.nonzero(times <= times[-1] - window)[0]

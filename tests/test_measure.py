@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (drift, duty_cycle, falling_edges, frequency, mean_drift, mean_power, periods,
-                           phase_errors, read_wrdata, rising_edges, settled)
+from model.measure import (duty_cycle, falling_edges, frequency, mean_drift, mean_power, periods,
+                           phase_errors, read_wrdata, rising_edges)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 25e-9
@@ -122,26 +122,6 @@ def test_phase_error_refuses_empty_trains():
         phase_errors([], [1e-9])
 
 
-CYCLE_TIMES = np.arange(6) * PERIOD
-
-
-@pytest.mark.parametrize("sequence", [[0.0, 1.0, 5.0, 2.0, 1.0, 1.5], [0.0, 1.0, -5.0, 2.0, 1.0, 1.5]])
-def test_drift_takes_the_whole_spread_of_the_window(sequence):
-    assert drift(CYCLE_TIMES, sequence, 3 * PERIOD) == pytest.approx(7.0 if min(sequence) < 0 else 4.0)
-    assert drift(CYCLE_TIMES, sequence, PERIOD) == pytest.approx(0.5)
-    assert settled(CYCLE_TIMES, sequence, PERIOD, 0.6)
-    assert not settled(CYCLE_TIMES, sequence, PERIOD, 0.4)
-
-
-def test_settling_refuses_short_or_bad_records():
-    with pytest.raises(ValueError, match="shorter"):
-        settled(CYCLE_TIMES, np.zeros(6), 10 * PERIOD, 1.0)
-    with pytest.raises(ValueError):
-        settled(CYCLE_TIMES, [1.0, np.nan, 2.0, 1.0, 1.0, 1.0], PERIOD, 1.0)
-    with pytest.raises(ValueError):
-        settled(CYCLE_TIMES, np.zeros(5), PERIOD, 1.0)
-    with pytest.raises(ValueError):
-        drift(CYCLE_TIMES, np.zeros(6), 0.0)
 
 
 def test_duty_cycle_of_known_clock():
@@ -234,3 +214,7 @@ def test_mean_drift_refuses_a_short_record():
     times = np.arange(30) * 25e-9
     with pytest.raises(ValueError):
         mean_drift(times, np.zeros(30), 1e-6, 20)
+    with pytest.raises(ValueError):
+        mean_drift(times, np.zeros(30), 0.0, 20)
+    with pytest.raises(ValueError):
+        mean_drift(times, np.r_[np.zeros(29), np.nan], 0.2e-6, 5)
