@@ -29,6 +29,7 @@ rt1 t1_s trim1 1k
 rt0 t0_s trim0 1k
 
 * pump into its filter; a source holds cp so that the pump's current can be read
+.include $ROOT/circuits/sacpll_lf.spice
 xpump vdd 0 up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias cp sacpll_cp
 xfilter cp c1 vctrl 0 sacpll_lf
 vcp cp 0 0.846

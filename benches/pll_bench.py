@@ -1,4 +1,4 @@
-"""Loop bench: the whole loop on transistors at one corner, against the model."""
+"""Loop and model bench: the blocks at one corner, the whole loop on transistors, and the model."""
 
 import argparse
 import os
