@@ -20,7 +20,7 @@ for stage in "${stages[@]}"; do
   mkdir -p "$out/$name"
   SIGNOFF_HEADER=$(realpath "$run/header.spice") SIGNOFF_NETLIST=$(realpath "$run/cells.spice") \
   SIGNOFF_DIR=$(realpath "$out/$name") SIGNOFF_VDD=$vdd SIGNOFF_CORNER=$(basename "$run") \
-    .venv/bin/python -m benches.pll_bench --behavioural "${stage#*:}" > "$out/$name/figures.txt" 2> "$out/$name/bench.log" &
+    .venv/bin/python -m benches.pll_bench loop --behavioural "${stage#*:}" > "$out/$name/figures.txt" 2> "$out/$name/bench.log" &
   pids+=($!)
 done
 status=0

@@ -303,11 +303,7 @@ def step_error(result, params, freq_error0):
     return float(np.max(np.abs(transistor - model[:cycles])) / abs(transistor[0]) * 100)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", default="",
-                        help="blocks to replace by their behavioural models, such as vco,div")
-    args = parser.parse_args(argv)
+def loop_main(args):
     wall = time.time()
 
     corner = Corner()
@@ -352,6 +348,18 @@ def main(argv=None):
     print(f"settle_time_us = {result['end_time'] * 1e6:.2f}")
     print(f"points_per_ns = {result['points'] / (result['end_time'] * 1e9):.1f}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("loop", "model"))
+    parser.add_argument("--behavioural", default="",
+                        help="blocks to replace by their behavioural models, such as vco,div")
+    args = parser.parse_args(argv)
+    if args.bench == "model":
+        from benches.pll_model import model_main
+        return model_main(args)
+    return loop_main(args)
 
 
 if __name__ == "__main__":
