@@ -54,8 +54,8 @@ xmb2 nmid nmid vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.5 ad=0.48 as=0.48 pd=3
 xmt tail nh vss vss sky130_fd_pr__nfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; 30 uA, short so nbias dips little at turn-on
 xmi1 mir c1 tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt for tail headroom, area for offset
 xmi2 gn vmid tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as xmi1
-xml1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; wide so xml2 stays saturated when hot, area for offset
-xml2 gp mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; same as xml1
+xml1 mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; wide so xml2 stays saturated at 125 C and 1.71 V, area for offset
+xml2 gp mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=3 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; same as xml1
 
 * class-AB control
 xmfn gp vbn gn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 7.5 uA, half the stage current
@@ -69,7 +69,7 @@ xcc gp zc sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5 ; 6.4 pF, 30 uA tail gives 4.
 xrz zc bout vss sky130_fd_pr__res_high_po w=1 l=12 ; about 4 kOhm, phase margin 67 deg or more
 
 * hold switch
-xmsw bout hold_on c1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 300 Ohm at vmid, so xmop stays saturated near the end of a slew
+xmsw bout hold_on c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low Vt, else it nearly turns off at vmid with ss at -40 C and 1.71 V
 
 * off state
 * bout is parked at vdd, which keeps xmsw reverse biased for c1 from 0.3 to 1.5 V.

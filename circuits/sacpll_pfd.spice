@@ -59,13 +59,13 @@ xflopd vdd vss div rst stated sacpll_pfd_flop
 
 * reset path, en low holds rst high
 * The long-channel inverter sets the up/dn overlap. With the pump as load the digital
-* bench puts it at 161 ps (fast) to 279 ps (slow) on the schematic.
+* bench puts it at 163 ps (fast) to 281 ps (slow transistors at -40 C) on the schematic.
 xnr1 both stateu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xnr2 both stated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xpr1 kr stateu vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
 xpr2 both stated kr vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series
-xnd1 d1 both vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.39 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trimmed by L for the overlap
-xpd1 d1 both vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.39 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ trimmed by L for the overlap
+xnd1 d1 both vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low Vt and long, so the overlap spreads less over the corners
+xpd1 d1 both vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ its gate load on both sets part of the delay
 xnn1 rst d1 kn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xnn2 kn en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xpn1 rst d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives four reset gates

@@ -1,0 +1,181 @@
+# Block benches at the crossings
+
+The pump, bias and digital benches were run once at each of the
+specification's four crossings on 2026-12-20, and at the three corners for
+comparison. Every block is its transistor schematic with the estimated wire
+loads of the benches; nothing is extracted. The runs used ngspice-45 through
+`signoff sim`, one run at a time, on the working tree of commit c016054 with
+two block changes in place: the hold buffer's 48/3 mirror and low-Vt hold
+switch in `sacpll_bias`, and the detector's low-Vt delay inverter in
+`sacpll_pfd` (both described in `doc/design_failures.rst`). Every figure below
+comes from that tree. The bias and pump benches include the loop filter, here
+R1 = 12.5 kOhm and C1 = 83.2 pF as last sized by `python -m model.design`.
+
+The vco bench's crossings are recorded by its own run and will be added to
+this file.
+
+## Crossings
+
+| Name | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors | Options of `signoff sim` |
+|---|---|---|---|---|---|
+| slow, cold | ss | 1.71 | -40 | high | `--corner slow --at temp=-40` |
+| fast, hot, low supply | ff | 1.71 | 125 | low | `--corner fast --at temp=125 --at vdd=1.71` |
+| slow, low passives | ss | 1.71 | 125 | low | `--corner slow_rc_low` |
+| fast, high passives | ff | 1.89 | -40 | high | `--corner fast_rc_high` |
+
+The passives crossings have no option of their own. `--at` sets vdd, temp or
+a deck parameter, so `signoff sim signoff/sacpll.toml bias --corner slow --at
+res=low` stopped with "SIGNOFF ERROR: the deck of bench bias never uses {res},
+which this row or its corners set". The corners come from the locked limits
+file, and a corner added to `signoff/sacpll.toml` would run every row there,
+the loop included. We therefore ran every bench through a scratch
+configuration outside the repository, `build/work/blocks/crossings.toml`,
+which includes the project's configuration and adds the two corners below.
+`signoff validate` accepts it, and the run decks then include the kit's
+`res_low__cap_low` and `res_high__cap_high` files.
+
+```toml
+include = "signoff/sacpll.toml"
+
+[[corner]]
+name = "slow_rc_low"
+process = "ss"
+vdd = 1.71
+temp = 125
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "fast_rc_high"
+process = "ff"
+vdd = 1.89
+temp = -40
+res = "high"
+cap = "high"
+```
+
+Each run was `signoff sim build/work/blocks/crossings.toml BENCH` with the
+options above, or with `--corner typical`, `slow` or `fast`. The pump and
+digital runs added `--samples 0`, which leaves out the pump's mismatch
+samples. A row's `at` can set temperature and supply but not the passives, so
+only the first two crossings can be kept as rows. The project's own
+configuration gave the same figures for the rows at the three corners
+(`signoff sim signoff/sacpll.toml bias --corner typical,slow,fast -j 1`, and
+the same for digital), every row met.
+
+## Results
+
+Columns are the three corners and then the four crossings (slow, cold; fast,
+hot, low supply; slow, low passives; fast, high passives). The benches'
+intermediate measures (edge times, levels) are left out and can be found in
+each run's log.
+
+### Bias bench
+
+| Figure | typical | slow | fast | slow, cold | fast, hot, 1.71 V | slow, low RC | fast, high RC |
+|---|---|---|---|---|---|---|---|
+| startup_us | 0.2062 | 0.2112 | 0.19 | 0.2212 | 0.1812 | 0.1632 | 0.2081 |
+| startup_vdd_us | 0.1195 | 0.0872 | 0.1045 | 0.1395 | 0.08705 | 0.1265 | 0.1215 |
+| ibias_cp_ua | 9.959 | 10.47 | 10.18 | 7.125 | 14.56 | 14.95 | 7.189 |
+| ibias_vco_ua | 9.959 | 10.47 | 10.18 | 7.125 | 14.56 | 14.95 | 7.189 |
+| vmid_v | 0.8459 | 0.8038 | 0.888 | 0.8034 | 0.8039 | 0.8042 | 0.8878 |
+| power_mw | 0.08109 | 0.07856 | 0.08924 | 0.05636 | 0.1096 | 0.1114 | 0.06402 |
+| hold_slew_up_us | 0.4093 | 0.5202 | 0.3235 | 0.5508 | 0.3523 | 0.3321 | 0.5085 |
+| hold_slew_dn_us | 0.2154 | 0.4035 | 0.2235 | 0.4275 | 0.1775 | 0.2835 | 0.3985 |
+| hold_current_up_ua | 2061 | 1525 | 2922 | 1279 | 2038 | 1519 | 2850 |
+| hold_current_dn_ua | 1197 | 902.1 | 1731 | 763.5 | 1190 | 1056 | 1543 |
+| hold_error_mv | 1.729 | 1.748 | 1.914 | 1.02 | 1.191 | 1.234 | 2.251 |
+
+The beta multiplier gives 7.1 to 15.0 uA over the crossings, against 10.0 to
+10.5 uA at the corners, so the pump's current at a fixed code moves by 0.72
+to 1.50 times the typical value with it. The pump bench below feeds the pump
+an ideal 10 uA and does not show this.
+
+The longest hold slew is 0.551 us (slow, cold, c1 from 0 V), which includes
+settling to 5 mV of vmid. Before the hold buffer was changed, the same benches
+read a hold error of 6.0 mV with fast transistors at 125 C and 1.71 V, and a
+slew of 0.888 us slow and cold (with the earlier filter, 13.6 kOhm and
+77.1 pF).
+
+### Digital bench
+
+| Figure | typical | slow | fast | slow, cold | fast, hot, 1.71 V | slow, low RC | fast, high RC |
+|---|---|---|---|---|---|---|---|
+| reset_ps | 199.3 | 251.8 | 163.4 | 280.6 | 184.3 | 251.8 | 163.4 |
+| skew_ps | 11.37 | 12.45 | 11.5 | 16.58 | 13.07 | 12.46 | 11.5 |
+| updn_ps | 5.174 | 10.5 | 3.626 | 0.6201 | 13.79 | 10.49 | 3.63 |
+| overlap_peak_pct | 100.7 | 100.4 | 101 | 101.2 | 100.1 | 100.4 | 101 |
+| up_lead100_ps | 314.9 | 365.8 | 273.1 | 403.1 | 293.6 | 365.8 | 273.1 |
+| up_lead1000_ps | 1220 | 1282 | 1175 | 1310 | 1200 | 1282 | 1175 |
+| dn_lead1000_ps | 1243 | 1315 | 1192 | 1330 | 1233 | 1315 | 1192 |
+| forced_on_v | 1.8 | 1.71 | 1.89 | 1.71 | 1.71 | 1.71 | 1.89 |
+| forced_off_v | 3.05e-06 | 1.998e-05 | 2.593e-06 | 7.645e-07 | 0.0001985 | 1.795e-05 | 2.71e-06 |
+| pfd_power_mw | 0.03265 | 0.03052 | 0.03578 | 0.0278 | 0.03666 | 0.03052 | 0.03578 |
+| div_ratio_hi | 25 | 25 | 25 | 25 | 25 | 25 | 25 |
+| div4_ratio_hi | 4.167 | 4.167 | 4.167 | 4.167 | 4.167 | 4.167 | 4.167 |
+| div_ratio_lo | 25 | 25 | 25 | 25 | 25 | 25 | 25 |
+| div4_ratio_lo | 4.167 | 4.167 | 4.167 | 4.167 | 4.167 | 4.167 | 4.167 |
+| div_power_mw | 0.4609 | 0.4289 | 0.4995 | 0.4003 | 0.4366 | 0.4289 | 0.4995 |
+| rise_ps | 63.28 | 75.18 | 52.76 | 81.42 | 62.38 | 75.18 | 52.76 |
+| fall_ps | 58.2 | 76.09 | 43.25 | 62.87 | 65.85 | 76.09 | 43.25 |
+| duty_pct | 51.5 | 51.49 | 51.29 | 51.9 | 51.52 | 51.49 | 51.29 |
+| duty_in_pct | 50.38 | 50.26 | 50.46 | 50.64 | 50.24 | 50.26 | 50.46 |
+| buf_power_mw | 2.529 | 2.316 | 2.758 | 2.249 | 2.342 | 2.316 | 2.758 |
+
+The reset pulse is shortest at the fast corner (163.4 ps, 9 % above the
+150 ps floor) and longest slow and cold (280.6 ps, 6 % under the 300 ps
+ceiling). Before the detector's delay inverter was changed, a deck of the
+detector and pump alone read 161.8 ps fast and 293.7 ps slow and cold.
+
+### Pump bench
+
+| Figure | typical | slow | fast | slow, cold | fast, hot, 1.71 V | slow, low RC | fast, high RC |
+|---|---|---|---|---|---|---|---|
+| mismatch16_pct | 0.1391 | 0.1394 | 0.1644 | 0.07184 | 0.2047 | 0.1394 | 0.1644 |
+| iup16_ua | 20.55 | 20.71 | 20.52 | 19.55 | 20.92 | 20.71 | 20.52 |
+| idn16_ua | 20.58 | 20.74 | 20.55 | 19.55 | 20.97 | 20.74 | 20.55 |
+| mismatch30_pct | 0.08281 | 0.08343 | 0.1019 | 0.1134 | 0.1276 | 0.08343 | 0.1019 |
+| iup30_ua | 38.33 | 38.66 | 38.3 | 36.37 | 39.1 | 38.66 | 38.3 |
+| idn30_ua | 38.36 | 38.69 | 38.33 | 36.38 | 39.15 | 38.69 | 38.33 |
+| mismatch127_pct | 0.0994 | 0.118 | 0.116 | 0.2654 | 0.09284 | 0.118 | 0.116 |
+| iup127_ua | 158.1 | 159.7 | 157.8 | 149.8 | 161.2 | 159.7 | 157.8 |
+| idn127_ua | 158.2 | 159.7 | 157.8 | 149.8 | 161.3 | 159.7 | 157.8 |
+| icp30_ua | 38.33 | 38.66 | 38.3 | 36.37 | 39.1 | 38.66 | 38.3 |
+| mismatch_pct | 0.1391 | 0.1394 | 0.1644 | 0.2654 | 0.2047 | 0.1394 | 0.1644 |
+
+The digital and pump benches read the same at the passives crossings as at
+the transistor corner they share, to within rounding, because neither has a
+kit resistor or capacitor that sets a measured figure.
+
+## Against the budgets
+
+Every block budget that is a row of `signoff/sacpll.toml` is met at every
+corner and crossing above, as is the pump's 3 % mismatch. The hold error at
+125 C and 1.71 V is kept as the row `hold_error_hot_low`, which runs the
+bias bench at that temperature and supply at each corner.
+
+| Row | Limit | Worst over corners and crossings | Where |
+|---|---|---|---|
+| pfd_reset | 150 to 300 ps | 163.4 and 280.6 | fast; slow, cold |
+| pfd_skew | at most 20 ps | 16.58 | slow, cold |
+| buf_rise, buf_fall | at most 100 ps | 81.42 | slow, cold |
+| buf_duty | 45 to 55 % | 51.9 | slow, cold |
+| bias_startup, bias_startup_high | at most 1 us | 0.2212 | slow, cold |
+| hold_current_up, hold_current_down | at least 250 uA | 763.5 | slow, cold |
+| hold_slew_up, hold_slew_down | at most 1 us | 0.5508 | slow, cold |
+| hold_error, hold_error_hot_low | at most 5 mV | 2.251 | fast, high passives |
+| pump_mismatch | at most 3 % | 0.2654 | slow, cold |
+
+## Run times
+
+User CPU of each `signoff sim` call, ngspice included, on the 8-core machine
+while other simulations ran beside it (load average 11 to 14). Every bias
+call but the fast, hot one ran the deck twice, because the row
+`hold_error_hot_low` adds a run at 125 C and 1.71 V, so one bias run takes
+about 7.5 s.
+
+| Bench | typical | slow | fast | slow, cold | fast, hot, 1.71 V | slow, low RC | fast, high RC |
+|---|---|---|---|---|---|---|---|
+| bias (s) | 14.9 | 14.5 | 14.0 | 14.5 | 7.4 | 15.1 | 14.9 |
+| digital (s) | 330 | 361 | 351 | 356 | 380 | 417 | 334 |
+| pump (s) | 4.7 | 4.6 | 5.9 | 5.5 | 4.3 | 4.0 | 5.9 |
