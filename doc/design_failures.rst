@@ -48,6 +48,23 @@ Bias node dipped at hold turn-on
    device at the same W/L carries only 0.64 of the current. The sinks are now
    short (0.5 um) and resized, and the dip is 9 to 15 % for 0.14 us.
 
+Mirror in triode with fast transistors, hot, at 1.71 V
+   With fast transistors at 125 C and 1.71 V the bias runs at 14.6 uA and the
+   buffer's tail at 50 uA. The 32/4 mirror then needed 0.39 V of saturation
+   voltage, while xml2 had only the output PMOS's 0.38 V of gate drive across
+   it, and the hold error read 6.0 mV (bias bench at that crossing). A 48/3
+   mirror stays saturated there and reads 1.2 mV. The worst of the three
+   corners and four crossings is now 2.3 mV (fast transistors, high passives).
+
+Hold switch nearly off with slow transistors, cold
+   With slow transistors at -40 C and 1.71 V the standard-Vt hold switch had
+   0.9 V of gate drive at vmid against a threshold near 0.8 V, and carried
+   36 uA with 0.37 V across it while c1 settled. Its resistance and C1 put a
+   slow pole inside the buffer's loop, and c1 took 0.89 us to stay within
+   5 mV of vmid (bias bench at that crossing). A low-Vt switch of the same
+   size settles in 0.54 us, and the c1 leakage with the hold off stays at
+   0.22 nA at 125 C (operating point, fast and slow transistors).
+
 Charge pump
 -----------
 
@@ -122,6 +139,29 @@ Uneven step at the band2 boundary
    from a fitted curve over repeated runs, and that node's switch was narrowed
    from 9 to 4 um.
 
+Floating bank plates made the ring creep
+   With vctrl fixed at 0.806 V in band 4, the ring ran 1140 ppm faster at
+   1.5 us than at 0.3 us after en (typical, design deck with the ring alone),
+   because each open bottom plate and com were charged through their
+   switches' junctions. A minimum PMOS from each plate to its ring node, gated
+   like the plate's switch, gives every plate a level in every band. The
+   vco_drift bench now reads 1 to 15 ppm in bands 4 and 7 at the three
+   corners. The minimum-length gates load the ring far less than the long-gate
+   PMOS of an earlier attempt (0.42/2 um, about 7 fF on each ring node), which
+   slowed bands 1 to 3 by up to 10 % and took band 7 at slow down to 0.97 GHz.
+
+Starving devices in triode, gain halved when hot
+   At 125 C and 1.71 V the ring's gain fell to 0.2 of its frequency per volt
+   against 0.5 at -40 C and 1.89 V (band 7, typical transistors, design deck),
+   and the slow corner reached only 6 to 9 % over 0.55 to 1.15 V. The 10/0.6
+   and 20/0.7 um starving devices carried their current with 0.15 to 0.25 V
+   across them, so they acted as resistors and the inverters set the delay.
+   Four times the W/L at half the length keeps them in saturation. Most of the
+   floor now comes from vdd through a resistor, so it follows the resistor
+   corner as the slope does, and the bank was scaled to 0.67 for steps of 7
+   to 13 %. The slow corner still reaches only 7.4 to 9.9 % over 0.55 to
+   1.15 V (vco bench), so the lock margins rest on the smaller steps.
+
 Loop bench
 ----------
 
@@ -145,6 +185,20 @@ Per-cycle drift read as settling noise
    never passed, because the timestep alone scatters single edges by a few
    picoseconds. The bench now compares the mean of the last 20 cycles with the
    mean of 20 cycles one microsecond earlier.
+
+Transistor cycles started nine ring cycles off
+   The ten transistor cycles first took the first divided edge from the
+   start-up deck, which is preset at the fitted lock point. The cycles are
+   preset 1.6 mV lower, from the settling run, and at that preset the
+   divider's operating point holds another count, so its first edge came
+   9 ns earlier and both runs began 9 ns out of lock (typical). The bench now
+   finds the first divided edge again from the same preset before the two
+   runs.
+
+Divider delay lost in the oscillator model
+   XSPICE's d_osc ignores its rise_delay and fall_delay (a stand-alone deck
+   gave the same edge times with 1 ps and 0.5 ns). The behavioural ring and
+   divider now carry the divider's delay in a d_buffer after the oscillator.
 
 Phase detector, divider and buffer
 ----------------------------------
@@ -183,19 +237,86 @@ First-cycle measurement in the digital bench
    247 ps at -40 C against 202 ps in steady state. The bench now measures the
    fourth cycle.
 
-Ring frequency creeps after start-up
-   In lock at typical, vctrl falls by about 4 mV over 5 us and the phase
-   error keeps drifting (3.7 ps over the last microsecond at 6 us), so the
-   loop run never meets the 2 ps settling criterion. The ring alone at a fixed
-   vctrl shows the cause: in band 4 it runs at 1.0028, 1.0038 and 1.0044 GHz
-   at 0.4, 1.4 and 2.9 us after en (typical, design deck), while band 2 moves
-   a quarter as much. Band 4 leaves the largest network of bottom plates
-   floating (com and the plates behind it), whose level is set only by
-   junction rectification and leakage. Not fixed yet: the plates need a
-   defined level when their switch is open, and the ring must then be
-   checked again at every corner.
-   A first attempt held each open plate at the average of its ring node
-   through a 0.42/2 um PMOS gated by the band decode. The PMOS gates added
-   about 7 fF each to the ring nodes, bands 1 to 3 slowed by up to 10 %, and
-   band 7 at the slow corner fell to 0.97 GHz, so the vco rows failed at slow
-   and fast (vco bench). The attempt was withdrawn.
+Reset pulse near its ceiling with slow transistors, cold
+   With slow transistors at -40 C and 1.71 V the reset pulse read 294 ps
+   against the 300 ps ceiling, while the fast corner gave 162 ps (detector
+   with the pump as load, design deck). Standard-Vt devices slow down most
+   where the thresholds are highest, so the delay inverter's spread set the
+   ratio of the two. A low-Vt delay inverter with 0.6 um devices (0.84 um
+   NMOS, 0.42 um PMOS, whose gate load on the NOR output is part of the
+   delay) narrows it to 163 ps at fast and 281 ps slow and cold (digital
+   bench).
+
+Calibration logic
+-----------------
+
+Quadratic slope estimate amplified count quantisation
+   The first trim took the slope at the predicted lock point from the
+   quadratic through the three gain counts. On the committed ring tables
+   (schematic), with every pattern of one-count errors on the three counts,
+   the trimmed loop spread from 1.26 to 2.76 MHz, both ends at the slow
+   corner, where the ring's gain of about 200 MHz/V gives only 14 counts a
+   dV step in 64 cycles and the extrapolation to the lock point multiplies the
+   curvature's count error by up to four (mirror arithmetic and model loop).
+   The logic bench's pushed-count case failed at slow, at 2.76 MHz. The trim
+   now takes the count difference on the side of vmid where the lock point
+   lies, which spreads 1.57 to 2.34 MHz over the same patterns, and the case
+   passes at every corner.
+
+Lost counter toggles in the logic bench
+   The first logic bench advanced the loop model during the 1 ps it waited
+   before reading the logic's outputs, and a div4 toggle falling in that
+   picosecond was then skipped together with the next one, so the RTL read up
+   to two counts low (slow corner, band 5, gain window). The model now stays
+   1 ps behind during that wait, and every reading is within one count of the
+   ring.
+
+Jitter estimate
+---------------
+
+Kick steps fitted with one trend for the whole run
+   The ISF run's edges were first fitted by one smooth trend of the period
+   with a step at every kick, and 100 to 300 fs of residual was left against
+   steps of 2 to 5 ps (slow, band 6). Rising and falling edges drift apart
+   differently while the bias and the ring settle after enable, which one
+   shared trend cannot follow. Each step is now fitted from the few cycles on
+   either side of its own kick, with an offset for every edge train, and the
+   residual is 9 to 29 fs.
+
+Ring bias flicker sets the jitter
+   The model bench at slow estimates 59 ps of random jitter in band 6 and
+   79 ps in band 5, nearly all of it from the ring, against the
+   specification's 15 ps. The free-running ring reads -74 and -72 dBc/Hz at
+   1 MHz (figure of merit 133 and 131 dB), and its 1/f^3 region reaches past
+   20 MHz. The .noise contributions at one frozen point of the cycle
+   show why: the flicker of the ring's shared bias chain moves every stage
+   together, like noise on vctrl, and between the filter zero near 110 kHz
+   and the 2 MHz bandwidth the loop gain is too low to take it out. xnib
+   (2/1 um, mirrored nine times into xnfloor) gives 55 % of the noise
+   current, xnbias 19 %, the bias block's xmn1 10 % and xnfloor 6 %,
+   against 5 % for a starving device. Not fixed yet. In a design deck, an
+   RC low-pass of ideal parts (1 MOhm, 20 pF) between xnib and the gate of
+   xnfloor took the ring's part from 83 to 40 ps (slow, untrimmed loop gain,
+   ISF of the unchanged ring), after which xnbias gives 57 %, xnfloor 20 %
+   and a starving device 15 %, so those need more gate area as well.
+
+Model bench
+-----------
+
+Ring curve windows had not settled
+   With 2 ns of settling after each vctrl step, the ring's period still
+   moved by up to 1.1 % inside a window (typical, band 2, model bench), so
+   the curve read low after every rising step. A step from 0.74 to 0.86 V
+   in band 4 settles to 0.3 % in 3.7 ns and to 0.15 % in 4.7 ns (typical).
+   The windows now settle for 4 ns and average six periods, and the bench
+   prints the largest drift inside a window (ring_window_drift_pct, 0.09 %
+   at typical and 0.28 % at slow).
+
+Bias block slowed the ring decks
+   With the bias block in the transient, an 84 ns ring run took about 8 s
+   of CPU against 3.3 s without it, and the whole bench took 427 s of CPU
+   at typical. The ring now takes the bias block's
+   current from a source set to that block's operating point at the same
+   temperature and supply. Band 0 read the same frequencies to 0.03 %
+   (typical), and the divider's input buffer alone loads the ring within
+   0.2 % of the whole divider.
