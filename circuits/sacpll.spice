@@ -1,5 +1,5 @@
 * sacpll top level: blocks and estimated wire loads
-.subckt sacpll vdd vss ref_clk pd hold_en en force_up force_dn
+.subckt sacpll vdd vss ref_clk pd hold_en en ring_en force_up force_dn
 + band2 band1 band0 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + p3 p2 p1 p0 clk_out div div4
 
@@ -7,7 +7,7 @@ xbias vdd vss pd hold_en c1 ibias_cp ibias_vco sacpll_bias
 xpfd vdd vss ref_clk div en force_up force_dn up upb dn dnb sacpll_pfd
 xcp vdd vss up upb dn dnb trim6 trim5 trim4 trim3 trim2 trim1 trim0 ibias_cp cp sacpll_cp
 xlf cp c1 vctrl vss sacpll_lf
-xvco vdd vss vctrl band2 band1 band0 ibias_vco en vco sacpll_vco
+xvco vdd vss vctrl band2 band1 band0 ibias_vco ring_en vco sacpll_vco
 xdiv vdd vss vco p3 p2 p1 p0 div div4 sacpll_div
 xbuf vdd vss vco clk_out sacpll_buf
 
