@@ -13,14 +13,12 @@ stages=(
   "pfd_cp_bias:vco,div,buf"
   "pfd_cp_bias_div_buf:vco"
 )
-vdd=$(sed -n 's/^\.param vdd=//p' "$run/header.spice")
 pids=()
 for stage in "${stages[@]}"; do
   name=${stage%%:*}
   mkdir -p "$out/$name"
-  SIGNOFF_HEADER=$(realpath "$run/header.spice") SIGNOFF_NETLIST=$(realpath "$run/cells.spice") \
-  SIGNOFF_DIR=$(realpath "$out/$name") SIGNOFF_VDD=$vdd SIGNOFF_CORNER=$(basename "$run") \
-    .venv/bin/python -m benches.pll_bench loop --behavioural "${stage#*:}" > "$out/$name/figures.txt" 2> "$out/$name/bench.log" &
+  .venv/bin/python -m benches.pll_bench loop --full --behavioural "${stage#*:}" --run-folder "$run" --out "$out/$name" \
+    > "$out/$name/figures.txt" 2> "$out/$name/bench.log" &
   pids+=($!)
 done
 status=0

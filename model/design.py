@@ -11,6 +11,7 @@ from scipy import optimize
 
 from model.kit import high_po_length, high_po_resistance, mim_array
 from model.loop import LoopParams, bandwidth_and_peaking, is_stable, stability_margin
+from model.spice import figure_lines, figure_number
 
 TRIM_STEP = 1.25e-6
 TRIM_CODES = range(16, 128)
@@ -96,7 +97,6 @@ def evaluate(params, code):
 
 # Oscillator bench figures
 
-FIGURE = re.compile(r"([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.])")
 BAND_GAIN = re.compile(r"(?:.*\.)?kvco_b(\d+)_mhz_v$")
 BAND_CENTRE = re.compile(r"(?:.*\.)?f_b(\d+)_mid_ghz$")
 
@@ -128,10 +128,13 @@ def read_figures(path, corner="typical"):
                 raise ValueError(f"{path}:{number}: unreadable row {row!r}") from error
     else:
         # A bench log also echoes its own working measures, often more than once.
-        for line in text.splitlines():
-            for name, value in FIGURE.findall(line):
-                if BAND_GAIN.match(name) or BAND_CENTRE.match(name):
-                    add(name, float(value))
+        for name, words in figure_lines(text):
+            if BAND_GAIN.match(name) or BAND_CENTRE.match(name):
+                try:
+                    value = figure_number(name, words)
+                except ValueError as error:
+                    raise ValueError(f"{path}: {error}") from None
+                add(name, value)
     return figures
 
 

@@ -122,6 +122,71 @@ def mean_drift(times, values, window, count):
     return float(np.mean(values[-count:]) - np.mean(values[end - count:end]))
 
 
+def cycle_counts(fast_edges, divided_edges):
+    """Fast edges in each interval between successive divided edges, the later edge counted.
+
+    An edge of the fast train that coincides with a divided edge falls in the
+    interval that the divided edge closes.
+    """
+    fast = _edge_train(fast_edges, least=1)
+    divided = _edge_train(divided_edges)
+    if fast[0] > divided[0] or fast[-1] < divided[-1]:
+        raise ValueError("the fast edge train does not span the divided edges")
+    return np.diff(np.searchsorted(fast, divided, side="right"))
+
+
+def chain_delay(trains):
+    """Delay from each edge of the first train through the chain to the last train's edges.
+
+    trains lists the edge times of each stage, from the source to the output.
+    Walking back from each output edge, every stage takes its own latest edge at or
+    before the edge it caused, so a delay longer than a source period is still
+    traced to the right source edge. Output edges that reach back past the start of
+    a train are left out. Returns the delays in s, one per traced output edge.
+    """
+    if len(trains) < 2:
+        raise ValueError("a chain needs at least two edge trains")
+    trains = [_edge_train(train, least=1) for train in trains]
+    delays = []
+    for end in trains[-1]:
+        edge = end
+        for train in reversed(trains[:-1]):
+            index = np.searchsorted(train, edge, side="right") - 1
+            if index < 0:
+                break
+            edge = train[index]
+        else:
+            delays.append(end - edge)
+    if not delays:
+        raise ValueError("no output edge can be traced back to a source edge")
+    return np.array(delays)
+
+
+def transition_times(time, values, low, high):
+    """Mean rise and fall times between the levels low and high, in s.
+
+    A rise runs from the last crossing of low to the following crossing of high.
+    """
+    if not low < high:
+        raise ValueError("low must be under high")
+    rise_start = rising_edges(time, values, low)
+    rise_end = rising_edges(time, values, high)
+    fall_start = falling_edges(time, values, high)
+    fall_end = falling_edges(time, values, low)
+
+    def spans(starts, ends):
+        if starts.size == 0 or ends.size == 0:
+            raise ValueError("the waveform has no whole transition between the levels")
+        ends = ends[ends > starts[0]]
+        count = min(starts.size, ends.size)
+        widths = ends[:count] - starts[:count]
+        if count == 0 or np.any(widths <= 0):
+            raise ValueError("transitions between the levels do not pair up")
+        return float(np.mean(widths))
+
+    return spans(rise_start, rise_end), spans(fall_start, fall_end)
+
+
 def duty_cycle(time, values, threshold, start=None, stop=None, hysteresis=0.0):
     """Mean high time over period, for the whole cycles that start and end inside [start, stop]."""
     rising = rising_edges(time, values, threshold, hysteresis)

@@ -14,8 +14,17 @@ from model import measure
 RUN = Path("build/signoff/sacpll.sim.loop/spec/loop/typical")
 
 
+def run_data(run_folder):
+    """The settling run of the loop bench, or the whole transistor loop of loop --full."""
+    for name, kind in (("settling.txt", "behavioural ring and divider"), ("loop.txt", "every block on transistors")):
+        if (run_folder / name).is_file():
+            return run_folder / name, kind
+    raise FileNotFoundError(f"{run_folder} holds no settling.txt or loop.txt")
+
+
 def lock_transient(run_folder, output, vdd, label):
-    table = measure.read_wrdata(run_folder / "loop.txt")
+    data, _ = run_data(run_folder)
+    table = measure.read_wrdata(data)
     t = table["time"]
     ref_edges = measure.rising_edges(t, table["v(ref_clk)"], vdd / 2)
     div_edges = measure.rising_edges(t, table["v(div)"], vdd / 2)
@@ -52,8 +61,9 @@ def main(argv=None):
     parser.add_argument("--made-by", default="signoff sim signoff/sacpll.toml loop --corner typical",
                         help="the command whose run folder is plotted, for the title")
     args = parser.parse_args(argv)
+    _, kind = run_data(args.run)
     lock_transient(args.run, args.output, args.vdd,
-                   f"Lock from a 3 ns phase step, typical corner, schematic\nrun: {args.made_by}")
+                   f"Lock from a 3 ns phase step, typical corner, schematic, {kind}\nrun: {args.made_by}")
     return 0
 
 

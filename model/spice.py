@@ -5,13 +5,37 @@ import resource
 import subprocess
 from pathlib import Path
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S.*?)\s*$")
 ERROR = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|no such vector|could not find|cannot recover|timestep too small",
                    re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def figure_lines(text):
+    """Every "name = value" line of a log, in order, as (name, words of the value).
+
+    Names may carry a bench prefix (vco.f_low_ghz). A line with anything before
+    the name, or with no value after the equals sign, is not a figure.
+    """
+    found = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.append((match.group(1), match.group(2).split()))
+    return found
+
+
+def figure_number(name, words):
+    """The single number of a figure line; ValueError for anything else."""
+    if len(words) != 1:
+        raise ValueError(f"{name} has {len(words)} values, not one: {' '.join(words)}")
+    try:
+        return float(words[0])
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {words[0]}") from None
 
 
 def subcircuits(text):
@@ -138,12 +162,7 @@ class Ngspice:
 
     @staticmethod
     def figures(output):
-        found = {}
-        for line in output.splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                found[match.group(1)] = match.group(2).split()
-        return found
+        return dict(figure_lines(output))
 
     def figure_values(self, output, name, count):
         words = self.figures(output).get(name)

@@ -53,7 +53,7 @@ def test_phase_step_difference_equations_match_z_domain():
     assert abs(stepped[-1]) < 1e-6
 
 
-def test_frequency_ramp_leaves_no_phase_error():
+def test_phase_ramp_leaves_no_phase_error():
     ramp = 2.0 * math.pi * 1e-3 * np.arange(2000)
     error = difference_equations(LOOP, ramp)
     assert abs(error[-1]) < 1e-9 and np.max(np.abs(error)) > 1e-3

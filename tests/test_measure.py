@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (duty_cycle, falling_edges, frequency, mean_drift, mean_power, periods,
-                           phase_errors, read_wrdata, rising_edges)
+from model.measure import (chain_delay, cycle_counts, duty_cycle, falling_edges, frequency, mean_drift,
+                           mean_power, periods, phase_errors, read_wrdata, rising_edges, transition_times)
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 25e-9
@@ -218,3 +218,60 @@ def test_mean_drift_refuses_a_short_record():
         mean_drift(times, np.zeros(30), 0.0, 20)
     with pytest.raises(ValueError):
         mean_drift(times, np.r_[np.zeros(29), np.nan], 0.2e-6, 5)
+
+
+# Ring and divider edges
+
+def test_cycle_counts_between_divided_edges():
+    fast = np.arange(100) * 1e-9 + 0.3e-9
+    divided = fast[[3, 28, 53, 77]] + 0.4e-9
+    assert list(cycle_counts(fast, divided)) == [25, 25, 24]
+
+
+def test_cycle_counts_put_a_coincident_edge_in_the_closing_interval():
+    fast = np.arange(10) * 1.0
+    assert list(cycle_counts(fast, [2.0, 5.0, 7.5])) == [3, 2]
+
+
+def test_cycle_counts_refuse_a_short_fast_train():
+    with pytest.raises(ValueError, match="span"):
+        cycle_counts(np.arange(10) * 1e-9, [2e-9, 12e-9])
+    with pytest.raises(ValueError, match="at least 2"):
+        cycle_counts(np.arange(10) * 1e-9, [2e-9])
+
+
+def test_chain_delay_traces_past_a_source_period():
+    # 1 ns source, a divide-by-2 stage 150 ps after it, then an output 1.3 ns later
+    source = np.arange(40) * 1e-9 + 0.1e-9
+    middle = source[::2] + 0.15e-9
+    output = middle[1::5] + 1.3e-9
+    delays = chain_delay([source, middle, output])
+    assert delays == pytest.approx(np.full(output.size, 1.45e-9), abs=1e-18)
+
+
+def test_chain_delay_differs_from_the_nearest_source_edge():
+    source = np.arange(40) * 1e-9
+    output = source[5::10] + 1.2e-9
+    assert chain_delay([source, output]) == pytest.approx(np.full(output.size, 0.2e-9), abs=1e-18)
+    middle = source[5::10] + 0.7e-9
+    assert chain_delay([source, middle, output]) == pytest.approx(np.full(output.size, 1.2e-9), abs=1e-18)
+
+
+def test_chain_delay_refuses_untraceable_edges():
+    with pytest.raises(ValueError, match="two edge trains"):
+        chain_delay([np.arange(3.0)])
+    with pytest.raises(ValueError, match="traced"):
+        chain_delay([np.array([5.0, 6.0]), np.array([1.0, 2.0])])
+
+
+def test_transition_times_of_known_ramps():
+    rise, fall = transition_times(TIME, WAVE, 0.1 * HIGH, 0.9 * HIGH)
+    assert rise == pytest.approx(0.8 * RISE, rel=1e-6)
+    assert fall == pytest.approx(0.8 * FALL, rel=1e-6)
+
+
+def test_transition_times_refuse_bad_levels():
+    with pytest.raises(ValueError, match="under"):
+        transition_times(TIME, WAVE, 1.0, 0.5)
+    with pytest.raises(ValueError, match="no whole transition"):
+        transition_times(TIME, WAVE, 0.1, 2.5)
