@@ -1,23 +1,31 @@
-vco bench: band frequencies, gain and overlap
+vco bench: tuning curves of every band with the bias block, gain, reach and overlap
 
-* Each band gets one transient, with vctrl stepped through 0.5, 0.55, 0.846, 1.15
-* and 1.2 V. A window holds one step and the frequency is taken over five periods at
-* its end. tp bounds the band's slowest period, at 0.5 V and the slow corner.
+* Each band gets one transient with vctrl stepped through nine points (0.3, 0.5, 0.55,
+* 0.7, vmid, 1.0, 1.15, 1.2 V and vdd). The frequency is taken over five periods at the
+* end of each window. tp bounds the band's period at 0.3 and 0.5 V over the corners and
+* crossings, where slow transistors at -40 C are the slowest (the control transistor is
+* still off at 0.5 V there).
 .param bit2=0 bit1=0 bit0=0
-.param tp=2.4n
+.param tp=2.7n
+.param vmid={0.47*vdd}
 .param tw0={3n+6.5*tp} tw={1.5n+6.5*tp}
 
 * supplies, the ring on its own so that its power can be read
 vvco vdd_vco 0 {vdd}
-vload vdd 0 {vdd}
+vbias vdd_bias 0 {vdd}
 
 * control voltage
-vctl vctl_src 0 pwl(0 0.5 {tw0} 0.5 {tw0+20p} 0.55 {tw0+tw} 0.55 {tw0+tw+20p} 0.846
-+ {tw0+2*tw} 0.846 {tw0+2*tw+20p} 1.15 {tw0+3*tw} 1.15 {tw0+3*tw+20p} 1.2)
+vctl vctl_src 0 pwl(0 0.3 {tw0} 0.3 {tw0+20p} 0.5
++ {tw0+tw} 0.5 {tw0+tw+20p} 0.55 {tw0+2*tw} 0.55 {tw0+2*tw+20p} 0.7
++ {tw0+3*tw} 0.7 {tw0+3*tw+20p} {vmid} {tw0+4*tw} {vmid} {tw0+4*tw+20p} 1.0
++ {tw0+5*tw} 1.0 {tw0+5*tw+20p} 1.15 {tw0+6*tw} 1.15 {tw0+6*tw+20p} 1.2
++ {tw0+7*tw} 1.2 {tw0+7*tw+20p} {vdd})
 rctl vctl_src vctrl 1k
 
-* bias block stand-in
-ibias vdd_vco ibias 10u
+* bias block, hold off, pump input loaded as in the loop
+xbias vdd_bias 0 0 0 c1 ibias_cp ibias sacpll_bias
+vc1 c1 0 {vmid}
+xlcp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * enable and band bits
 ven en_src 0 pwl(0 0 0.2n 0 0.25n {vdd})
@@ -31,23 +39,19 @@ rb0 b0_src band0 1k
 
 xvco vdd_vco 0 vctrl band2 band1 band0 ibias en vco sacpll_vco
 
-* loads: divider at N = 25, clock buffer into 0.5 pF, top-level wire estimate
-vp3 p3 0 {vdd}
-vp2 p2 0 0
-vp1 p1 0 0
-vp0 p0 0 {vdd}
-xdiv vdd 0 vco p3 p2 p1 p0 div div4 sacpll_div
-xbuf vdd 0 vco clk_out sacpll_buf
-cclk clk_out 0 0.5p
-cwire_vco vco 0 10f
+* Divider and clock buffer inputs with the top-level wire, as one capacitor. The ring's
+* x3 sees them only through its output inverters, and the divider's edges would cost
+* most of this bench's time (vco_top runs the divider).
+cload vco 0 16f
 
 .options method=trap
 
 .control
 set num_threads=1
 setplot const
-let flo = vector(8)
-let fhi = vector(8)
+let npts = 9
+let volts = vector(9)
+let curves = vector(72)
 let fails = 0
 
 * band loop
@@ -56,7 +60,8 @@ while band < 8
   let b2 = floor(band/4)
   let b1 = floor(band/2) - 2*b2
   let b0 = band - 2*floor(band/2)
-  let tpb = 2.4e-9/(1.14^band)
+  let tpb = 2.7e-9/(1.1^band)
+  let tstep = tpb/100
   alterparam bit2 = $&b2
   alterparam bit1 = $&b1
   alterparam bit0 = $&b0
@@ -64,60 +69,99 @@ while band < 8
   reset
   let tw0 = 3e-9 + 6.5*tpb
   let tw = 1.5e-9 + 6.5*tpb
-  let tstop = tw0 + 4*tw
-  tran 9p $&tstop 0 9p
+  let tstop = tw0 + 8*tw
+  tran $&tstep $&tstop 0 $&tstep
 
   * five periods at the end of each window; a miss counts as a failure
-  let f = vector(5)
-  let step = 0
-  while step < 5
-    let tend = tw0 + step*tw
+  let point = 0
+  while point < npts
+    let tend = tw0 + point*tw
     let tbeg = tend - 6*tpb
     let ta = 0
     let tb = 0
     meas tran ta when v(vco)=0.9 rise=1 td=$&tbeg
     meas tran tb when v(vco)=0.9 rise=6 td=$&tbeg
-    if tb > tend or ta <= 0
+    if tb > tend or ta <= 0 or tb <= ta
       let fails = fails + 1
     end
-    let f[step] = 5/(tb - ta)/1e9
-    let step = step + 1
+    let vpoint = 0
+    meas tran vpoint find v(vctrl) at=$&tb
+    let volts[point] = vpoint
+    let slot = 8*point + band
+    let curves[slot] = 5/(tb - ta)/1e9
+    let point = point + 1
   end
 
   * ring power at vmid
-  let tmid0 = tw0 + tw
-  let tmid1 = tw0 + 2*tw
+  let tmid0 = tw0 + 3*tw
+  let tmid1 = tw0 + 4*tw
   let ivco = 0
   let vsupply = 0
   meas tran ivco avg i(vvco) from=$&tmid0 to=$&tmid1
   meas tran vsupply avg v(vdd_vco) from=$&tmid0 to=$&tmid1
-  if vsupply <= 0
-    let fails = fails + 1
-  end
   let pwr = -ivco*vsupply*1e3
-
-  let flo[band] = f[0]
-  let fhi[band] = f[4]
-  let lo = f[1]
-  let mid = f[2]
-  let hi = f[3]
-  let kv = (f[3] - f[1])/0.6*1e3
   set bs = "$&band"
-  echo f_b{$bs}_lo_ghz = $&lo
-  echo f_b{$bs}_mid_ghz = $&mid
-  echo f_b{$bs}_hi_ghz = $&hi
-  echo kvco_b{$bs}_mhz_v = $&kv
   echo pwr_b{$bs}_mw = $&pwr
   let band = band + 1
 end
 
-* coverage and the least overlap of neighbours, over 0.5 to 1.2 V
-setplot const
+* curves, then the figures of each band
+let point = 0
+while point < npts
+  set ps = "$&point"
+  let vp = volts[point]
+  echo vctrl_p{$ps}_v = $&vp
+  let point = point + 1
+end
+let flo = vector(8)
+let fhi = vector(8)
+let fmid = vector(8)
+let band = 0
+while band < 8
+  set bs = "$&band"
+  let point = 0
+  while point < npts
+    set ps = "$&point"
+    let slot = 8*point + band
+    let fp = curves[slot]
+    echo f_b{$bs}_p{$ps}_ghz = $&fp
+    let point = point + 1
+  end
+  let slot = 8 + band
+  let f05 = curves[slot]
+  let slot = 16 + band
+  let lo = curves[slot]
+  let slot = 32 + band
+  let mid = curves[slot]
+  let slot = 48 + band
+  let hi = curves[slot]
+  let slot = 56 + band
+  let f12 = curves[slot]
+  let kv = (hi - lo)/0.6*1e3
+  let reach = 100*(hi/mid - 1)
+  let reachdn = 100*(1 - lo/mid)
+  if reachdn < reach
+    let reach = reachdn
+  end
+  let flo[band] = f05
+  let fhi[band] = f12
+  let fmid[band] = mid
+  echo f_b{$bs}_lo_ghz = $&lo
+  echo f_b{$bs}_mid_ghz = $&mid
+  echo f_b{$bs}_hi_ghz = $&hi
+  echo kvco_b{$bs}_mhz_v = $&kv
+  echo reach_b{$bs}_pct = $&reach
+  let band = band + 1
+end
+
+* coverage, steps and the least overlap of neighbours, over 0.5 to 1.2 V
 let fl = vecmin(flo)
 let fh = vecmax(fhi)
 let ov = 100
+let stepmax = 0
 let band = 0
 while band < 7
+  set bs = "$&band"
   let overlap = fhi[band] - flo[band+1]
   let narrow = fhi[band] - flo[band]
   let upper = fhi[band+1] - flo[band+1]
@@ -127,6 +171,11 @@ while band < 7
   let share = 100*overlap/narrow
   if share < ov
     let ov = share
+  end
+  let bandstep = 100*(fmid[band+1]/fmid[band] - 1)
+  echo step_b{$bs}_pct = $&bandstep
+  if bandstep > stepmax
+    let stepmax = bandstep
   end
   let band = band + 1
 end
@@ -141,6 +190,7 @@ echo meas_failures = $&fails
 echo f_low_ghz = $&fl
 echo f_high_ghz = $&fh
 echo overlap_pct = $&ov
+echo step_max_pct = $&stepmax
 .endc
 
 .end

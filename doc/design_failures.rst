@@ -162,6 +162,24 @@ Starving devices in triode, gain halved when hot
    to 13 %. The slow corner still reaches only 7.4 to 9.9 % over 0.55 to
    1.15 V (vco bench), so the lock margins rest on the smaller steps.
 
+Larger bias devices broke the ring or moved its corners
+   To cut the bias chain's flicker noise, we first gave the starving devices
+   and their diodes twice the width and length. At slow and fast the ring
+   then fell into its small-swing mode at 1.9 to 4 GHz (vco deck, design
+   copy), as it did with wide starving drains before. Doubling only the
+   diodes' length moved the stage current by 27 % at slow, and one diode of
+   twice the width at the same length moved it by -3 % at slow and +2 % at
+   fast (design deck). That shifted the slow curves by 1.6 %, so N = 27
+   picked band 7 hot and could not come down cold, and the slow band-drift
+   margin fell to -0.49 V (model bench). A 1:2 mirror built from two
+   parallel copies of each 1:4 device left the stage current as it was and
+   took the slow jitter estimate from 79 to 68 ps for 0.3 mW more, but the
+   ring's drift after enable rose from 15 to 61 ppm at fast (band 7,
+   vco_drift bench), so the ring keeps its 1:4 mirror. An RC low-pass on
+   xnfloor's gate was left out as well: with its corner near 9 kHz it would
+   settle over about 90 us after power-up, while band search starts after a
+   2 us wait. The jitter row stays unmet (runs/jitter_attempts.md).
+
 Loop bench
 ----------
 

@@ -173,3 +173,122 @@ Second review
      - The reference-to-divider count difference accumulates while locked,
        and a difference of two clears locked.
      - ``lock_accumulate``
+
+Review after the first loop
+---------------------------
+
+This review read every netlist, the benches and the loop records, ran the
+sign-off again on a clean clone, and simulated three cases of its own (the
+ring and bias alone at a fixed vctrl, and the divider at the ring's top
+speed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Band 4 at a fixed vctrl of 0.806 V (typical) runs at 1002.27 MHz at
+       0.2 us and 1004.29 MHz at 2.85 us, because the bottom plates of the
+       open bank capacitors float and charge through the switch junction.
+       The loop tracks the ramp with about 40 ps of standing phase error and
+       never settles.
+     - serious
+     - A minimum PMOS from each bottom plate and com to its ring node, gated
+       like the plate's switch, gives every plate a level in every band. The
+       ring alone drifts 1 to 15 ppm from 0.3 to 1.5 us.
+     - ``vco_drift`` row (vco bench, every corner)
+   * - 18
+     - At slow the ring's gain at lock is 226 MHz/V and a band reaches only
+       +-6 to 9 %, so the slow loop locks at 0.570 V, 70 mV from the pump's
+       compliance edge, and a few percent of drift after calibration takes
+       it out of range.
+     - serious
+     - Starving devices resized to stay saturated when hot, most of the
+       current floor from vdd through a resistor, band steps of 7 to 13 %.
+       The picked band's lock point is at least 0.13 V inside 0.5 to 1.2 V
+       for every N at every corner. The band-drift case is met at typical and
+       slow and missed at fast by 14 mV (pending ``sacpll:spec:band_drift``).
+     - ``band_drift`` row (model bench, every corner); vco rows
+   * - 19
+     - The whole loop on transistors takes 24 to 32.5 minutes a corner, and
+       on a slower machine it timed out at 40 minutes with 3.0 to 3.5 us run.
+     - serious
+     - The loop bench takes the two-run form: a settling run with the ring
+       and divider as one behavioural block at the divided rate, and ten
+       reference cycles on transistors started in lock, leading and
+       lagging. The whole transistor run is ``make loop-full``.
+     - loop bench; runs/loop_typical.md; runs/loop_full.md
+   * - 20
+     - Cutting the gain windows to 24 cycles makes the slope read 21 % low
+       at the largest band offset, past the +23 % edge of the loop gain.
+     - serious
+     - Recount and gain windows stay at 64 cycles; only the start-up wait
+       and the band-search windows are shortened.
+     - logic bench (worst count pattern at the largest band offset, each
+       corner); ``logic_bench`` row
+   * - 21
+     - A drawn pump may not reach the loop's benches, which would keep
+       simulating its schematic under an "extracted" label.
+     - serious
+     - After the pump is drawn, the run folder is checked for the netlist
+       the benches received, and the loop bench refuses a pump with no
+       parasitics.
+     - ``pump_layout``
+   * - 22
+     - With the reference stopped, en, STATUS and the sequencer are frozen
+       in the stopped domain, so the pump keeps pulling c1 down.
+     - serious
+     - The watchdog in the divider's clock pulls the PFD's en low
+       asynchronously, sets ref_lost on a pin, and the loop resumes without
+       recalibration.
+     - logic bench, stopped-reference case
+   * - 23
+     - A 10-bit synchronous counter on div4 at 605 MHz (fast, band 7,
+       vctrl at vdd) cannot close timing at the slow library corner.
+     - serious
+     - A ripple prescaler ahead of a synchronous count, read after the
+       window closes, so no resolution is lost (doc/logic.rst).
+     - ``flow`` (routing and slack rows)
+   * - 24
+     - The second work package held more than one working session.
+     - serious
+     - The spur bench and dead-zone check move with the drawn pump, and the
+       recorded whole-transistor run with the sweeps.
+     - ``spur_bench``, ``sweep_n``, ``sweep_mismatch``
+   * - 25
+     - The divider was checked at 2.0 GHz only, while the ring reaches
+       2.42 GHz at fast in band 7 with vctrl at vdd.
+     - moderate
+     - The vco bench counts the divider at the ring's top speed.
+     - ``divider_top`` row (vco bench, every corner)
+   * - 26
+     - The PFD's reset pulse is 161 ps at fast against a 150 ps floor.
+     - moderate
+     - A low-Vt delay inverter with 0.6 um devices gives 163 ps at fast and
+       252 ps at slow, 281 ps with slow transistors cold.
+     - ``pfd_reset`` row (digital bench, every corner); the dead-zone row
+       comes with the spur bench (``spur_bench``)
+   * - 27
+     - The loop bench lived in the model package, two functions parsed
+       "name = number" lines, and a test named for a frequency ramp applied
+       a phase ramp.
+     - moderate
+     - The bench script is in benches/, one reader serves both, and the test
+       is named for what it applies.
+     - tests
+   * - 28
+     - The bias and digital benches never ran in CI, and the pump bench's
+       ideal 10 uA bias hides the 0.71 to 1.5 times spread of the pump's
+       current with the bias block.
+     - moderate
+     - The block budgets are rows at every corner, and the model bench takes
+       the pump's current by code with the bias block in place.
+     - pfd_reset, pfd_skew, buf_rise, buf_fall, buf_duty, bias_startup,
+       hold_current, hold_slew and hold_error rows, hold_error_hot_low at
+       125 C and 1.71 V; the model bench's pump current by code;
+       runs/crossings.md

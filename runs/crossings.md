@@ -11,8 +11,10 @@ switch in `sacpll_bias`, and the detector's low-Vt delay inverter in
 comes from that tree. The bias and pump benches include the loop filter, here
 R1 = 12.5 kOhm and C1 = 83.2 pF as last sized by `python -m model.design`.
 
-The vco bench's crossings are recorded by its own run and will be added to
-this file.
+The ring's crossings were run separately, on the ring as redesigned the same
+evening, and are in the section "Ring" below. The digital bench held the
+divider then; the divider now has a deck of its own, and the detector and
+buffer figures below come from the earlier, combined deck.
 
 ## Crossings
 
@@ -146,6 +148,26 @@ detector and pump alone read 161.8 ps fast and 293.7 ps slow and cold.
 The digital and pump benches read the same at the passives crossings as at
 the transistor corner they share, to within rounding, because neither has a
 kit resistor or capacitor that sets a measured figure.
+
+## Ring
+
+The vco, vco_drift and vco_top benches at the same crossings, on the ring of
+2026-12-20 22:28 UTC (schematic, `signoff sim` with the options above). `--at`
+cannot set the passives, so for the two passives crossings the decks that
+signoff wrote at the slow and fast corners were run again by hand with the
+kit's resistor and capacitor model files of the other corner.
+
+| Crossing | vco_low (GHz, max 0.8) | vco_high (GHz, min 1.08) | overlap (%, min 10) | drift (ppm, max 50) | divider error (max 0.01) | top frequency (GHz) |
+|---|---|---|---|---|---|---|
+| slow, cold | 0.431 | 1.301 | 57.3 | 4.8 | 0 | 1.497 |
+| fast, hot, low supply | 0.804 (unmet) | 1.680 | 66.3 | 20.2 | 0 | 1.757 |
+| slow, low passives | 0.749 | 1.456 | 57.2 | 3.6 | 0 | 1.478 |
+| fast, high passives | 0.393 | 1.424 | 70.7 | 10.7 | 0 | 1.877 |
+
+With fast transistors at 125 C and 1.71 V the lowest band no longer comes
+down to 0.8 GHz at 0.5 V (0.804 GHz). The low bands at ff run 15 to 28 %
+faster hot, which is also what fails the band-drift row at fast. It stays on
+the pending list (`vco_crossing_ff_hot`).
 
 ## Against the budgets
 
