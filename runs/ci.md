@@ -34,3 +34,7 @@ fault, against the 90-minute budget. On a 2-core machine twice as slow, with
 one bench a core, that is about 60 minutes of wall time for the sign-off. The
 longest single run is the loop bench at fast (535 s), and every bench's limit
 is at least three times its longest run here.
+
+A second `.ci/run`, on a clean clone of commit c88debd (only the README and
+these records changed since fb169a4), exited 0 after 997 s with the same
+verdicts and the same figures; its spec check took 793 s.
