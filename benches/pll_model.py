@@ -347,12 +347,12 @@ def acquisition_runs(curve, pump, loop_filter, vstart, timing=calibration.TIMING
     return runs
 
 
-def jitter(corner, deck, sim, loop, band, vlock):
+def jitter(corner, deck, sim, loop, band, vlock, code):
     try:
         from benches.pll_noise import jitter_figures
     except ImportError as error:
         raise SimulationError(f"the noise estimate (benches/pll_noise.py) cannot be imported: {error}")
-    figures = jitter_figures(corner, deck, sim, loop, band, vlock)
+    figures = jitter_figures(corner, deck, sim, loop, band, vlock, code)
     if "jitter_ps" not in figures:
         raise SimulationError("the noise estimate returned no jitter_ps")
     return figures
@@ -515,7 +515,7 @@ def model_main(args):
         report("lock_time_us", (before + acquired) * 1e6, 3)
 
     if corner.name == "slow":
-        for key, value in jitter(corner, deck, sim, loop, band, vlock).items():
+        for key, value in jitter(corner, deck, sim, loop, band, vlock, trim.code).items():
             report(key, float(value), 3)
         lap("jitter estimate")
 

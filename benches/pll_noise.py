@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from benches.pll_bench import FREF, LOAD, TRIM_CODE, bits, pump_current
+from benches.pll_bench import FREF, LOAD, bits
 from model import measure
 from model import noise
 from model.spice import SimulationError
@@ -25,7 +25,7 @@ LINEARITY_LIMIT = 0.15
 KICK_LIMIT = 0.03
 # The frozen points read the ring's gain 14 to 32 % high at slow. A wrong node, sign or
 # ISF scale shows as a factor of 2 or more.
-KVCO_CHECK = (2 / 3, 1.5)
+KVCO_CHECK = (0.7, 1.4)
 
 # Frozen-cycle noise
 CYCLE_POINTS = 24
@@ -250,15 +250,6 @@ def noise_frequencies(sim, output):
 
 # Pump, filter, divider and PFD
 
-def trim_code(corner, deck, sim, loop, vlock):
-    """Trim code whose current is nearest the loop's, from the current at the nominal code."""
-    up, down = pump_current(corner, deck, sim, vlock)
-    unit = 0.5 * (up + down) / TRIM_CODE
-    if not unit > 0:
-        raise SimulationError(f"the pump gives no current at code {TRIM_CODE}")
-    return int(np.clip(round(loop.icp / unit), 16, 127)), unit
-
-
 def pump_noise(corner, deck, sim, vlock, code):
     """Noise current into cp held at vlock, idle and with both switches on."""
     lines = deck.preamble("pump noise", ["sacpll_bias", "sacpll_cp"])
@@ -365,8 +356,10 @@ def pump_on_time(corner, deck, sim, vlock, code):
 
 # Loop
 
-def jitter_figures(corner, deck, sim, loop, band, vlock):
+def jitter_figures(corner, deck, sim, loop, band, vlock, code):
     """Random jitter from 10 kHz to 20 MHz at this corner, a model estimate, with its parts by source.
+
+    code is the pump's trim code, the one that calibration chose for loop.
 
     Writes the phase noise by source to phase_noise.csv in the corner's folder.
     """
@@ -403,7 +396,6 @@ def jitter_figures(corner, deck, sim, loop, band, vlock):
     fom = noise.figure_of_merit(pn_1mhz, 1.0 / ring["period"], PN_OFFSET, ring["power"])
 
     # pump, filter and divider
-    code, unit = trim_code(corner, deck, sim, loop, vlock)
     pump_frequencies, idle, both_on = pump_noise(corner, deck, sim, vlock, code)
     on_time = pump_on_time(corner, deck, sim, vlock, code)
     # In lock both branches drive cp only during the reset overlap, so their noise
@@ -448,7 +440,7 @@ def jitter_figures(corner, deck, sim, loop, band, vlock):
                      + ", Gamma_dc " + " ".join(f"{g:.3f}" for g in gammas[:, 1])
                      + f", node C {' '.join(f'{c * 1e15:.1f}' for c in node_capacitance)} fF"
                      + f", edge fit residual {ring['residual'] * 1e15:.1f} fs"
-                     + f", pump unit {unit * 1e9:.1f} nA, divider C {divider['capacitance'] * 1e15:.1f} fF"
+                     + f", pump code {code}, divider C {divider['capacitance'] * 1e15:.1f} fF"
                      + f" drive {divider['drive'] * 1e6:.0f} uA\n")
     return figures
 
