@@ -38,3 +38,7 @@ is at least three times its longest run here.
 A second `.ci/run`, on a clean clone of commit c88debd (only the README and
 these records changed since fb169a4), exited 0 after 997 s with the same
 verdicts and the same figures; its spec check took 793 s.
+
+A third `.ci/run`, on a clean clone of commit fc69a9b (the jitter estimate
+takes calibration's pump code), exited 0 after 1173 s with the same verdicts;
+jitter at slow read 79.123 ps again, and the spec check took 947 s.
