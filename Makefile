@@ -34,7 +34,7 @@ LOOP_RUNS := build/loop_full/bench/spec/loop
 
 .PHONY: loop-full
 loop-full: $(VENV)/stamp
-	-signoff sim signoff/sacpll.toml loop --corner typical,slow,fast --out build/loop_full/bench
+	-signoff sim signoff/sacpll.toml loop --corner typical,slow,fast -j 3 --out build/loop_full/bench
 	@status=0; pids=""; for corner in typical slow fast; do \
 	  mkdir -p build/loop_full/$$corner; \
 	  $(PYTHON) -m benches.pll_bench loop --full --run-folder $(LOOP_RUNS)/$$corner --out build/loop_full/$$corner \
@@ -43,6 +43,11 @@ loop-full: $(VENV)/stamp
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in typical slow fast; do echo "== $$corner"; cat build/loop_full/$$corner/figures.txt; done; \
 	exit $$status
+
+# Logic through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow: $(VENV)/stamp
+	$(PYTHON) -m flow.run
 
 ring-tables: $(VENV)/stamp
 	signoff sim signoff/sacpll.toml vco --corner typical,slow,fast -j 2
@@ -59,6 +64,48 @@ plots-noise: $(VENV)/stamp
 # Calibration logic
 RTL := rtl/sacpll_sync.sv rtl/sacpll_counter.sv rtl/sacpll_watchdog.sv rtl/sacpll_trim.sv rtl/sacpll_logic.sv
 
+# Sweeps, outside CI; runs/sweep_n.md and runs/sweep_mismatch.md record them
+SWEEP_JOBS ?= 3
+SWEEP_N := build/sweep_n
+SWEEP_MISMATCH := build/sweep_mismatch
+LOOP_SEEDS := 5
+SPUR_SEEDS := 20
+
+# The model bench's own rows may fail here (band drift at fast), and the sweep still runs.
+.PHONY: sweep-n
+sweep-n: $(VENV)/stamp
+	-signoff sim signoff/sacpll.toml model --corner typical,slow,fast -j $(SWEEP_JOBS) --out $(SWEEP_N)/bench
+	@status=0; \
+	printf '%s\n' typical slow fast | xargs -P $(SWEEP_JOBS) -I CORNER sh -c \
+	  'mkdir -p $(SWEEP_N)/CORNER && $(PYTHON) -m benches.sweeps n --run-folder $(SWEEP_N)/bench/spec/model/CORNER \
+	    --out $(SWEEP_N)/CORNER > $(SWEEP_N)/CORNER/table.md 2> $(SWEEP_N)/CORNER/sweep.log' || status=1; \
+	for corner in typical slow fast; do cat $(SWEEP_N)/$$corner/sweep.log; done; \
+	$(PYTHON) -m benches.sweeps n-table $(SWEEP_N)/typical/sweep_n.csv $(SWEEP_N)/slow/sweep_n.csv \
+	  $(SWEEP_N)/fast/sweep_n.csv || status=1; \
+	exit $$status
+
+# Pump over 100 seeds, the loop's settling run over five and the spur over 20. The loop
+# and spur rows have no samples, so each seed gets the typical run's header with the
+# kit's mismatch switched on, as signoff writes a sample's.
+.PHONY: sweep-mismatch sweep-mismatch-pump sweep-mismatch-loop sweep-mismatch-spur
+sweep-mismatch: sweep-mismatch-pump sweep-mismatch-loop sweep-mismatch-spur
+
+sweep-mismatch-pump: $(VENV)/stamp
+	-signoff sim signoff/sacpll.toml pump --corner typical --samples 100 -j $(SWEEP_JOBS) --out $(SWEEP_MISMATCH)/pump
+	$(PYTHON) -m benches.sweeps samples $(SWEEP_MISMATCH)/pump/spec/values.csv pump_mismatch_samples
+
+sweep-mismatch-loop: $(VENV)/stamp
+	-signoff sim signoff/sacpll.toml loop --corner typical --out $(SWEEP_MISMATCH)/loop/bench
+	$(PYTHON) -m benches.sweeps seeds --run-folder $(SWEEP_MISMATCH)/loop/bench/spec/loop/typical \
+	  --out $(SWEEP_MISMATCH)/loop --seeds $(LOOP_SEEDS) --jobs $(SWEEP_JOBS) --figure phase_error_ps \
+	  -- $(PYTHON) -m benches.pll_bench loop
+
+sweep-mismatch-spur: $(VENV)/stamp
+	-signoff sim signoff/sacpll.toml spur --corner typical --out $(SWEEP_MISMATCH)/spur/bench
+	$(PYTHON) -m benches.sweeps seeds --run-folder $(SWEEP_MISMATCH)/spur/bench/spec/spur/typical \
+	  --out $(SWEEP_MISMATCH)/spur --seeds $(SPUR_SEEDS) --jobs $(SWEEP_JOBS) --figure spur_dbc \
+	  -- $(PYTHON) -m benches.pll_spur
+
 .PHONY: lint logic-bench reset-test
 
 lint:
@@ -73,6 +120,20 @@ reset-test:
 	mkdir -p build/reset
 	iverilog -g2012 -o build/reset/tb_reset $(RTL) benches/reset/tb_reset.sv
 	vvp -n build/reset/tb_reset
+
+# Pump layout (build/gds/sacpll_cp.gds), its picture, and the extracted netlist
+# with its fingers joined that signoff/sacpll.toml simulates
+.PHONY: layout plots-layout layout-netlist
+
+layout: $(VENV)/stamp
+	$(PYTHON) layout/sacpll_cp.py
+
+plots-layout: layout
+	$(PYTHON) layout/plot_layout.py
+
+layout-netlist: layout
+	signoff extract signoff/sacpll_cp.toml sacpll_cp
+	$(PYTHON) layout/merge_fingers.py build/extracted/sacpll_cp.spice build/extracted/sacpll_cp.merged.spice
 
 clean:
 	rm -rf build

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, optimize
 
+from benches import netlist_check
 from model import measure
 from model.spice import Ngspice, SimulationError, device_lines, subcircuits
 
@@ -60,7 +61,8 @@ class Corner:
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set; run this bench through signoff")
         self.vmid = 0.47 * self.vdd
-        self.cells = subcircuits(self.netlist.read_text())
+        self.text = netlist_check.read_netlist(self.netlist)
+        self.cells = subcircuits(self.text)
         absent = [name for name in BLOCKS if name not in self.cells]
         if absent:
             raise SimulationError(f"the netlist lacks {', '.join(absent)}")
@@ -620,7 +622,10 @@ def step_error(result, params, freq_error0):
 
 
 def blocks(corner, sim):
-    """Ring curve, pump current and filter of this corner."""
+    """Pump netlist, ring curve, pump current and filter of this corner."""
+    pump_caps = netlist_check.require_parasitics(corner.text, "sacpll_cp")
+    sys.stderr.write(f"pump netlist: {len(pump_caps)} parasitic capacitors, "
+                     f"{sum(c[-1] for c in pump_caps) * 1e15:.1f} fF\n")
     deck = LoopDeck(corner)
     band, _, grid, freqs, _, _ = ring_curve(corner, deck, sim)
     fit = ring_fit(band, grid, freqs)
@@ -628,7 +633,7 @@ def blocks(corner, sim):
     filt = filter_values(corner, deck, sim)
     sys.stderr.write(f"band {band}, vctrl at lock {fit.vlock:.3f} V, Kvco {fit.kvco / 1e6:.0f} MHz/V, "
                      f"Icp up {icp_up * 1e6:.2f} uA down {icp_dn * 1e6:.2f} uA, filter {filt}\n")
-    return deck, fit, (icp_up, icp_dn), filt
+    return deck, fit, (icp_up, icp_dn), filt, pump_caps
 
 
 def loop_params(fit, pump, filt):
@@ -636,7 +641,9 @@ def loop_params(fit, pump, filt):
     return LoopParams(icp=0.5 * sum(pump), kvco=fit.kvco, n=N, fref=FREF, **filt)
 
 
-def print_blocks(fit, params):
+def print_blocks(fit, params, pump_caps):
+    print(f"pump_parasitic_count = {len(pump_caps)}")
+    print(f"pump_parasitic_ff = {sum(c[-1] for c in pump_caps) * 1e15:.2f}")
     print(f"band = {fit.band}")
     print(f"vctrl_lock_v = {fit.vlock:.4f}")
     print(f"kvco_mhz_v = {fit.kvco / 1e6:.1f}")
@@ -649,7 +656,7 @@ def loop_main(args):
     wall = time.time()
     corner = Corner()
     sim = Ngspice(corner.folder)
-    deck, fit, pump, filt = blocks(corner, sim)
+    deck, fit, pump, filt, pump_caps = blocks(corner, sim)
 
     # ring and divider fitted at this corner, the level from the whole loop's ring
     start = ring_divider_start(corner, deck, sim, fit.band, {"vctrl": fit.vlock, "cp": fit.vlock, "c1": fit.vlock})
@@ -690,7 +697,7 @@ def loop_main(args):
     print("Two-run form: locked needs both runs. phase_error_ps and step_error_pct come from the settling run "
           "(settling_*, behavioural ring and divider), power_mw and duty_pct from the transistor runs "
           "(transistor_*, every block on transistors).")
-    print_blocks(fit, params)
+    print_blocks(fit, params, pump_caps)
     print(f"ring_scale_pct = {(fit.scale - 1.0) * 100:.3f}")
     print(f"ring_cin_ff = {cin * 1e15:.2f}")
     print(f"divider_delay_ps = {start['delay'] * 1e12:.1f}")
@@ -728,7 +735,7 @@ def full_main(args):
     wall = time.time()
     corner = Corner()
     sim = Ngspice(corner.folder)
-    deck, fit, (icp_up, icp_dn), filt = blocks(corner, sim)
+    deck, fit, (icp_up, icp_dn), filt, pump_caps = blocks(corner, sim)
     params = loop_params(fit, (icp_up, icp_dn), filt)
     vlock = fit.vlock
 
@@ -749,7 +756,7 @@ def full_main(args):
                      f"{result['points']} time points over {result['end_time'] * 1e9:.0f} ns\n")
     print("Whole loop on transistors" + (f", behavioural {', '.join(behavioural)}" if behavioural else "")
           + ", from a 3 ns phase error.")
-    print_blocks(fit, params)
+    print_blocks(fit, params, pump_caps)
     print(f"locked = {result['locked']}")
     print(f"phase_error_ps = {result['phase_error_ps']:.2f}")
     print(f"step_error_pct = {error_pct:.2f}")

@@ -4,6 +4,8 @@ import math
 import os
 import sys
 import time
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -156,11 +158,16 @@ def window_frequencies(corner, path, windows):
 
 def run_ring(corner, deck, sim, name, schedule, bias_current, condition=None):
     sim.run("\n".join(ring_deck(corner, deck, name, schedule, bias_current, condition)), name)
+    return read_ring(corner, corner.folder, name, schedule)
+
+
+def read_ring(corner, folder, name, schedule):
+    """Each band's frequencies and the largest drift in a window, from a ring run's data files."""
     rows, drift = [], 0.0
     for index, (band, volts, windows) in enumerate(schedule):
         if len(windows) != len(volts):
             raise SimulationError(f"band {band} has {len(volts)} points but {len(windows)} windows")
-        freqs, worst = window_frequencies(corner, corner.folder / f"{name}_{index}.txt", windows)
+        freqs, worst = window_frequencies(corner, Path(folder) / f"{name}_{index}.txt", windows)
         rows.append(freqs)
         drift = max(drift, worst)
     return rows, drift
@@ -181,11 +188,18 @@ def point_windows(band, volts, reference=None):
     return tuple(float(w) for w in RING_SETTLE + RING_PERIODS * periods)
 
 
-def ring_curves(corner, deck, sim, name, condition=None, reference=None, vmid=None):
-    """Every band's curve, with vmid from the bias block unless one is given."""
+def ring_curves(corner, deck, sim, name, condition=None, reference=None, vmid=None, recorded=None):
+    """Every band's curve, with vmid from the bias block unless one is given.
+
+    With recorded, a model bench run folder, the curves are read from that
+    run's data files rather than simulated again.
+    """
     bias_current, ladder = bias_point(corner, deck, sim, f"bias_{name}", condition)
     schedule = [(band, RING_GRID, point_windows(band, RING_GRID, reference)) for band in range(calibration.BANDS)]
-    rows, drift = run_ring(corner, deck, sim, name, schedule, bias_current, condition)
+    if recorded is None:
+        rows, drift = run_ring(corner, deck, sim, name, schedule, bias_current, condition)
+    else:
+        rows, drift = read_ring(corner, recorded, name, schedule)
     label = condition[0] if condition else corner.name
     curves = band_plan.BandCurves.of(RING_GRID, rows, ladder if vmid is None else vmid, label)
     return curves, drift, bias_current
@@ -299,9 +313,9 @@ def startup_time(corner, deck, sim, c1_start):
 
 # Loop figures
 
-def refined_points(corner, deck, sim, band, volts, windows, bias_current):
+def refined_points(corner, deck, sim, band, volts, windows, bias_current, name="ring_band"):
     schedule = [(band, tuple(volts), windows)]
-    rows, drift = run_ring(corner, deck, sim, "ring_band", schedule, bias_current)
+    rows, drift = run_ring(corner, deck, sim, name, schedule, bias_current)
     return rows[0], drift
 
 
@@ -339,10 +353,10 @@ def merged_curve(curve, volts, freqs, gap=0.02):
         return curve
 
 
-def acquisition_runs(curve, pump, loop_filter, vstart, timing=calibration.TIMING):
+def acquisition_runs(curve, pump, loop_filter, vstart, timing=calibration.TIMING, n=N):
     runs = []
     for index in range(PHASES):
-        runs.append(acquisition.acquire(curve, pump, loop_filter, N, vstart, timing.acq_timeout,
+        runs.append(acquisition.acquire(curve, pump, loop_filter, n, vstart, timing.acq_timeout,
                                         phase0=(index + 0.5) / PHASES, lock_cycles=timing.lock_cycles))
     return runs
 
@@ -358,6 +372,134 @@ def jitter(corner, deck, sim, loop, band, vlock, code):
     return figures
 
 
+# Corner blocks, then calibration at one N
+
+@dataclass
+class Blocks:
+    """What the model takes from the corner's block simulations, the same for every N."""
+
+    filt: dict
+    levels: dict
+    here: band_plan.BandCurves
+    ring_bias: float
+    ready: float
+    extremes: list
+    drift: float
+
+
+@dataclass
+class Calibration:
+    """The logic's calibration at one N and the loop it leaves, from a corner's blocks."""
+
+    n: int
+    pick: calibration.BandResult
+    counts: list
+    recount: int
+    trim: calibration.TrimResult
+    vlock: float
+    kvco: float
+    repeat: float
+    drift: float
+    codes: tuple
+    currents: dict
+    pump: acquisition.Pump
+    loop: LoopParams
+    bandwidth: float
+    peaking: float
+    margin: float
+    runs: list
+    before: float
+    acquired: float
+    slowest: int
+    failures: list
+
+    @property
+    def band(self):
+        return self.pick.band
+
+    @property
+    def lock_time(self):
+        return None if self.failures else self.before + self.acquired
+
+
+def corner_blocks(corner, deck, sim, lap, recorded=None):
+    """Filter, hold levels, start-up and the ring's bands at the corner and both extremes.
+
+    With recorded, a model bench run folder of the same corner, the ring curves
+    are read from that run rather than simulated again; the rest is simulated.
+    """
+    filt = filter_values(corner, deck, sim)
+    levels = gain_levels(corner, deck, sim)
+    here, drift, ring_bias = ring_curves(corner, deck, sim, "ring_corner", vmid=levels["held"], recorded=recorded)
+    lap("filter, hold levels, corner ring curves")
+
+    ready = max(startup_time(corner, deck, sim, 0.0), startup_time(corner, deck, sim, corner.vdd))
+    lap("start-up")
+
+    extremes = []
+    for condition in EXTREMES:
+        if same_condition(corner, condition):
+            # The slow corner is the hot extreme and the fast corner the cold one.
+            _, ladder = bias_point(corner, deck, sim, f"bias_ring_{condition[0]}")
+            extremes.append(band_plan.BandCurves(here.curves, ladder, condition[0]))
+            continue
+        curves, extreme_drift, _ = ring_curves(corner, deck, sim, f"ring_{condition[0]}", condition,
+                                               reference=here, recorded=recorded)
+        extremes.append(curves)
+        drift = max(drift, extreme_drift)
+    lap("extreme ring curves")
+    return Blocks(filt, levels, here, ring_bias, ready, extremes, drift)
+
+
+def calibrate(corner, deck, sim, blocks, n, name="ring_band"):
+    """Band search, gain counts, trim and acquisition at one N, as the logic runs them."""
+    levels = blocks.levels
+    pick = blocks.here.pick(n)
+    curve = blocks.here.curves[pick.band]
+    guess = curve.lock_point(n * FREF)
+    around = sorted({round(v, 4) for v in (levels["low"], levels["held"], levels["high"],
+                                           guess - 0.04, guess, guess + 0.04)})
+    windows = point_windows(pick.band, around, blocks.here)
+    fine, drift = refined_points(corner, deck, sim, pick.band, around, windows, blocks.ring_bias, name)
+    fine_freq = dict(zip(around, fine))
+    timing = calibration.TIMING
+    counts = [calibration.counter_reading(fine_freq[round(levels[key], 4)], timing.gain_window)
+              for key in ("low", "held", "high")]
+    recount = calibration.counter_reading(fine_freq[round(levels["held"], 4)], timing.recount_window)
+    trim = calibration.trim_code(*counts, n)
+
+    fine_curve = band_plan.Curve.of(around, fine)
+    vlock = fine_curve.lock_point(n * FREF)
+    kvco = quadratic_gain(around, fine, vlock)
+    repeat = max(abs(curve.frequency(v) / f - 1.0) for v, f in zip(around, fine))
+
+    # Pump at the trimmed code with the bias block in place
+    codes = tuple(sorted(set(PUMP_CODES) | {trim.code}))
+    currents, pump = pump_currents(corner, deck, sim, codes, vlock, trim.code)
+    icp_up, icp_down = currents[trim.code]
+    loop = LoopParams(icp=0.5 * (icp_up + icp_down), kvco=kvco, n=n, fref=FREF, **blocks.filt)
+    bandwidth, peaking = bandwidth_and_peaking(loop)
+    margin = stability_margin(loop)
+
+    # Acquisition from c1 held at vmid
+    runs = acquisition_runs(merged_curve(curve, around, fine), pump, acquisition.Filter(**blocks.filt),
+                            levels["held"], n=n)
+    before = calibration.sequence_cycles(len(pick.counts)) * PERIOD
+    acquired = max(run.acquired_time for run in runs)
+    slowest = max(range(PHASES), key=lambda i: runs[i].acquired_time)
+
+    failures = []
+    if blocks.ready > timing.startup_cycles * PERIOD:
+        failures.append(f"the start-up wait of {timing.startup_cycles} cycles is shorter than the simulated "
+                        f"bias start-up and hold slew, {blocks.ready * 1e6:.2f} us")
+    if pick.cal_error or trim.cal_error:
+        failures.append("calibration sets cal_error, so the loop is never closed")
+    if not all(run.locked for run in runs):
+        failures.append(f"no lock within {timing.acq_timeout} cycles from phase {slowest}/{PHASES}")
+    return Calibration(n, pick, counts, recount, trim, vlock, kvco, repeat, drift, codes, currents, pump, loop,
+                       bandwidth, peaking, margin, runs, before, acquired, slowest, failures)
+
+
 def model_main(args):
     wall = time.time()
     corner = Corner()
@@ -371,81 +513,25 @@ def model_main(args):
     def lap(stage):
         spent.append((stage, sim.cpu_seconds - sum(cpu for _, cpu in spent)))
 
-    # Filter, ring bands and hold levels at the corner
-    filt = filter_values(corner, deck, sim)
-    levels = gain_levels(corner, deck, sim)
-    here, drift_here, ring_bias = ring_curves(corner, deck, sim, "ring_corner", vmid=levels["held"])
-
-    lap("filter, hold levels, corner ring curves")
-
-    # Band search, recount and gain counts at N = 25
-    pick = here.pick(N)
-    band = pick.band
-    curve = here.curves[band]
-    guess = curve.lock_point(N * FREF)
-    around = sorted({round(v, 4) for v in (levels["low"], levels["held"], levels["high"],
-                                           guess - 0.04, guess, guess + 0.04)})
-    windows = point_windows(band, around, here)
-    fine, drift_band = refined_points(corner, deck, sim, band, around, windows, ring_bias)
-    fine_freq = dict(zip(around, fine))
-    timing = calibration.TIMING
-    counts = [calibration.counter_reading(fine_freq[round(levels[key], 4)], timing.gain_window)
-              for key in ("low", "held", "high")]
-    recount = calibration.counter_reading(fine_freq[round(levels["held"], 4)], timing.recount_window)
-    trim = calibration.trim_code(*counts, N)
-
-    fine_curve = band_plan.Curve.of(around, fine)
-    vlock = fine_curve.lock_point(N * FREF)
-    kvco = quadratic_gain(around, fine, vlock)
-    repeat = max(abs(curve.frequency(v) / f - 1.0) for v, f in zip(around, fine))
-
-    # Pump at the trimmed code with the bias block in place
-    codes = tuple(sorted(set(PUMP_CODES) | {trim.code}))
-    currents, pump = pump_currents(corner, deck, sim, codes, vlock, trim.code)
-    icp_up, icp_down = currents[trim.code]
-    loop = LoopParams(icp=0.5 * (icp_up + icp_down), kvco=kvco, n=N, fref=FREF, **filt)
-    bandwidth, peaking = bandwidth_and_peaking(loop)
-    margin = stability_margin(loop)
-
+    blocks = corner_blocks(corner, deck, sim, lap)
+    cal = calibrate(corner, deck, sim, blocks, N)
     lap("refined band points, pump currents")
 
-    # Start-up, then acquisition from c1 held at vmid
-    ready = max(startup_time(corner, deck, sim, 0.0), startup_time(corner, deck, sim, corner.vdd))
-    loop_filter = acquisition.Filter(**filt)
-    runs = acquisition_runs(merged_curve(curve, around, fine), pump, loop_filter, levels["held"])
-    before = calibration.sequence_cycles(len(pick.counts)) * PERIOD
-    acquired = max(run.acquired_time for run in runs)
-    slowest = max(range(PHASES), key=lambda i: runs[i].acquired_time)
-
-    lap("start-up")
-
-    # Band drift across the temperature and supply range
-    extremes = []
-    for condition in EXTREMES:
-        if same_condition(corner, condition):
-            # The slow corner is the hot extreme and the fast corner the cold one.
-            _, ladder = bias_point(corner, deck, sim, f"bias_ring_{condition[0]}")
-            extremes.append(band_plan.BandCurves(here.curves, ladder, condition[0]))
-            continue
-        curves, drift, _ = ring_curves(corner, deck, sim, f"ring_{condition[0]}", condition, reference=here)
-        extremes.append(curves)
-        drift_here = max(drift_here, drift)
+    here, extremes, levels, timing = blocks.here, blocks.extremes, blocks.levels, calibration.TIMING
     corner_list = band_plan.corner_cases(here)
     drift_list = band_plan.drift_cases(*extremes)
     corner_worst = band_plan.worst(corner_list)
     drift_worst = band_plan.worst(drift_list)
 
-    lap("extreme ring curves")
-
     # Figures
     note = lambda text: sys.stderr.write(text + "\n")
-    note(f"band search counts (band:count) {' '.join(f'{b}:{c}' for b, c in pick.counts)}")
-    note(f"gain counts {counts}, recount {recount}, trim code {trim.code}")
+    note(f"band search counts (band:count) {' '.join(f'{b}:{c}' for b, c in cal.pick.counts)}")
+    note(f"gain counts {cal.counts}, recount {cal.recount}, trim code {cal.trim.code}")
     note(f"worst lock margin at {corner.name}: N = {corner_worst.n}, band {corner_worst.band}, "
          f"vctrl {corner_worst.vlock:.3f} V")
     note(f"worst band drift: N = {drift_worst.n}, picked {drift_worst.picked_at}, used {drift_worst.used_at}, "
          f"band {drift_worst.band}, vctrl {drift_worst.vlock:.3f} V")
-    note(f"slowest acquisition from phase {slowest + 0.5}/{PHASES}")
+    note(f"slowest acquisition from phase {cal.slowest + 0.5}/{PHASES}")
     note("lock points (N, picked at, used at, band, vctrl, margin):")
     for case in corner_list + drift_list:
         note(f"  {case.n} {case.picked_at or corner.name} {case.used_at or corner.name} {case.band} "
@@ -455,43 +541,44 @@ def model_main(args):
         for b, c in enumerate(curves.curves):
             note(f"  band {b}: {' '.join(f'{f / 1e9:.4f}' for f in c.freqs)}")
 
-    report("band", band)
-    report("band_cal_error", int(pick.cal_error))
+    icp_up, icp_down = cal.currents[cal.trim.code]
+    report("band", cal.band)
+    report("band_cal_error", int(cal.pick.cal_error))
     report("vmid_held_v", levels["held"])
     report("vmid_ladder_v", levels["vmid"])
-    report("ibias_ring_ua", ring_bias * 1e6, 3)
+    report("ibias_ring_ua", blocks.ring_bias * 1e6, 3)
     report("gain_low_v", levels["low"])
     report("gain_high_v", levels["high"])
-    report("gain_count_low", counts[0])
-    report("gain_count_mid", counts[1])
-    report("gain_count_high", counts[2])
-    report("trim_code", trim.code)
-    report("trim_cal_error", int(trim.cal_error))
-    report("vctrl_lock_v", vlock)
-    report("kvco_lock_mhz_v", kvco / 1e6, 1)
+    report("gain_count_low", cal.counts[0])
+    report("gain_count_mid", cal.counts[1])
+    report("gain_count_high", cal.counts[2])
+    report("trim_code", cal.trim.code)
+    report("trim_cal_error", int(cal.trim.cal_error))
+    report("vctrl_lock_v", cal.vlock)
+    report("kvco_lock_mhz_v", cal.kvco / 1e6, 1)
     report("icp_up_ua", icp_up * 1e6, 3)
     report("icp_down_ua", icp_down * 1e6, 3)
-    for code in codes:
-        report(f"icp_up_code{code}_ua", currents[code][0] * 1e6, 3)
-        report(f"icp_down_code{code}_ua", currents[code][1] * 1e6, 3)
-    bottom, top = compliance(pump, vlock)
+    for code in cal.codes:
+        report(f"icp_up_code{code}_ua", cal.currents[code][0] * 1e6, 3)
+        report(f"icp_down_code{code}_ua", cal.currents[code][1] * 1e6, 3)
+    bottom, top = compliance(cal.pump, cal.vlock)
     report("pump_down_bottom_v", bottom, 3)
     report("pump_up_top_v", top, 3)
     report("icp_gain_up_ua", levels["gain_up"] * 1e6, 3)
     report("icp_gain_down_ua", levels["gain_down"] * 1e6, 3)
     for name in ("r1", "c1", "c2", "r3", "c3"):
         scale, unit = (1e-3, "kohm") if name[0] == "r" else (1e12, "pf")
-        report(f"{name}_{unit}", filt[name] * scale)
-    report("curve_repeat_pct", repeat * 100, 3)
-    report("ring_window_drift_pct", max(drift_here, drift_band) * 100, 3)
-    report("loop_gain_margin", margin, 2)
-    report("bandwidth_mhz", bandwidth / 1e6)
-    report("peaking_db", peaking, 3)
-    report("startup_needed_us", ready * 1e6, 3)
+        report(f"{name}_{unit}", blocks.filt[name] * scale)
+    report("curve_repeat_pct", cal.repeat * 100, 3)
+    report("ring_window_drift_pct", max(blocks.drift, cal.drift) * 100, 3)
+    report("loop_gain_margin", cal.margin, 2)
+    report("bandwidth_mhz", cal.bandwidth / 1e6)
+    report("peaking_db", cal.peaking, 3)
+    report("startup_needed_us", blocks.ready * 1e6, 3)
     report("startup_wait_us", timing.startup_cycles * PERIOD * 1e6, 3)
-    report("sequence_us", before * 1e6, 3)
-    report("acquisition_us", acquired * 1e6, 3)
-    report("acquisition_slips", max(run.slips for run in runs))
+    report("sequence_us", cal.before * 1e6, 3)
+    report("acquisition_us", cal.acquired * 1e6, 3)
+    report("acquisition_slips", max(run.slips for run in cal.runs))
     report("lock_margin_v", corner_worst.margin)
     report("lock_margin_n", corner_worst.n)
     report("band_drift_margin_v", drift_worst.margin)
@@ -500,22 +587,13 @@ def model_main(args):
     for curves in (here, *extremes):
         report(f"vmid_{curves.label}_v", curves.vmid)
 
-    failures = []
-    if ready > timing.startup_cycles * PERIOD:
-        failures.append(f"the start-up wait of {timing.startup_cycles} cycles is shorter than the simulated "
-                        f"bias start-up and hold slew, {ready * 1e6:.2f} us")
-    if pick.cal_error or trim.cal_error:
-        failures.append("calibration sets cal_error, so the loop is never closed")
-    if not all(run.locked for run in runs):
-        failures.append(f"no lock within {timing.acq_timeout} cycles from phase {slowest}/{PHASES}")
-    if failures:
-        for failure in failures:
-            sys.stderr.write(f"model bench: {failure}; lock_time_us is not printed\n")
-    else:
-        report("lock_time_us", (before + acquired) * 1e6, 3)
+    for failure in cal.failures:
+        sys.stderr.write(f"model bench: {failure}; lock_time_us is not printed\n")
+    if cal.lock_time is not None:
+        report("lock_time_us", cal.lock_time * 1e6, 3)
 
     if corner.name == "slow":
-        for key, value in jitter(corner, deck, sim, loop, band, vlock, trim.code).items():
+        for key, value in jitter(corner, deck, sim, cal.loop, cal.band, cal.vlock, cal.trim.code).items():
             report(key, float(value), 3)
         lap("jitter estimate")
 

@@ -70,10 +70,7 @@ xbufout idle idle buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2
 xbufload buf_load buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 um long for gain
 xbufsrc idle buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sources the sink's current while up is on
 
-* wire estimates
-cw_cp cp vss 10f $ wire estimate
-cw_pdrain pdrain vss 10f $ wire estimate
-cw_ndrain ndrain vss 10f $ wire estimate
-cw_idle idle vss 10f $ wire estimate
+* Wiring capacitance comes from the extracted layout (layout/sacpll_cp.py), so the
+* schematic carries no wire estimates.
 
 .ends sacpll_cp

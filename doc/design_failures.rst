@@ -180,6 +180,15 @@ Larger bias devices broke the ring or moved its corners
    settle over about 90 us after power-up, while band search starts after a
    2 us wait. The jitter row stays unmet (runs/jitter_attempts.md).
 
+Degenerated starving devices sped the ring up
+   Resistors of about 600 Ohm and 2.4 kOhm under the nfet starving devices
+   and their diodes cut the mirror's flicker noise (jitter attempt 2,
+   runs/jitter_attempts.md). An idle starving device's source then rests at
+   vss, so every transition started at full overdrive, and the ring ran 14 %
+   fast at slow and lost its starving at fast (vco_low 0.807 GHz). The
+   attempt was withdrawn, and degeneration was tried only on devices that
+   carry DC alone (the floor mirror of attempt 3).
+
 Loop bench
 ----------
 
@@ -265,6 +274,16 @@ Reset pulse near its ceiling with slow transistors, cold
    delay) narrows it to 163 ps at fast and 281 ps slow and cold (digital
    bench).
 
+Detector drive too slow for its own pulse
+   The drive's gate node is pulled down by two 1.1 um nfets in series into
+   about 12 um of gate, so it reaches only 0.12 to 0.2 V during a 200 to
+   250 ps pulse. A short pulse therefore turns off up to 30 ps early, and
+   up less dn grows 1.47 ps per ps of offset near zero, which fails the
+   dead-zone row with excess gain (spur bench, runs/spur.md). Widening the
+   flop and drive stages four to five times brought the slope to 1.04 in a
+   trial, but the pump's idle node still gives 8 to 10 % more charge per
+   ps near zero. Not fixed yet.
+
 Calibration logic
 -----------------
 
@@ -288,6 +307,21 @@ Lost counter toggles in the logic bench
    to two counts low (slow corner, band 5, gain window). The model now stays
    1 ps behind during that wait, and every reading is within one count of the
    ring.
+
+Band decision too long for one reference cycle
+   The kept band's count was chosen by the ratio comparison, and only then
+   was its distance from the target multiplied by ten and compared with the
+   target. That chain missed the 25 ns cycle by 2.44 ns at the slow corner,
+   after clock tree synthesis with the 5 % derate. Both bands are now checked
+   against the 10 % limit beside the ratio comparison, which then selects
+   the result, and the reference domain's worst setup slack after routing
+   is 3.22 ns at slow (runs/flow.md).
+
+Counter's synchronous part too fast
+   The 8-bit count behind two ripple stages ran at a quarter of the div4
+   rate (6.6 ns at 605 MHz) and missed setup by 0.18 ns at the slow corner.
+   A third ripple stage moves the 7-bit count to an eighth of the div4
+   rate, and the count still saturates at 1023.
 
 Jitter estimate
 ---------------

@@ -179,11 +179,12 @@ and the plan's earlier figure was 2.42 GHz (605 MHz). The flow should
 constrain div4 at 605 MHz, 1.65 ns, to cover both.
 
 Only two flops run at the div4 rate: the window synchroniser's second stage
-and the first toggle stage. A second toggle stage, clocked by the first one's
-falling edge, halves the rate again, and the 8-bit synchronous counter with its
-saturation flag runs at a quarter of the div4 rate (151 MHz, 6.6 ns, at
-605 MHz). The two ripple bits become the two low bits of the 10-bit count once
-the gate has closed, so no resolution is lost. The count saturates at 1023.
+and the first toggle stage. A second and a third toggle stage, each clocked
+by the falling edge of the one before, halve the rate twice more, and the
+7-bit synchronous counter with its saturation flag runs at an eighth of the
+div4 rate (76 MHz, 13.2 ns, at 605 MHz). The three ripple bits become the
+three low bits of the 10-bit count once the gate has closed, so no resolution
+is lost. The count saturates at 1023.
 
 The counter is cleared asynchronously from the reference domain during the
 settle time and gated by a window from it, synchronised by two div4 flops.

@@ -1,9 +1,10 @@
 // div4 frequency counter for calibration.
 // Counts div4 rising edges while the window from the reference domain is high,
-// after two div4 flops of synchronisation. Two ripple toggle stages divide div4
-// by four ahead of an 8-bit synchronous count, so the synchronous part runs at a
-// quarter of the div4 rate, and the ripple bits are read as the low bits once
-// the gate has closed. The count saturates at 1023 and is cleared asynchronously.
+// after two div4 flops of synchronisation. Three ripple toggle stages divide
+// div4 by eight ahead of a 7-bit synchronous count, so the synchronous part runs
+// at an eighth of the div4 rate, and the ripple bits are read as the low bits
+// once the gate has closed. The count saturates at 1023 and is cleared
+// asynchronously.
 module sacpll_counter (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -15,8 +16,8 @@ module sacpll_counter (
 );
 
   logic       gate_meta, gate;
-  logic       stage0, stage1;
-  logic [7:0] upper;
+  logic       stage0, stage1, stage2;
+  logic [6:0] upper;
   logic       full;
   logic       clear_n;
 
@@ -44,21 +45,26 @@ module sacpll_counter (
     else stage1 <= ~stage1;
   end
 
-  // synchronous count, a quarter of the div4 rate
   always_ff @(negedge stage1 or negedge clear_n) begin
+    if (!clear_n) stage2 <= 1'b0;
+    else stage2 <= ~stage2;
+  end
+
+  // synchronous count, an eighth of the div4 rate
+  always_ff @(negedge stage2 or negedge clear_n) begin
     if (!clear_n) begin
       upper <= '0;
       full  <= 1'b0;
-    end else if (upper == 8'hff) begin
+    end else if (upper == 7'h7f) begin
       full <= 1'b1;
     end else if (!full) begin
-      upper <= upper + 8'd1;
+      upper <= upper + 7'd1;
     end
   end
 
   // Read only after busy has fallen: the bits are then static, so no
   // synchroniser is needed on the count itself.
-  assign count = full ? 10'h3ff : {upper, stage1, stage0};
+  assign count = full ? 10'h3ff : {upper, stage2, stage1, stage0};
 
   sacpll_sync u_busy (
       .clk  (ref_clk),

@@ -262,8 +262,8 @@ module sacpll_logic #(
   // Band decision terms
   logic [9:0]  band_target;
   logic [19:0] ratio_low, ratio_high;
-  logic [13:0] band_miss;
-  logic [9:0]  chosen_count, band_distance;
+  logic [9:0]  low_distance, high_distance;
+  logic        low_miss, high_miss, band_miss;
   logic        choose_low;
 
   assign band_target = 10'(divide_n) * BAND_TARGET_SCALE;
@@ -272,10 +272,15 @@ module sacpll_logic #(
   assign ratio_high  = 20'(high_count > band_target ? high_count : band_target)
                      * 20'(low_count < band_target ? low_count : band_target);
   assign choose_low  = !have_high || (ratio_low <= ratio_high);
-  assign chosen_count = choose_low ? low_count : high_count;
-  assign band_distance = chosen_count > band_target ? chosen_count - band_target
-                                                  : band_target - chosen_count;
-  assign band_miss     = 14'd10 * 14'(band_distance);
+
+  // Both bands are checked against the 10 % limit beside the ratio comparison
+  // rather than after it, so the decision fits one reference cycle at the slow
+  // corner.
+  assign low_distance  = low_count > band_target ? low_count - band_target : band_target - low_count;
+  assign high_distance = high_count > band_target ? high_count - band_target : band_target - high_count;
+  assign low_miss      = 14'd10 * 14'(low_distance) > 14'(band_target);
+  assign high_miss     = 14'd10 * 14'(high_distance) > 14'(band_target);
+  assign band_miss     = choose_low ? low_miss : high_miss;
 
   function automatic logic [7:0] window_of(input state_t s);
     case (s)
@@ -483,7 +488,7 @@ module sacpll_logic #(
                 if (!choose_low) band_q <= band_q + 3'd1;
                 phase <= P_SETTLE;
                 timer <= '0;
-                if (band_miss > 14'(band_target)) begin
+                if (band_miss) begin
                   cal_error <= 1'b1;
                   state     <= S_CAL_FAIL;
                 end else if (ctrl_override_trim) begin

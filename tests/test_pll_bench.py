@@ -97,6 +97,23 @@ def test_run_folder_refuses_missing_files(tmp_path):
         pll_bench.use_run_folder(tmp_path, tmp_path / "out")
 
 
+def test_loop_bench_refuses_a_pump_schematic(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    circuits = pll_bench.ROOT / "circuits"
+    cells = []
+    for name in pll_bench.BLOCKS:
+        text = (circuits / f"{name}.spice").read_text()
+        cells.append("\n".join(line for line in text.splitlines() if not line.lower().startswith("cw_")))
+    folder = tmp_path / "typical"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* typical\n.param vdd=1.8\n")
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    with pytest.raises(SimulationError, match="sacpll_cp holds no parasitic capacitors"):
+        pll_bench.main(["loop", "--run-folder", str(folder), "--out", str(tmp_path / "out")])
+    assert not list((tmp_path / "out").glob("*.sp"))
+
+
 # Ten transistor cycles
 
 def ramp_clock(time, edges, width, high=1.8, ramp=50e-12):

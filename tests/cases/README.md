@@ -15,3 +15,11 @@ bench reads them.
 `benches/pll_noise.py` writes. `phase_noise_letter.csv` and
 `phase_noise_short.csv` are edited copies of it (a letter in a number, cut to
 one data row).
+
+`flow_route.log`, `flow_sta.rpt` and `flow_report.log` are written by hand in
+the form of the OpenROAD flow's route log, an OpenSTA report and the flow's
+final report. The other `flow_*` files are edited copies of them (cut before
+the count, a letter in a number, the hold line removed).
+
+`cp_extracted.spice` is written by hand in the form of Magic's flat
+capacitance extraction of the pump, cut down to a few devices.

@@ -1,0 +1,93 @@
+# N sweep
+
+The model bench calibrates and models the loop at N = 25 only. `make sweep-n`
+repeats its calibration for every N from 20 to 27 on the blocks of one model
+bench run a corner. It first runs the model bench at the three corners
+(`signoff sim signoff/sacpll.toml model --corner typical,slow,fast`), then
+`python -m benches.sweeps n` on each corner's run folder. The sweep reads the
+ring's curves at the corner and at both temperature and supply extremes from
+that run's data files, which are most of the bench's cost. It simulates the
+short block runs again (filter devices, hold levels, bias points and the
+start-up) and, for each N, the refined band points around that N's lock point
+and the pump currents at its trim code, exactly as the bench does at N = 25
+(`benches/pll_model.py`, `calibrate`). Every ngspice run uses the header,
+cells and ngspice init of the signoff run. So at N = 25 the sweep gives the
+model bench's own figures.
+
+For each N the table gives the band that the logic's search picks, the trim
+code, the lock point and the ring's gain there, the pump current at the trim
+code, the trimmed loop's bandwidth and peaking, and the model's cold-start
+lock time (start-up wait, band search, counts and the slowest of eight
+acquisitions). The lock margin is the lock point's distance from the pump's
+0.5 to 1.2 V. The band-drift margin is the same distance when the band is
+picked at one extreme (-40 C and 1.89 V, or 125 C and 1.71 V) and used at the
+other, the worse of the two ways. The last column lists what misses the
+specification's limits (bandwidth 1.5 to 2.5 MHz, peaking at most 1.5 dB,
+lock time at most 15 us, both margins at least 0 V).
+
+## Run
+
+The run was made on 2026-12-21 (UTC) on the working tree at commit b2e140e
+with uncommitted changes in progress (among them the extracted pump), on the
+shared 8-core machine with other simulations running. The model bench ran at
+02:27 to 02:50 as the first step of `make sweep-n SWEEP_JOBS=2`. The sweep's
+first pass ran without signoff's ngspice init and was stopped; the sweep was
+then run again at 03:05 to 03:51 on the same three run folders with
+`python -m benches.sweeps n --run-folder build/sweep_n/bench/spec/model/CORNER
+--out build/sweep_n/CORNER`, the second step of the target. The pump is its
+extracted layout (Magic, 230 parasitic capacitors); every other block is its
+schematic with estimated wire loads. The figures are from the model, fitted
+to those blocks.
+
+| Step | typical (s) | slow (s) | fast (s) |
+|---|---|---|---|
+| Model bench, ngspice CPU (slow includes the jitter estimate, 243 s) | 495 | 616 | 445 |
+| Sweep of eight N, CPU of the process and its ngspice runs | 879 | 696 | 1618 |
+
+At N = 25 the sweep repeats the model bench's band, trim code, lock point,
+ring gain, bandwidth, peaking and lock time at every corner.
+
+## Results
+
+| Corner | N | Band | Trim code | vctrl at lock (V) | Kvco (MHz/V) | Icp (uA) | Bandwidth (MHz) | Peaking (dB) | Lock time (us) | Lock margin (V) | Band-drift margin (V) | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 20 | 1 | 28 | 0.9119 | 384.3 | 35.835 | 2.0612 | 0.885 | 11.95 | 0.2881 | 0.2232 | none |
+| typical | 21 | 2 | 27 | 0.8146 | 407.1 | 34.593 | 2.0033 | 0.899 | 11.6 | 0.3148 | 0.1284 | none |
+| typical | 22 | 2 | 28 | 0.9125 | 410.4 | 35.835 | 1.9966 | 0.901 | 11.975 | 0.2876 | 0.2439 | none |
+| typical | 23 | 3 | 27 | 0.8127 | 432.6 | 34.593 | 1.9394 | 0.915 | 11.6 | 0.3127 | 0.24 | none |
+| typical | 24 | 3 | 30 | 0.9048 | 431.6 | 38.372 | 2.066 | 0.884 | 11.85 | 0.2948 | 0.2707 | none |
+| typical | 25 | 4 | 28 | 0.771 | 457.3 | 35.867 | 1.9568 | 0.911 | 11.6 | 0.2709 | 0.2226 | none |
+| typical | 26 | 4 | 30 | 0.8579 | 467.4 | 38.385 | 2.066 | 0.884 | 11.6 | 0.3421 | 0.3303 | none |
+| typical | 27 | 4 | 30 | 0.9452 | 457.9 | 38.359 | 1.9388 | 0.915 | 12.15 | 0.2549 | 0.2107 | none |
+| slow | 20 | 3 | 30 | 0.8062 | 278.8 | 40.658 | 2.0289 | 0.793 | 11.6 | 0.3063 | 0.3063 | none |
+| slow | 21 | 4 | 30 | 0.6876 | 287.9 | 40.685 | 1.9972 | 0.794 | 12.125 | 0.1878 | 0.2335 | none |
+| slow | 22 | 4 | 31 | 0.8253 | 286.6 | 41.999 | 1.9599 | 0.797 | 11.7 | 0.3254 | 0.3254 | none |
+| slow | 23 | 5 | 29 | 0.6297 | 288.3 | 39.348 | 1.7662 | 0.825 | 12.675 | 0.1298 | 0.1219 | none |
+| slow | 24 | 5 | 31 | 0.7586 | 313.7 | 42.017 | 1.9674 | 0.796 | 11.6 | 0.2587 | 0.0938 | none |
+| slow | 25 | 5 | 33 | 0.8861 | 312.8 | 44.587 | 1.9978 | 0.794 | 12.35 | 0.314 | 0.3127 | none |
+| slow | 26 | 6 | 32 | 0.7586 | 329.6 | 43.283 | 1.9659 | 0.796 | 11.6 | 0.2588 | 0.1401 | none |
+| slow | 27 | 6 | 35 | 0.8801 | 327.4 | 47.275 | 2.0509 | 0.794 | 12.25 | 0.3199 | 0.0508 | none |
+| fast | 20 | 0 | 25 | 0.8873 | 478.0 | 32.565 | 1.903 | 1.107 | 12.275 | 0.3126 | -0.0144 | band drift -0.014 V |
+| fast | 21 | 0 | 26 | 0.967 | 505.1 | 33.837 | 1.9988 | 1.075 | 12.375 | 0.233 | 0.0958 | none |
+| fast | 22 | 1 | 25 | 0.8489 | 537.5 | 32.572 | 1.9503 | 1.091 | 12.275 | 0.3489 | 0.0005 | none |
+| fast | 23 | 1 | 26 | 0.9228 | 543.5 | 33.847 | 1.9612 | 1.087 | 11.6 | 0.2773 | 0.0747 | none |
+| fast | 24 | 2 | 25 | 0.8272 | 574.5 | 32.576 | 1.9071 | 1.106 | 11.6 | 0.3273 | 0.0334 | none |
+| fast | 25 | 2 | 26 | 0.8967 | 558.3 | 33.853 | 1.8435 | 1.129 | 11.6 | 0.3033 | 0.1302 | none |
+| fast | 26 | 3 | 25 | 0.8098 | 617.4 | 32.579 | 1.8907 | 1.112 | 11.6 | 0.3093 | 0.0654 | none |
+| fast | 27 | 3 | 26 | 0.874 | 626.2 | 33.857 | 1.9216 | 1.101 | 11.6 | 0.326 | 0.1599 | none |
+
+Every N meets bandwidth, peaking and lock time at every corner, and every lock
+point lies inside 0.5 to 1.2 V by at least 0.13 V. The one miss is the
+band-drift margin at fast for N = 20 (-0.014 V), which is the model bench's
+own band_drift figure at fast and already stands on the pending list. It is
+not alone in being thin there: N = 22 at fast keeps 0.5 mV. Calibration sets
+no cal_error at any point.
+
+The bandwidth stays within 1.77 to 2.07 MHz and the peaking within 0.79 to
+1.13 dB. The lowest bandwidth is at slow N = 23 (1.77 MHz), where the lock
+point sits low on band 5 (0.63 V) and the trim lands on code 29. The trim codes run from 25 to 35, well clear
+of the usable floor of 16, and the lock time from 11.6 to 12.7 us.
+
+Each corner's run folder keeps its table (`table.md`), the rows as CSV
+(`sweep_n.csv`) and each N's refined ring points and pump sweeps (`nNN/`)
+under `build/sweep_n/`.
