@@ -3,10 +3,9 @@
 import re
 from pathlib import Path
 
-from model.spice import SimulationError, subcircuits
+from model.spice import SimulationError, statements, subcircuits
 
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.IGNORECASE)
-INLINE_COMMENT = re.compile(r"\s[$;]")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -42,22 +41,6 @@ def read_netlist(path, within=()):
         else:
             lines.append(line)
     return "\n".join(lines)
-
-
-def statements(cell_text):
-    """The cell's lines with comments dropped and continuation lines joined."""
-    joined = []
-    for line in cell_text.splitlines():
-        stripped = INLINE_COMMENT.split(line)[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise SimulationError(f"continuation with nothing to continue: {line}")
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-    return joined
 
 
 def parasitic_capacitors(netlist_text, cell):

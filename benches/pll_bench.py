@@ -409,8 +409,8 @@ RING_BLOCKS = ("xvco", "xdiv", "xbuf", "cwire_vco")
 RING_DIV = BEHAVIOURAL / "sacpll_ring_div.spice"
 
 
-def settling_top():
-    """The top level with the ring, divider and clock buffer replaced by the one block."""
+def without_ring(stand_ins):
+    """The top level with the ring, divider and clock buffer taken out and these lines put in."""
     kept, dropped = [], []
     for line in TOP.read_text().splitlines():
         words = line.split()
@@ -421,8 +421,13 @@ def settling_top():
     if sorted(dropped) != sorted(RING_BLOCKS):
         raise SimulationError(f"{TOP.name} has {dropped} where {list(RING_BLOCKS)} were expected")
     index = next(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
-    kept.insert(index, "xring vdd vss vctrl ibias_vco div div4 clk_out sacpll_ring_div")
+    kept[index:index] = stand_ins
     return "\n".join(kept)
+
+
+def settling_top():
+    """The top level with the ring, divider and clock buffer replaced by the one block."""
+    return without_ring(["xring vdd vss vctrl ibias_vco div div4 clk_out sacpll_ring_div"])
 
 
 def ring_div_model(fit, start, cin):
@@ -771,6 +776,19 @@ def full_main(args):
     return 0
 
 
+def signoff_init(run_folder):
+    """The ngspice init folder of the signoff run that made run_folder (OUT/spec/BENCH/CORNER).
+
+    signoff points ngspice at OUT/spice/.spiceinit (HSPICE compatibility among
+    others) through SPICE_USERINIT_DIR, so runs made outside signoff must use the
+    same one to repeat its results.
+    """
+    folder = Path(run_folder).resolve().parents[2] / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise SimulationError(f"no .spiceinit in {folder}, the signoff run's ngspice init")
+    return folder
+
+
 def use_run_folder(folder, out):
     """Set the corner's environment from a loop bench run folder, as signoff would."""
     folder = Path(folder)
@@ -782,7 +800,8 @@ def use_run_folder(folder, out):
         raise SimulationError(f"{header} does not set vdd once")
     os.environ.update({"SIGNOFF_HEADER": str(header.resolve()), "SIGNOFF_NETLIST": str(cells.resolve()),
                        "SIGNOFF_DIR": str(Path(out).resolve()), "SIGNOFF_VDD": vdd[0].strip(),
-                       "SIGNOFF_CORNER": folder.name})
+                       "SIGNOFF_CORNER": folder.name,
+                       "SPICE_USERINIT_DIR": str(signoff_init(folder))})
 
 
 def main(argv=None):

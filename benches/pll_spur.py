@@ -7,9 +7,9 @@ import time
 import numpy as np
 
 from benches import netlist_check, spur_measure
-from benches.pll_bench import (FREF, REF_RAMP, RING_BLOCKS, RING_DIV, RING_SCALE_LIMIT, TOP, Corner, LoopDeck,
-                               first_settling_edge, preset_line, reference_source, ring_curve, ring_div_model,
-                               ring_divider_start, ring_fit, ring_input_capacitance, settling_top, use_run_folder)
+from benches.pll_bench import (FREF, REF_RAMP, RING_DIV, RING_SCALE_LIMIT, Corner, LoopDeck, first_settling_edge,
+                               preset_line, reference_source, ring_curve, ring_div_model, ring_divider_start,
+                               ring_fit, ring_input_capacitance, settling_top, use_run_folder, without_ring)
 from model import measure
 from model.spice import Ngspice, SimulationError
 
@@ -71,21 +71,10 @@ def metered(top_text):
 
 def detector_top():
     """The top level without ring, divider and clock buffer, div left to a bench source."""
-    kept, dropped = [], []
-    for line in TOP.read_text().splitlines():
-        words = line.split()
-        if words and words[0] in RING_BLOCKS:
-            dropped.append(words[0])
-        else:
-            kept.append(line)
-    if sorted(dropped) != sorted(RING_BLOCKS):
-        raise SimulationError(f"{TOP.name} has {dropped} where {list(RING_BLOCKS)} were expected")
-    index = next(i for i, line in enumerate(kept) if line.lower().startswith(".ends"))
-    kept[index:index] = ["xnib ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 "
-                         "ad=0.58 as=0.58 pd=4.58 ps=4.58",
-                         "rdiv4 div4 vss 1k",
-                         "rclk_out clk_out vss 1k"]
-    return metered("\n".join(kept))
+    return metered(without_ring(["xnib ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 "
+                                 "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                                 "rdiv4 div4 vss 1k",
+                                 "rclk_out clk_out vss 1k"]))
 
 
 def ring_top():

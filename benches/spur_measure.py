@@ -2,19 +2,7 @@
 
 import numpy as np
 
-
-def _record(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise ValueError("time and values must be one-dimensional and of equal length")
-    if time.size < 2:
-        raise ValueError("a waveform needs at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase strictly")
-    return time, values
+from model.measure import waveform
 
 
 def ripple_amplitude(time, values, frequency, start, cycles, harmonics=8, drift_order=3,
@@ -26,7 +14,7 @@ def ripple_amplitude(time, values, frequency, start, cycles, harmonics=8, drift_
     harmonics are the DFT bins of the window, and the joint fit keeps a slow drift
     of the loop out of the fundamental, where a plain DFT would leak it in.
     """
-    time, values = _record(time, values)
+    time, values = waveform(time, values)
     if not frequency > 0:
         raise ValueError("frequency must be positive")
     if int(cycles) != cycles or cycles < 2:
@@ -67,7 +55,7 @@ def harmonic_amplitude(time, values, frequency, start, cycles, least_points_per_
     Meant for the pump's current, whose pulses are a few hundred picoseconds wide
     and would alias on any uniform grid coarse enough to be cheap.
     """
-    time, values = _record(time, values)
+    time, values = waveform(time, values)
     if not frequency > 0:
         raise ValueError("frequency must be positive")
     if int(cycles) != cycles or cycles < 1:
@@ -95,7 +83,7 @@ def spur_dbc(kvco, amplitude, reference):
 
 def window_charges(time, current, starts, length):
     """Integral of current over [start, start + length] for each start, in C when current is in A."""
-    time, current = _record(time, current)
+    time, current = waveform(time, current)
     starts = np.asarray(starts, dtype=float)
     if starts.ndim != 1 or starts.size == 0 or not length > 0:
         raise ValueError("need at least one window of positive length")
@@ -114,7 +102,7 @@ def window_charges(time, current, starts, length):
 
 def pulse_widths(time, values, threshold, starts, length):
     """Width of the first pulse above threshold in each window [start, start + length]."""
-    time, values = _record(time, values)
+    time, values = waveform(time, values)
     rising = _crossings(time, values, threshold)
     falling = _crossings(time, -values, -threshold)
     widths = []

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from model import band_plan, calibration
 from model.spice import SimulationError
+from benches.pll_bench import signoff_init
 
 # The specification's limits, for marking sweep points that miss them
 BANDWIDTH_MHZ = (1.5, 2.5)
@@ -63,19 +64,6 @@ def header_temperature(header):
     if len(temps) != 1:
         raise SimulationError(f"{header} sets .temp {len(temps)} times, not once")
     return float(temps[0])
-
-
-def signoff_init(run_folder):
-    """The ngspice init folder of the signoff run that made run_folder (OUT/spec/BENCH/CORNER).
-
-    signoff points ngspice at OUT/spice/.spiceinit (HSPICE compatibility among
-    others) through SPICE_USERINIT_DIR, so runs made outside signoff must use the
-    same one to repeat its results.
-    """
-    folder = Path(run_folder).resolve().parents[2] / "spice"
-    if not (folder / ".spiceinit").is_file():
-        raise SimulationError(f"no .spiceinit in {folder}, the signoff run's ngspice init")
-    return folder
 
 
 def drift_case(extremes, n):

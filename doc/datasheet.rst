@@ -167,9 +167,10 @@ Acquisition        hold off, N applied, PFD on, locked after 64   up to 6 us
 The calibration takes 398 reference cycles (9.95 us) from reset to
 acquisition, or 425 when the band search needs a fourth count. The model
 closed around the logic's arithmetic then locks at 11.6, 12.35 and 11.6 us at
-typical, slow and fast (acquisition 1.65, 2.40 and 1.65 us, model bench),
-against the specification's 15 us. Lock time counts from power-up to the later of the
-lock flag and the phase error staying under 1 ns.
+typical, slow and fast (acquisition 1.65, 2.40 and 1.65 us, model bench of
+the sign-off run below), against the specification's 15 us. Lock time counts
+from power-up to the later of the lock flag and the phase error staying under
+1 ns.
 
 Writing DIVIDE, writing start, or changing pd or enable restarts the sequence
 and the loop relocks in the same time. If no band comes within 10 % of the
@@ -186,11 +187,19 @@ Results
 -------
 
 Each figure names its source (model, schematic or extracted layout) and the
-run that made it. The sign-off run is ``signoff run`` on a clean clone of
-commit fb169a4 (``runs/ci.md``), and the runs after it on commits c88debd and
-fc69a9b gave the same verdicts. The pump was simulated as its schematic with
-estimated wire loads. The model bench at the three corners and the loop bench
-at typical, run again on commit b2e140e, gave the same figures.
+run that made it. The sign-off run is ``.ci/run`` on a clean clone of commit
+29dddf6 (``runs/ci.md``). For ``signoff/sacpll.toml`` it ended SIGNOFF OPEN,
+with 39 of the 42 spec items met and the other three (jitter, dead zone and
+band drift) on the pending list, and all three planted faults were caught.
+For ``signoff/sacpll_cp.toml`` it ended SIGNOFF PASS, with no DRC violation,
+an LVS match of 43 devices and 15 ports, 2,892 fF of extracted wiring, the
+pump row met at the three corners and the layout fault caught.
+
+In every bench of ``signoff/sacpll.toml`` the pump is its extracted layout
+(Magic's extraction with each device's fingers joined again, 230 parasitic
+capacitors, ``build/extracted/sacpll_cp.merged.spice``). The extraction holds
+capacitance only, so the pump's DC currents are those of its schematic
+devices. Every other block is its schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -228,77 +237,101 @@ at typical, run again on commit b2e140e, gave the same figures.
      - 0.139
      - 0.139
      - 0.164
-     - schematic
+     - extracted pump
      - sign-off, pump bench
    * - The same, worst of 20 mismatch samples (%)
      - at most 3
-     - 1.02
+     - 1.09
      -
      -
-     - schematic
+     - extracted pump
      - sign-off, pump bench
+   * - The same, worst of 100 mismatch seeds (%)
+     - at most 3
+     - 1.65 (seed 96)
+     -
+     -
+     - extracted pump
+     - mismatch sweep, pump bench
+   * - Reference spur at 40 MHz (dBc)
+     - at most -35 (stretch -40)
+     - -90.37
+     - -108.00
+     - -89.62
+     - extracted pump, schematic detector, filter and bias, behavioural
+       ring and divider
+     - sign-off, spur bench
+   * - Pump charge gain within +-10 ps of zero offset, over its gain
+       across +-100 ps
+     - 0.9 to 1.1
+     - 1.257, unmet
+     - 1.160, unmet
+     - 1.330, unmet
+     - extracted pump, schematic detector
+     - sign-off, spur bench (dead-zone run)
    * - Bandwidth after trim, N = 25 (MHz)
      - 1.5 to 2.5
      - 1.96
      - 2.00
      - 1.82
-     - model on schematic blocks
+     - model on schematic blocks and extracted pump
      - sign-off, model bench
    * - Peaking after trim, N = 25 (dB)
      - at most 1.5
      - 0.91
      - 0.79
      - 1.14
-     - model on schematic blocks
+     - model on schematic blocks and extracted pump
      - sign-off, model bench
    * - Cold start, calibration and lock (us)
      - at most 15
      - 11.6
      - 12.35
      - 11.6
-     - model with the logic's arithmetic
+     - model with the logic's arithmetic, schematic blocks and extracted
+       pump
      - sign-off, model bench
    * - Integrated random jitter, 10 kHz to 20 MHz (ps rms)
      - at most 15
      -
      - 79.1, unmet
      -
-     - model estimate
+     - model estimate, schematic blocks and extracted pump
      - sign-off, model bench
    * - Locks, and counts N on transistors leading and lagging
      - locked
      - yes
      - yes
      - yes
-     - schematic
+     - schematic, extracted pump
      - sign-off, loop bench (both runs)
    * - Static phase error before trim (ps)
      - at most 80
-     - 32.5
-     - 74.2 (not settled)
-     - 30.7
-     - schematic, behavioural ring and divider
+     - 29.95
+     - 73.51 (not settled)
+     - 26.17
+     - schematic, extracted pump, behavioural ring and divider
      - sign-off, loop bench (settling run)
    * - Model against transistors, phase step (%)
      - at most 20
-     - 6.36
-     - 8.81
-     - 8.86
-     - schematic and model
+     - 6.67
+     - 9.19
+     - 9.36
+     - schematic, extracted pump, and model
      - sign-off, loop bench (settling run)
    * - Power in lock, buffer and 0.5 pF included (mW)
      - at most 20
      - 4.61
      -
      -
-     - schematic
+     - schematic, extracted pump
      - sign-off, loop bench (transistor cycles)
    * - Output duty cycle (%)
      - 45 to 55 (stretch)
      - 49.1
      - 47.9
      - 50.8
-     - schematic
+     - schematic, extracted pump
      - sign-off, loop bench (transistor cycles)
    * - Band-drift margin, band picked at one extreme of temperature and
        supply, lock at the other (V)
@@ -308,13 +341,6 @@ at typical, run again on commit b2e140e, gave the same figures.
      - -0.014, unmet
      - model on schematic ring curves
      - sign-off, model bench
-   * - Reference spur at 40 MHz (dBc)
-     - at most -35
-     -
-     -
-     -
-     - pump with the ring's gain
-     - spur bench, not yet in a sign-off run
    * - Logic bench failures, of checks made
      - 0
      - 0 of 747
@@ -329,32 +355,89 @@ at typical, run again on commit b2e140e, gave the same figures.
      -
      - RTL in Icarus
      - sign-off, reset test
+   * - Violations left after detailed routing of the logic
+     - 0
+     - 0
+     -
+     -
+     - routed logic, detailed router
+     - sign-off, flow bench
+   * - Worst setup slack of the routed logic at slow, 5 % derate (ns)
+     - at least 0
+     -
+     - 0.261
+     -
+     - routed logic, OpenSTA
+     - sign-off, flow bench
+   * - Worst hold slack of the routed logic at slow, 5 % derate (ns)
+     - at least 0
+     -
+     - 0.303
+     -
+     - routed logic, OpenSTA
+     - sign-off, flow bench
+   * - Worst setup slack of the routed logic at fast, 5 % derate (ns)
+     - at least 0
+     -
+     -
+     - 1.238
+     - routed logic, OpenSTA
+     - sign-off, flow bench
+   * - Worst hold slack of the routed logic at fast, 5 % derate (ns)
+     - at least 0
+     -
+     -
+     - 0.066
+     - routed logic, OpenSTA
+     - sign-off, flow bench
    * - Area of the drawn pump (um2)
      -
-     -
+     - 27,256
      -
      -
      - layout
-     - pump layout run
+     - sign-off of ``sacpll_cp``
 
 At slow the settling run had not met its 2 ps drift criterion at the 6 us
-cap, so its 74.2 ps is the value at 6 us, still rising toward about 77 ps
-(``runs/loop.md``). The whole loop on transistors read 29.9, 70.7 and
-27.4 ps (``runs/loop_full.md``).
+cap, so its 73.51 ps is the value at 6 us. It was still rising (70.8, 72.4
+and 73.5 ps at 5, 5.5 and 6 us), because c1 recovers from the phase step
+through the loop's slow pole near R1 C1 (``runs/loop.md``). The whole loop on
+transistors, with the extracted pump, read 26.56, 70.64 and 23.11 ps at
+typical, slow and fast, and at slow it had not settled at 6 us either
+(``runs/loop_full.md``).
+
+The pump's own configuration, ``signoff/sacpll_cp.toml``, simulates Magic's
+extraction with one device a finger, and in the same sign-off run its pump
+row read 0.139, 0.136 and 0.167 %. The 100 seeds come from the mismatch sweep
+(``runs/sweep_mismatch.md``, median 0.39 %), whose seeds 1 to 20 are the
+sign-off run's samples.
+
+The flow times the routed logic at the kit's hd libraries nearest to the
+project's corners, ss at 1.60 V and 100 C for slow and ff at 1.95 V and
+-40 C for fast (``runs/flow.md``). The slow one is at a lower supply and
+temperature than the project's slow corner.
+
+The model bench calibrates the loop at N = 25. The N sweep repeated its
+calibration for every N from 20 to 27 at the three corners
+(``runs/sweep_n.md``, model on schematic blocks and the extracted pump). Over
+those 24 cases the bandwidth stayed within 1.77 to 2.07 MHz, the peaking
+within 0.79 to 1.13 dB and the cold-start lock within 11.6 to 12.7 us. The one
+miss was the band-drift margin at fast for N = 20, which is the figure in the
+table.
 
 Power by block
 --------------
 
 The signed-off figure is the total, 4.61 mW at typical in lock, from the loop
-bench's transistor cycles (every block on transistors, N = 25, band 4, pump
-code 30, buffer into 0.5 pF). No bench splits it by block. For the table
-below, the same deck of the loop bench's typical run (commit b2e140e,
-schematic) was run once more with a 0 V source in each block's supply. It is
-a design deck kept outside the repository, so CI does not remake these
-figures. Its reference edge was moved by 9 ns to stay 200 ps ahead of the
-first divided edge, which came 9 ns later than in the bench's run because
-the divider settled to another operating point with the extra sources. The
-mean over reference cycles 3 to 10 is:
+bench's transistor cycles (every block on transistors with the extracted pump,
+N = 25, band 4, pump code 30, buffer into 0.5 pF). No bench splits it by
+block. For the table below, the same deck of the loop bench's typical run
+(commit b2e140e, every block schematic) was run once more with a 0 V source in
+each block's supply. It is a design deck kept outside the repository, so CI
+does not remake these figures. Its reference edge was moved by 9 ns to stay
+200 ps ahead of the first divided edge, which came 9 ns later than in the
+bench's run because the divider settled to another operating point with the
+extra sources. The mean over reference cycles 3 to 10 is:
 
 =====================  ==========
 Block                  Power (mW)
@@ -386,8 +469,9 @@ from the vco bench.
 .. image:: lock_transient_typical.png
    :alt: Phase error and vctrl after a 3 ns phase step at typical
 
-Lock from a 3 ns phase step at typical, the loop bench's settling run
-(schematic, behavioural ring and divider), drawn by ``make plots``.
+Lock from a 3 ns phase step at typical, the loop bench's settling run in the
+sign-off run (extracted pump, other blocks schematic, behavioural ring and
+divider), drawn by ``make plots``.
 
 .. image:: phase_noise_slow.png
    :alt: Phase noise by source at the slow corner, model estimate
@@ -396,7 +480,8 @@ Phase noise by source at slow. This is a model estimate: the ring's impulse
 sensitivity from charge kicks in one transient, device noise from .noise at
 frozen points of the cycle, and the pump, filter and divider from their own
 .noise runs, all shaped by the trimmed loop. It is drawn by
-``make plots-noise`` from the model bench's slow run.
+``make plots-noise`` from a slow model bench run made before the pump was
+drawn, so every block is schematic there.
 
 .. image:: layout_sacpll_cp.png
    :alt: Layout of the charge pump sacpll_cp
@@ -407,18 +492,37 @@ The pump's layout (``sacpll_cp`` with its output node), plotted by
 Known limitations
 -----------------
 
-These rows are unmet or not yet measured, and stay on the pending list in
+These rows and parts are unmet or incomplete, and stay on the pending list in
 ``signoff/pending``:
 
 - Random jitter is 79.1 ps rms at slow (model estimate) against 15 ps. Nearly
-  all of it is flicker noise in the ring's bias mirrors, which moves every
-  stage together. The best attempt, a 1:2 starving mirror, reached 68.4 ps
-  and broke the ring's drift row at fast (``runs/jitter_attempts.md``).
+  all of it is flicker noise in the ring's bias chain, which moves every stage
+  together. The best of three recorded attempts, attempt 3 with 1:1 starving
+  mirrors and a degenerated floor mirror, reached 47.5 ps. It was not kept
+  because it moves the band-drift margin at fast from -0.014 to -0.043 V. The
+  analysis in ``runs/jitter_attempts.md`` puts 15 ps out of reach for this
+  current-starved stage, so the row stays printed as unmet with 47.5 ps as
+  its best attempt.
 - The band-drift margin is -0.014 V at fast. N = 20 picks band 0 at -40 C and
   1.89 V and then locks at 0.486 V at 125 C and 1.71 V, below the pump's
   0.5 V (``runs/band_drift.md``). With fast transistors at 125 C and 1.71 V
   the lowest band also reads 0.804 GHz at 0.5 V, against 0.8 GHz
   (``runs/crossings.md``).
-- The reference spur is not yet in a sign-off run.
-- The logic's OpenROAD flow is not yet in a sign-off run, so routing and
-  slack have no signed-off figure.
+- The dead-zone row reads 1.257, 1.160 and 1.330 against 0.9 to 1.1. This is
+  excess gain near zero offset, not a dead zone. The difference of the
+  detector's up and dn pulse widths grows faster near zero than over
+  +-100 ps, and the pump delivers 11 to 13 % more charge per picosecond of
+  that difference near zero. A wider detector drive reached 1.11 to 1.13 in
+  copies of the cells, and the rest comes through the pump's idle node
+  (``runs/spur.md``).
+- At slow the settling run still drifts 2.70 ps over its last microsecond at
+  the 6 us cap, and the whole loop on transistors 2.65 ps. c1 recovers
+  through the pole near R1 C1 (1.39 us at slow). C1 in 37 units with C2 at
+  1.66 pF settled in a scratch run, at the cost of 1.35 dB of peaking at
+  fast in the model, and the filter has not yet been resized by its design
+  script (``runs/loop.md``).
+- The mismatch sweep of the loop and spur benches is incomplete. Each ngspice
+  deck of a seed draws its own mismatch, so the ring of the benches' curve
+  deck and that of the loop deck differ by up to 7.6 % and most seeds stop on
+  the benches' 2 % ring check. One loop seed (38.8 ps) and one spur seed
+  (-88.7 dBc) gave figures (``runs/sweep_mismatch.md``).

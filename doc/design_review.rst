@@ -120,7 +120,9 @@ First review
      - The reference spur is near -90 dBc, below a bench's numerical noise.
      - moderate
      - The spur bench must resolve microvolts and distrust a high reading.
-     - ``spur_bench``
+     - ``spur`` row (spur bench, every corner), which checks its ripple
+       against the pump's metered current and its FFT on a synthetic
+       ripple (tests/test_spur.py)
    * - 16
      - Pump mismatch checked only at the nominal code misses the codes that
        calibration uses.
@@ -238,7 +240,9 @@ speed).
      - After the pump is drawn, the run folder is checked for the netlist
        the benches received, and the loop bench refuses a pump with no
        parasitics.
-     - ``pump_layout``
+     - the loop bench's check (tests/test_pll_bench.py feeds it the
+       schematic), and every loop, model and spur run printing
+       ``pump_parasitic_count`` (230 in runs/ci.md)
    * - 22
      - With the reference stopped, en, STATUS and the sequencer are frozen
        in the stopped domain, so the pump keeps pulling c1 down.
@@ -253,26 +257,29 @@ speed).
      - serious
      - A ripple prescaler ahead of a synchronous count, read after the
        window closes, so no resolution is lost (doc/logic.rst).
-     - ``flow`` (routing and slack rows)
+     - ``flow_*`` rows (flow bench): setup slack 0.261 ns at slow with
+       div4 at 605 MHz (runs/flow.md)
    * - 24
      - The second work package held more than one working session.
      - serious
      - The spur bench and dead-zone check move with the drawn pump, and the
        recorded whole-transistor run with the sweeps.
-     - ``spur_bench``, ``sweep_n``, ``sweep_mismatch``
+     - spur and dead_zone rows, runs/loop_full.md, runs/sweep_n.md, and
+       ``sweep_mismatch`` (loop and spur seeds incomplete)
    * - 25
      - The divider was checked at 2.0 GHz only, while the ring reaches
        2.42 GHz at fast in band 7 with vctrl at vdd.
      - moderate
      - The vco bench counts the divider at the ring's top speed.
-     - ``divider_top`` row (vco bench, every corner)
+     - ``div_top`` row (vco_top bench, every corner)
    * - 26
      - The PFD's reset pulse is 161 ps at fast against a 150 ps floor.
      - moderate
      - A low-Vt delay inverter with 0.6 um devices gives 163 ps at fast and
        252 ps at slow, 281 ps with slow transistors cold.
-     - ``pfd_reset`` row (digital bench, every corner); the dead-zone row
-       comes with the spur bench (``spur_bench``)
+     - ``pfd_reset`` row (digital bench, every corner); ``dead_zone`` row
+       (spur bench), which shows excess gain near zero rather than a dead
+       zone and stays pending (``sacpll:spec:dead_zone``)
    * - 27
      - The loop bench lived in the model package, two functions parsed
        "name = number" lines, and a test named for a frequency ramp applied

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 
-def _waveform(time, values):
+def waveform(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape:
@@ -26,7 +26,7 @@ def edges(time, values, threshold, rising=True, hysteresis=0.0):
     to above threshold + hysteresis/2 (or the reverse for falling edges), and its time
     is the last threshold crossing on the way, so a glitch inside the band is ignored.
     """
-    time, values = _waveform(time, values)
+    time, values = waveform(time, values)
     if hysteresis < 0:
         raise ValueError("hysteresis must not be negative")
     if not rising:
@@ -110,7 +110,7 @@ def mean_drift(times, values, window, count):
 
     Taking means first keeps cycle-to-cycle noise out of a slow drift.
     """
-    times, values = _waveform(times, values)
+    times, values = waveform(times, values)
     if not window > 0:
         raise ValueError("window must be positive")
     if count < 1:
@@ -208,9 +208,9 @@ def mean_power(time, current, voltage, start, stop):
     current is the current drawn from the supply, which is minus ngspice's i(vdd),
     and voltage may be one number or a waveform.
     """
-    time, current = _waveform(time, current)
+    time, current = waveform(time, current)
     voltage = np.broadcast_to(np.asarray(voltage, dtype=float), time.shape)
-    _waveform(time, voltage)
+    waveform(time, voltage)
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window {start:.6g} to {stop:.6g} s is not inside the waveform")
     power = voltage * current

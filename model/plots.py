@@ -60,10 +60,12 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=Path("doc/lock_transient_typical.png"))
     parser.add_argument("--made-by", default="signoff sim signoff/sacpll.toml loop --corner typical",
                         help="the command whose run folder is plotted, for the title")
+    parser.add_argument("--netlists", default="extracted pump, other blocks schematic",
+                        help="where the blocks' netlists came from, for the title")
     args = parser.parse_args(argv)
     _, kind = run_data(args.run)
     lock_transient(args.run, args.output, args.vdd,
-                   f"Lock from a 3 ns phase step, typical corner, schematic, {kind}\nrun: {args.made_by}")
+                   f"Lock from a 3 ns phase step, typical corner\n{args.netlists}, {kind}\nrun: {args.made_by}")
     return 0
 
 

@@ -5,6 +5,7 @@ import resource
 import subprocess
 from pathlib import Path
 
+INLINE_COMMENT = re.compile(r"\s[$;]")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S.*?)\s*$")
 ERROR = re.compile(r"^\s*(error|Error|ERROR)\b|fatal|no such vector|could not find|cannot recover|timestep too small",
                    re.IGNORECASE)
@@ -68,12 +69,13 @@ def subcircuits(text):
     return cells
 
 
-def device_lines(cell_text):
-    """Instances of a subcircuit as (name, nodes, model, parameters); continuation lines joined."""
+
+def statements(text):
+    """The lines of a netlist with comments dropped and continuation lines joined."""
     joined = []
-    for line in cell_text.splitlines()[1:-1]:
-        stripped = line.split("$")[0].split(";")[0].strip()
-        if not stripped or stripped.startswith("*"):
+    for line in text.splitlines():
+        stripped = INLINE_COMMENT.split(line)[0].strip()
+        if not stripped or stripped.startswith(("*", "$", ";")):
             continue
         if stripped.startswith("+"):
             if not joined:
@@ -81,6 +83,12 @@ def device_lines(cell_text):
             joined[-1] += " " + stripped[1:]
         else:
             joined.append(stripped)
+    return joined
+
+
+def device_lines(cell_text):
+    """Instances of a subcircuit as (name, nodes, model, parameters); continuation lines joined."""
+    joined = statements("\n".join(cell_text.splitlines()[1:-1]))
     devices = []
     for line in joined:
         words = line.split()

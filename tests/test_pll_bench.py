@@ -79,17 +79,26 @@ def test_first_settling_edge_follows_duty_and_delay():
     assert pll_bench.first_settling_edge(fit, start) == pytest.approx(0.7 * 25e-9 + 700e-12, rel=1e-6)
 
 
+def signoff_run_folder(top, corner):
+    """A run folder laid out as signoff writes it, OUT/spec/BENCH/CORNER beside OUT/spice."""
+    folder = top / "sim" / "spec" / "loop" / corner
+    folder.mkdir(parents=True)
+    (top / "sim" / "spice").mkdir()
+    (top / "sim" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    return folder
+
+
 def test_run_folder_sets_the_corner(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR"):
         monkeypatch.delenv(name, raising=False)
-    folder = tmp_path / "slow"
-    folder.mkdir()
+    folder = signoff_run_folder(tmp_path, "slow")
     (folder / "header.spice").write_text("* slow\n.temp 125\n.param vdd=1.71\n")
     (folder / "cells.spice").write_text("")
     pll_bench.use_run_folder(folder, tmp_path / "out")
     assert os.environ["SIGNOFF_VDD"] == "1.71"
     assert os.environ["SIGNOFF_CORNER"] == "slow"
     assert os.environ["SIGNOFF_DIR"] == str((tmp_path / "out").resolve())
+    assert os.environ["SPICE_USERINIT_DIR"] == str((tmp_path / "sim" / "spice").resolve())
 
 
 def test_run_folder_refuses_missing_files(tmp_path):
@@ -98,15 +107,14 @@ def test_run_folder_refuses_missing_files(tmp_path):
 
 
 def test_loop_bench_refuses_a_pump_schematic(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SPICE_USERINIT_DIR"):
         monkeypatch.delenv(name, raising=False)
     circuits = pll_bench.ROOT / "circuits"
     cells = []
     for name in pll_bench.BLOCKS:
         text = (circuits / f"{name}.spice").read_text()
         cells.append("\n".join(line for line in text.splitlines() if not line.lower().startswith("cw_")))
-    folder = tmp_path / "typical"
-    folder.mkdir()
+    folder = signoff_run_folder(tmp_path, "typical")
     (folder / "header.spice").write_text("* typical\n.param vdd=1.8\n")
     (folder / "cells.spice").write_text("\n".join(cells) + "\n")
     with pytest.raises(SimulationError, match="sacpll_cp holds no parasitic capacitors"):

@@ -42,3 +42,51 @@ verdicts and the same figures; its spec check took 793 s.
 A third `.ci/run`, on a clean clone of commit fc69a9b (the jitter estimate
 takes calibration's pump code), exited 0 after 1173 s with the same verdicts;
 jitter at slow read 79.123 ps again, and the spec check took 947 s.
+
+## Run on commit 29dddf6: drawn pump, spur, flow and faults
+
+`.ci/run` ran on a clean clone of commit 29dddf6 on 2026-12-21 from 04:31
+UTC, with an empty HOME and CI=true, on the 8-core machine. Two simulations
+of the mismatch sweep were still running beside it for its first minutes. It
+exited 0 after 27 min 25 s (120 min of user CPU in all): the Python
+environment, `make lint`, pytest (329 passed), `make layout-netlist`, then
+`signoff run` on both configurations. `signoff/sacpll.toml` ended SIGNOFF
+OPEN (spec 39 of 42 items passed in 954 s, every failure on the pending list;
+the three faults were caught in 517 s), and `signoff/sacpll_cp.toml` ended
+SIGNOFF PASS (drc, lvs, pex, the pump row with its samples, and the layout
+fault).
+
+CPU was sampled as before, every 2 s from /proc, summed by run folder. The
+flow's figure is the sum of the CPU times that its own logs print.
+
+| Bench | typical (s) | slow (s) | fast (s) | sum (s) | limit a run (min) |
+|---|---|---|---|---|---|
+| vco | 82 | 76 | 104 | 262 | 30 |
+| vco_drift | 158 | 149 | 180 | 487 | 30 |
+| vco_top | 100 | 90 | 104 | 294 | 30 |
+| pump, three corners and 20 samples | | | | 53 | 30 |
+| bias, with the 125 C and 1.71 V run of each corner | | | | 31 | 30 |
+| digital | 38 | 35 | 40 | 113 | 15 |
+| divider | 81 | 75 | 84 | 240 | 10 |
+| loop | 719 | 664 | 703 | 2061 (with signoff's share) | 60 |
+| model (jitter at slow) | 232 | 288 | 223 | 743 | 30 |
+| spur | 213 | 247 | 214 | 674 | 20 |
+| logic (one run) | 129 | | | 129 | 12 |
+| reset (one run) | under 2 | | | under 2 | 30 |
+| flow (one run) | 631 | | | 631 | 50 |
+| `signoff/sacpll_cp.toml`: pump, DRC, extraction and LVS | | | | 201 | 30 |
+| fault c1_units_short, model bench at three corners | | | | 761 | 30 |
+| fault hold_tail_width, bias bench at three corners | | | | 15 | 30 |
+| fault lock_difference_cleared, logic bench (not sampled, about one logic run) | about 130 | | | about 130 | 12 |
+| layout fault replica_switch_width, LVS | | | | 8 | 30 |
+
+The benches take 5,920 s of CPU (99 minutes) and about 6,830 s (114 minutes)
+with the four faults, over the 90-minute budget. Against the run on fb169a4
+the loop bench grew by 590 s, because the extracted pump's coupling
+capacitors slow its transistor cycles (462 to 495 s a corner), and the spur
+bench (674 s), the flow (631 s) and the model fault (761 s) are new. On a
+2-core machine twice as slow, with one bench a core, the sign-off would take
+about 115 minutes of wall time, inside the 120 minutes that CI must pass in
+but with no margin. The longest single run was the loop bench at typical
+(726 s of wall time), and every bench's limit is at least three times its
+longest run here. The budget stays on the pending list (`bench_cpu`).

@@ -126,7 +126,9 @@ start them away from it. The node that is still moving is c1. The 3 ns step
 pulls it 6.5 mV down by 0.35 us, and it comes back through R1 as a clean
 exponential with a time constant of 1.33 us (-4.58, -2.11, -1.00, -0.47,
 -0.22 and -0.105 mV at 1 to 6 us). At 6 us, 93.3 pF times 0.115 mV/us is 11 nA
-of mean pump current, or 6.6 ps of phase error still to come.
+of mean pump current, which at 40.6 uA is 6.6 ps of each 25 ns cycle. The
+bench's own 20-cycle means (70.8, 72.4 and 73.5 ps at 5, 5.5 and 6 us) fall
+off geometrically toward about 76 ps.
 
 This is the loop's own slow pole near 1/(R1 C1), which a real loop shows
 after any phase step, so it is a property of the filter and not of the bench.

@@ -87,17 +87,41 @@ in the loop part. The figure is the reference spur in the loop closed around
 the behavioural ring and divider (detector, pump, filter and bias on
 transistors), against the specification's -35 dBc at most.
 
-SPUR_TABLE
+| Seed | Result | Spur (dBc) |
+|---|---|---|
+| 1 | stopped: ring +5.30 % off its curve | |
+| 2 | stopped: ring +3.79 % off its curve | |
+| 3 | stopped: ring -5.62 % off its curve | |
+| 4 | ran; ring +1.97 % off its curve, dead-zone gain ratio 1.159 | -88.7 |
+| 5 | stopped: ring +2.40 % off its curve | |
+| 6 | stopped: ring -2.80 % off its curve | |
+| 7 | stopped: ring +4.10 % off its curve | |
+| 8 | stopped: ring -5.00 % off its curve | |
+| 9 | stopped: ring +7.60 % off its curve | |
+| 10 | not finished, stopped at 04:33 | |
+| 11 | stopped: ring +4.38 % off its curve | |
+| 12 | stopped: ring -6.40 % off its curve | |
+| 13 | stopped: ring -5.82 % off its curve | |
+| 14 | stopped: ring -4.14 % off its curve | |
+| 15 | stopped: ring +4.67 % off its curve | |
+| 16 | stopped: ring -3.10 % off its curve | |
+| 17 | stopped: ring +6.06 % off its curve | |
+| 18 | stopped: ring -3.82 % off its curve | |
+| 19 | not finished, stopped at 04:33 | |
+| 20 | not finished, stopped at 04:33 | |
 
 Only seed 4 gave a spur figure, -88.7 dBc, far inside the limit (992 s of
 ngspice CPU). The same run printed the dead-zone gain ratio at 1.159, outside
 the dead_zone row's 0.9 to 1.1. This sweep made no nominal spur run to set
-it against. Every other seed that finished stopped on the ring check. The
-seeds not listed had not started when the runs were stopped at 04:33.
+it against. Every other seed that finished stopped on the ring check, with the same
+ring scale as the loop part at seeds 1 to 5. Seeds 10, 19 and 20 were still
+in their ring decks when the runs were stopped at 04:33. The runner of seeds
+1 to 10 took 3120 s of CPU (user and system).
 
 ## What is not done
 
-The loop part has one figure of five seeds and the spur part one of twenty.
+The loop part has one figure of five seeds and the spur part one of the
+seventeen seeds that finished.
 Both benches need their ring decks and their loop decks to see the same
 mismatch draw before a seed count means anything, for example by building
 every deck of a seed from the same full netlist in the same order, or by
