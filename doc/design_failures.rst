@@ -372,3 +372,12 @@ Bias block slowed the ring decks
    temperature and supply. Band 0 read the same frequencies to 0.03 %
    (typical), and the divider's input buffer alone loads the ring within
    0.2 % of the whole divider.
+
+Bench CPU compared across loaded runs
+   The loop bench's CPU rose by 590 s between two sign-off runs, and this
+   was first put down to the extracted pump's coupling capacitors. Run
+   again alone, the extracted and schematic pumps needed the same time
+   points and Newton iterations to within 0.3 % and within 7 % of the CPU
+   in the transistor cycles. The rise came from the machine's load during
+   the run. Bench CPU is now compared only between runs made side by side
+   (runs/ci.md).

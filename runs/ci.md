@@ -81,10 +81,21 @@ flow's figure is the sum of the CPU times that its own logs print.
 | layout fault replica_switch_width, LVS | | | | 8 | 30 |
 
 The benches take 5,920 s of CPU (99 minutes) and about 6,830 s (114 minutes)
-with the four faults, over the 90-minute budget. Against the run on fb169a4
-the loop bench grew by 590 s, because the extracted pump's coupling
-capacitors slow its transistor cycles (462 to 495 s a corner), and the spur
-bench (674 s), the flow (631 s) and the model fault (761 s) are new. On a
+with the four faults, over the 90-minute budget. The spur bench (674 s), the
+flow (631 s) and the model fault (761 s) are new. Against the run on fb169a4
+the loop bench grew by 590 s, but not because of the extracted pump. Its
+decks from this run were run again alone, one ngspice process each, with the
+extracted pump, with the pump's schematic, and with the extraction's small
+and supply capacitors dropped or lumped (typical, lead cycles and settling
+run, 05:08 to 05:45 UTC). The extracted and schematic pumps needed the same
+time points and Newton iterations to within 0.3 %, and side by side their CPU
+differed by 1 to 7 % in the transistor cycles and 11 to 15 % in the settling
+run. The same deck with the same work read 201 to 239 s from run to run.
+Benches with no pump in them grew as well (divider 154 to 240 s, vco_drift
+423 to 487 s), so most of the growth is the CPU that this virtual machine
+charges for the same work when all eight cores are busy. Dropping or lumping
+the small coupling capacitors saved nothing in the transistor cycles and
+about 11 % in the settling run, so the extraction is simulated whole. On a
 2-core machine twice as slow, with one bench a core, the sign-off would take
 about 115 minutes of wall time, inside the 120 minutes that CI must pass in
 but with no margin. The longest single run was the loop bench at typical
