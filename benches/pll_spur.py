@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 from benches import netlist_check, spur_measure
-from benches.pll_bench import (FREF, REF_RAMP, RING_DIV, RING_SCALE_LIMIT, Corner, LoopDeck, first_settling_edge,
+from benches.pll_bench import (FREF, REF_RAMP, RING_DIV, RING_SCALE_LIMIT, TOP, Corner, LoopDeck, first_settling_edge,
                                preset_line, reference_source, ring_curve, ring_div_model, ring_divider_start,
                                ring_fit, ring_input_capacitance, settling_top, use_run_folder, without_ring)
 from model import measure
