@@ -101,3 +101,16 @@ about 115 minutes of wall time, inside the 120 minutes that CI must pass in
 but with no margin. The longest single run was the loop bench at typical
 (726 s of wall time), and every bench's limit is at least three times its
 longest run here. The budget stays on the pending list (`bench_cpu`).
+
+## Run on commit a6ebb66
+
+`.ci/run` ran again on a clean clone of commit a6ebb66 (the shared ring
+removal, waveform check and netlist reader, the corrected records, and the
+spur bench's missing import of the top level, which had stopped it at every
+corner in a run of f1f79c5 that was then cut short). It exited 0 after
+31 min 47 s. pytest passed 329 tests. `signoff/sacpll.toml` ended SIGNOFF
+OPEN (spec 39 of 42 items passed in 1,126 s, every failure on the pending
+list; the three faults were caught in 559 s), and `signoff/sacpll_cp.toml`
+ended SIGNOFF PASS. The figures are those of the run on 29dddf6. With every
+core busy the sampled CPU read higher again (loop 2,282 s, model 983 s, spur
+875 s, model fault 496 s), so this run gives no new budget figure.
