@@ -23,6 +23,8 @@ signoff: $(VENV)/stamp
 design: $(VENV)/stamp
 	signoff sim signoff/sacpll.toml vco --corner typical
 	$(PYTHON) -m model.design --from-values build/signoff/sacpll.sim.vco/spec/vco/typical/run.log
+	-signoff sim signoff/sacpll.toml model --corner typical,slow,fast -j 3 --out build/design/model
+	$(PYTHON) -m model.design --corners $(foreach corner,typical slow fast,--log $(corner)=build/design/model/spec/model/$(corner)/command.log)
 
 plots: $(VENV)/stamp
 	$(PYTHON) -m model.plots

@@ -36,12 +36,15 @@ xnrep rep_ndrain vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=23.2 as=23
 xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ half the sink, so the vbn pole stays above the replica loop's crossover
 
 * steering switches
-xupon cp upb pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low Vt for cp up to 1.2 V, kept small since its channel charge lands on cp
-xupidle idle up pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twin of the up switch
-xdnon cp dn ndrain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small drop at code 127 with cp at 0.5 V
-xdnidle idle dnb ndrain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of the down switch
-xprepsw replica vss rep_pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copies the up switch's drop
-xnrepsw replica vdd rep_ndrain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copies the down switch's drop
+* Narrow switches keep the pump's charge a cycle linear near zero phase offset, where wider
+* ones added to the excess gain there. The up switches stop at 6 um, because at 4.2 um code
+* 127 with cp at 1.2 V read 2.3 % mismatch at the slow corner.
+xupon cp upb pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low Vt for cp up to 1.2 V
+xupidle idle up pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twin of the up switch
+xdnon cp dn ndrain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drop still small at code 127 with cp at 0.5 V
+xdnidle idle dnb ndrain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of the down switch
+xprepsw replica vss rep_pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copies the up switch's drop
+xnrepsw replica vdd rep_ndrain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the down switch's drop
 
 * tail bias
 xtaildiode vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so both tails saturate near 0.1 V with cp at 0.5 V
@@ -69,6 +72,11 @@ xbufin buf_load cp_sense buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 
 xbufout idle idle buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twin of the input
 xbufload buf_load buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 um long for gain
 xbufsrc idle buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sources the sink's current while up is on
+
+* The follower is too slow to hold idle through a detector pulse. Without this capacitor idle
+* moved with every pulse, and the pump gave more charge per picosecond near zero phase offset
+* than over +-100 ps. The follower now only restores idle between reference edges.
+xidlecap idle vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, more gave no further gain
 
 * Wiring capacitance comes from the extracted layout (layout/sacpll_cp.py), so the
 * schematic carries no wire estimates.

@@ -24,15 +24,14 @@ Loop parameters
 ---------------
 
 The script takes each corner's loop from the model bench, which fits it to
-block simulations of the schematics at that corner (no layout is extracted):
-the pump current at the code that calibration chose, the ring's gain at the
-lock point of the chosen band, and the filter values as the kit gives them
-there. The typical and slow rows come from
-``signoff sim signoff/sacpll.toml model --corner typical`` (and ``slow``) on
-the working tree at commit b2e140e, with its blocks and benches as
-committed, and the fast row from the same command in a clean clone of that
-commit. The figures are typed into the script, and
-``--log CORNER=PATH`` reads them from a new run's ``command.log`` instead.
+block simulations at that corner (the pump's extracted layout and the other
+blocks' schematics): the pump current at the code that calibration chose,
+the ring's gain at the lock point of the chosen band, and the filter values
+as the kit gives them there. The rows come from
+``signoff sim signoff/sacpll.toml model --corner typical,slow,fast`` on the
+working tree of commit 050e5a1 with the filter now in ``circuits/``. The
+figures are typed into the script, and ``--log CORNER=PATH`` reads them from
+a new run's ``command.log`` instead.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +52,9 @@ commit. The figures are typed into the script, and
      - 35.87
      - 457.3
      - 12.46
-     - 83.19
-     - 2.079
-     - 10.00
+     - 63.77
+     - 1.063
+     - 6.00
      - 1.000
    * - slow
      - 5
@@ -63,9 +62,9 @@ commit. The figures are typed into the script, and
      - 44.59
      - 312.8
      - 14.87
-     - 93.34
-     - 2.338
-     - 11.93
+     - 71.56
+     - 1.195
+     - 7.15
      - 1.124
    * - fast
      - 2
@@ -73,9 +72,9 @@ commit. The figures are typed into the script, and
      - 33.88
      - 550.6
      - 10.45
-     - 73.57
-     - 1.835
-     - 8.387
+     - 56.39
+     - 0.938
+     - 5.04
      - 0.882
 
 Every loop below has N = 25 and a 40 MHz reference (Ti = 25 ns).
@@ -100,9 +99,9 @@ appendix::
 
 D(-1) > 0 gives his stability limit, K Ti < 4 / (2 + Ti / tau2), so the loop
 breaks into an oscillation at half the reference rate. With our R1, C1, Icp,
-Kvco and N at typical, K Ti is 0.204 against a limit of 1.98, so the loop gain
-could rise 9.7 times. At the limit the continuous open loop crosses unity at
-0.315 of the reference (about 1/pi), against 0.033 in the design.
+Kvco and N at typical, K Ti is 0.204 against a limit of 1.97, so the loop gain
+could rise 9.6 times. At the limit the continuous open loop crosses unity at
+0.313 of the reference (about 1/pi), against 0.033 in the design.
 
 Shunt capacitor C2
 ------------------
@@ -111,8 +110,8 @@ In Gardner's filter the pump's current flows straight through R1, so vctrl
 jumps by Icp R1 for the length of every pulse: 0.45 V at typical, worth
 about 200 MHz of ring frequency, at every reference edge. The detector's
 reset overlap and the switch edges land on the ring in the same way. C2
-(C1/40, 2.08 pF at typical) takes the pulse's charge Q instead, and cp moves
-by Q/C2 (0.5 mV for a 1 fC pulse).
+(C1/60, 1.06 pF at typical) takes the pulse's charge Q instead, and cp moves
+by Q/C2 (0.94 mV for a 1 fC pulse).
 
 The filter then has two states, v_c1 and v_cp, and the equations become a
 matrix update over one reference period::
@@ -126,35 +125,48 @@ through the sampled impulse response of the open loop instead of new
 difference equations, and ``tests/test_loop.py`` checks the two forms against
 each other. Gardner's proportional kick, Kvco R1 Q of phase, no longer
 arrives within its own cycle. C2 hands its charge to C1 through R1
-with tau_p = R1 C1 C2 / (C1 + C2) = 25.3 ns, about one period, so 0.63 of the
-kick lands in the cycle of the error and the rest later. In z this is a pole
-at exp(-Ti / tau_p) = 0.37.
+with tau_p = R1 C1 C2 / (C1 + C2) = 13.0 ns, about half a period, so 0.85 of
+the kick lands in the cycle of the error and the rest later. In z this is a
+pole at exp(-Ti / tau_p) = 0.15.
 
-That delay costs phase near the crossover, so peaking rises (0.71 to
-0.79 dB at typical) and rises faster with gain: 1.5 dB is reached at 4.1
-times the design gain, against 5.3 times for Gardner's loop. The stability
-limit, though, moves out from 9.7 to 21.9 times. Gardner's loop goes unstable
-at z = -1 because its whole proportional kick acts within one period, and C2
-filters exactly that kick. The sampling also matters less: the continuous
-approximation misses Gardner's bandwidth by 12 % (1.45 against 1.65 MHz) and
-ours with C2 by 3 % (1.73 against 1.78 MHz).
+That delay costs phase near the crossover, so peaking rises (0.88 to
+0.93 dB at typical). The stability limit moves out from 9.6 to 13.3 times.
+Gardner's loop goes unstable at z = -1 because its whole proportional kick
+acts within one period, and C2 filters part of that kick. The sampling also
+matters less: the continuous approximation misses Gardner's bandwidth by
+12 % (1.50 against 1.70 MHz) and ours with C2 by 5 % (1.64 against
+1.72 MHz).
 
 Third pole R3-C3
 ----------------
 
-R3-C3 (10 kOhm and 1 pF at typical, a pole near 16 MHz) takes the 40 MHz
-ripple that is left on cp down by a further 8.6 dB before the ring, and keeps
+R3-C3 (6.0 kOhm and 1 pF at typical, a pole near 27 MHz) takes the 40 MHz
+ripple that is left on cp down by a further 5.1 dB before the ring, and keeps
 the ring's control input (33 to 35 fF) and its kickback off the pump's
 output. It adds a third state, v_ctrl, to the same matrix update, and the
-filter's poles in z become 0.017 and 0.54. Only 0.36 of the proportional kick
-now reaches vctrl within its own cycle.
+filter's poles in z become 0.41 and one under 0.001. Only 0.54 of the
+proportional kick now reaches vctrl within its own cycle, and the stability
+limit moves out to 28.5 times, still at z = -1.
 
-The filter was sized by ``python -m model.design`` with C2 and R3-C3 in
-place, for 2.0 MHz and 0.9 dB. At typical its limit is a complex pair that
-leaves the unit circle at 0.27 of the reference (10.6 MHz) rather than at
-z = -1, and the crossover there is 0.26 of the reference, against Gardner's
-0.32. At slow the pair leaves at 7.5 MHz, and at fast, where C2 and C3 are
-smallest, the loop goes back to breaking at z = -1.
+R1 was sized by ``python -m model.design`` for 2.0 MHz and 0.9 dB at
+typical, and the trim is built on it. C1, C2 and R3 were then sized by
+``python -m model.design --corners`` so that the slow corner settles after a
+phase step. The slow pole near 1/(R1 C1) carries the step's tail, and R1 C1
+is largest at slow (1.06 us against 0.79 us at typical and 0.59 us at fast),
+where the untrimmed loop gain is also lowest. The script takes the largest
+C1 whose model tail at slow, code 30, drifts under 2.2 ps over the last
+microsecond before 6 us. The model's tail had run 1.65 to 1.77 times the
+transistors' in the loop bench, so that is about 1.3 ps against the bench's
+2 ps. The slow settling run read 1.11 ps and the whole loop on transistors
+1.58 ps (``runs/loop.md``).
+
+A smaller C1 raises peaking, and a smaller C2 and R3 take back some of it.
+Of C1/C2 = 40, 50 and 60 and R3 = 10, 7.5 and 6 kOhm, the script picks the
+pair with the lowest peaking after trim at the worst corner, which is C1/C2 =
+60 and 6 kOhm, with 1.33 dB at fast against 1.40 dB for C1/40 and 10 kOhm.
+The choices stop there to keep C2 at 1 pF or more and the ripple at 40 MHz
+within 7 dB of the earlier 10 kOhm filter, whose spur read -90 dBc. The spur
+bench reads -83.9 dBc at typical with this filter.
 
 .. list-table:: Closed loop at typical after trim, N = 25 (model)
    :header-rows: 1
@@ -167,26 +179,26 @@ smallest, the loop goes back to breaking at z = -1.
      - Gain for 1.5 dB peaking
      - Kick within its cycle
    * - Gardner, R1-C1
-     - 1.648
-     - 0.71
-     - 1.453, 0.68
-     - 9.7, at 20 MHz
-     - 5.3
+     - 1.702
+     - 0.88
+     - 1.498, 0.85
+     - 9.6, at 20 MHz
+     - 5.2
      - 1.00
    * - with C2
-     - 1.783
-     - 0.79
-     - 1.731, 0.79
-     - 21.9, at 20 MHz
-     - 4.1
-     - 0.63
+     - 1.718
+     - 0.93
+     - 1.640, 0.92
+     - 13.3, at 20 MHz
+     - 5.5
+     - 0.85
    * - with C2 and R3-C3 (sacpll)
-     - 1.957
-     - 0.91
-     - 1.947, 0.91
-     - 24.4, at 10.6 MHz
-     - 2.2
-     - 0.36
+     - 1.874
+     - 1.04
+     - 1.845, 1.04
+     - 28.5, at 20 MHz
+     - 3.3
+     - 0.54
 
 .. list-table:: sacpll at the other corners after trim, N = 25 (model)
    :header-rows: 1
@@ -198,28 +210,30 @@ smallest, the loop goes back to breaking at z = -1.
      - Gain for 1.5 dB peaking
      - Gardner's loop, same parts: limit
    * - slow
-     - 1.998
-     - 0.79
-     - 17.2, at 7.5 MHz
-     - 1.6
-     - 9.6
+     - 1.944
+     - 0.84
+     - 40.4, at 20 MHz
+     - 2.5
+     - 9.5
    * - fast
-     - 1.818
-     - 1.14
-     - 37.3, at 20 MHz
-     - 3.0
-     - 10.1
+     - 1.771
+     - 1.33
+     - 21.7, at 20 MHz
+     - 4.3
+     - 10.0
 
 .. image:: change_note_loops.png
    :alt: Closed-loop response of the three loops at typical, and peaking against loop gain up to each loop's limit
 
 The left plot is the closed loop of each step at typical. The right one is
 peaking against loop gain, up to nine tenths of each loop's limit (dotted).
-In sacpll the stability limit is 17 times the loop gain or more at every
+In sacpll the stability limit is 21 times the loop gain or more at every
 corner. What bounds the gain is the specification's bandwidth of 1.5 to
-2.5 MHz, which allows -22 % to +26 % at typical and -16 % to +26 % over the
-three corners, and then peaking, which reaches 1.5 dB at 1.6 times the gain
-at slow.
+2.5 MHz, which allows -19 % to +30 % at typical and -15 % to +26 % over the
+three corners. Peaking falls as the gain rises from the design's, up to
+about twice it, so it bounds the gain from below as well. At fast it
+reaches 1.5 dB at 0.84 times the gain, next to the bandwidth's 0.85 times,
+and above the design it reaches 1.5 dB first at slow, at 2.5 times.
 
 Current-steering pump
 ---------------------
@@ -274,11 +288,13 @@ typical, slow and fast, and 1.02 % in the worst of 20 mismatch samples
 (digital bench, typical) 0.139 % of 38.4 uA is 0.011 fC a cycle, about
 0.3 ps of static error, and the worst sample about 2 ps. The loop's settling
 run reads a static phase error of 32.5, 74.2 and 30.7 ps before trim (same
-run), and ``runs/loop.md`` splits the typical and slow figures: the
-detector's up pulse is 43 and 57 ps longer than its down pulse (1.65 and
-2.3 fC), and the pump's switching adds about 0.5 and 3.9 fC. The switching
+run), and 29.1, 76.4 and 26.7 ps on the extracted pump with the filter now
+in ``circuits/``, settled at every corner. ``runs/loop.md`` splits the
+typical and slow figures: the detector's up pulse is 43 and 57 ps longer
+than its down pulse (1.65 and 2.3 fC), and the pump's switching adds about
+0.5 and 3.9 fC. The switching
 part is what grows at slow (125 C, 1.71 V), where the static error comes
-within 6 ps of its 80 ps limit.
+within 4 ps of its 80 ps limit.
 
 Banded ring with calibration
 ----------------------------
@@ -304,9 +320,9 @@ inside the pump's range. The trim then measures Kvco Icp R1 through the
 filter's own resistor and sets the pump code so that the product follows N.
 K Ti then reads 0.204, 0.207 and 0.195 at typical, slow and fast, against
 the design's 0.208, and it would stay there for any N. Only the filter's time
-constants still move with the kit's corner (R1 C1 is 1.04 us at typical,
-1.39 us at slow and 0.77 us at fast), and they leave the spread of 1.82 to
-2.00 MHz and 0.79 to 1.14 dB in the table below.
+constants still move with the kit's corner (R1 C1 is 0.79 us at typical,
+1.06 us at slow and 0.59 us at fast), and they leave the spread of 1.77 to
+1.94 MHz and 0.84 to 1.33 dB in the table below.
 
 .. list-table:: Bandwidth at N = 25 with the pump at code 30 and after trim (model)
    :header-rows: 1
@@ -318,25 +334,26 @@ constants still move with the kit's corner (R1 C1 is 1.04 us at typical,
      - Trimmed: bandwidth (MHz), peaking (dB)
    * - typical
      - 457.3
-     - 2.106, 0.88
+     - 2.021, 0.99
      - 28
-     - 1.957, 0.91
+     - 1.874, 1.04
    * - slow
      - 312.8
-     - 1.820, 0.82
+     - 1.753, 0.90
      - 33
-     - 1.998, 0.79
+     - 1.944, 0.84
    * - fast
      - 550.6
-     - 2.125, 1.04
+     - 2.056, 1.20
      - 26
-     - 1.818, 1.14
+     - 1.771, 1.33
 
 Across N the effect is larger. At typical with the code held, N = 20 gives
-2.47 MHz and N = 27 gives 1.80 MHz, while a code scaled with N keeps
-1.96 MHz at both. The trim's own error, mostly the one-count quantisation of
-its 64-cycle windows, leaves 1.69 to 2.34 MHz and at most 0.99 dB over every
-calibration of the logic bench. Against a limit of 17 times or more in loop
+2.40 MHz and N = 27 gives 1.72 MHz, while a code scaled with N keeps
+1.87 MHz at both. The trim's own error, mostly the one-count quantisation of
+its 64-cycle windows, leaves 1.79 to 2.09 MHz and at most 1.07 dB over the
+33 calibrations of the logic bench, which keeps the filter at its typical
+values (``python -m benches.logic.run``). Against a limit of 21 times or more in loop
 gain, none of this comes near instability.
 
 The bands bring their own risk: the band picked at one end of the temperature

@@ -103,6 +103,15 @@ Replica loop peaking
    A 1.8 pF replica capacitor peaked the replica loop by 2.5 dB at code 127
    (fast, AC). 3.2 pF keeps it under 1 dB at every corner.
 
+Idle node moved with every detector pulse
+   The idle follower is too slow to hold idle through a 170 to 300 ps
+   pulse, so the pump gave 8 to 10 % more charge per ps of width near zero
+   offset than over +-100 ps, and the dead-zone row read 1.118 to 1.125
+   even with the widened detector. A 2 pF MIM capacitor on idle and
+   switches narrowed to 6 um (up) and 4 um (down) bring that to 3 to 5 %
+   (spur bench, extracted pump). Without the capacitor the fast corner read
+   1.177.
+
 Ring oscillator
 ---------------
 
@@ -282,7 +291,10 @@ Detector drive too slow for its own pulse
    dead-zone row with excess gain (spur bench, runs/spur.md). Widening the
    flop and drive stages four to five times brought the slope to 1.04 in a
    trial, but the pump's idle node still gives 8 to 10 % more charge per
-   ps near zero. Not fixed yet.
+   ps near zero. The detector now has those widths, a 2.52 um reset
+   driver that holds the reset pulse under 300 ps with slow transistors at
+   -40 C, and equal input buffers on ref and div. With the pump change in
+   the next note the row reads 1.062 to 1.085 (spur bench, extracted pump).
 
 Calibration logic
 -----------------

@@ -31,6 +31,8 @@ STUB, STUB_SPACE = 0.4, 0.3
 LEFT = 3.0
 # least width of a device's straps, so that its stubs and those passing by fit
 FOOTPRINT = 4.0
+# MIM capacitors, left to right: the replica loop's pole, then the idle node's reservoir
+CAPACITORS = ("xrepcap", "xidlecap")
 
 
 def snap(value):
@@ -80,7 +82,9 @@ def contact_row(drawing, x0, x1, y, with_diffusion=None):
     """licon, li, mcon, met1 and via1 along a horizontal stripe centred at y, met2 strap on top."""
     if with_diffusion:
         drawing.box(with_diffusion, x0, y - 0.145, x1, y + 0.145)
-    drawing.cuts("licon", 0.17, 0.17, x0 + 0.08, y - 0.085, x1 - 0.08, y + 0.085)
+    # the stripe is too thin for the tap to enclose a contact by 0.12 um across it, so the
+    # ends keep that enclosure along it
+    drawing.cuts("licon", 0.17, 0.17, x0 + 0.13, y - 0.085, x1 - 0.13, y + 0.085)
     drawing.box("li", x0, y - 0.17, x1, y + 0.17)
     drawing.cuts("mcon", 0.17, 0.19, x0 + 0.06, y - 0.085, x1 - 0.06, y + 0.085)
     drawing.box("met1", x0, y - 0.2, x1, y + 0.2)
@@ -273,14 +277,19 @@ def draw(drawing, devices, rows, resistor_channel, channel_of):
         row["right"] = x - ISLAND_GAP + 1.0
         right = max(right, row["right"])
 
-    # MIM capacitor beyond the rows' right end, its plate over the top rail of the last N row
-    cap = devices["xrepcap"]
+    # MIM capacitors side by side beyond the rows' right end, their plates over the top
+    # rail of the last N row
     last_n = max(index for index, row in enumerate(rows) if row["type"] == "n")
     n_top = row_y[last_n] + rows[last_n]["height"]
+    capacitors = []
     cap_x0 = right + 3.0
-    cap_y0 = n_top + 1.5
-    plate = (cap_x0 - 1.0, n_top - 0.4, cap_x0 + cap["w"] + 0.5, cap_y0 + cap["l"] + 1.0)
-    right_edge = plate[2] + 4.0
+    for name in CAPACITORS:
+        cap = devices[name]
+        cap_y0 = n_top + 1.5
+        plate = (cap_x0 - 1.0, n_top - 0.4, cap_x0 + cap["w"] + 0.5, cap_y0 + cap["l"] + 1.0)
+        capacitors.append((cap, cap_x0, cap_y0, plate))
+        cap_x0 = plate[2] + 4.5
+    right_edge = capacitors[-1][3][2] + 4.0
 
     # rails: taps on both sides of every row, run out under the capacitor and
     # joined at both ends of the rows
@@ -301,17 +310,20 @@ def draw(drawing, devices, rows, resistor_channel, channel_of):
     p_rows = [index for index, row in enumerate(rows) if row["type"] == "p"]
     drawing.box("nwell", 0.0, row_y[p_rows[0]] - 0.6, right_edge, row_y[p_rows[-1]] + rows[p_rows[-1]]["height"] + 0.6)
 
-    # bottom plate to the vss rail below it, top plate out to the right
-    drawing.box("met3", *plate)
-    drawing.box("capm", cap_x0, cap_y0, cap_x0 + cap["w"], cap_y0 + cap["l"])
-    drawing.cuts("via2", 0.2, 0.2, plate[0] + 0.2, n_top - 0.1, plate[2] - 0.2, n_top + 0.1)
-    drawing.cuts("via3", 0.2, 0.2, cap_x0 + 0.3, cap_y0 + 0.3, cap_x0 + cap["w"] - 0.3, cap_y0 + cap["l"] - 0.3)
-    drawing.box("met4", cap_x0 + 0.15, cap_y0 + 0.15, cap_x0 + cap["w"] - 0.15, cap_y0 + cap["l"] - 0.15)
-    tongue_x = plate[2] + 2.0
-    tongue_y = cap_y0 + cap["l"] / 2
-    drawing.box("met4", cap_x0 + cap["w"] - 1.0, tongue_y - 0.5, tongue_x + 0.4, tongue_y + 0.5)
-    drawing.box("via3", tongue_x - 0.1, tongue_y - 0.1, tongue_x + 0.1, tongue_y + 0.1)
-    drawing.blocked.append((plate[0] - 1.5, plate[1] - 1.5, plate[2] + 1.5, plate[3] + 1.5))
+    # bottom plates to the vss rail below them, top plates out to the right
+    tongues = []
+    for cap, cap_x0, cap_y0, plate in capacitors:
+        drawing.box("met3", *plate)
+        drawing.box("capm", cap_x0, cap_y0, cap_x0 + cap["w"], cap_y0 + cap["l"])
+        drawing.cuts("via2", 0.2, 0.2, plate[0] + 0.2, n_top - 0.1, plate[2] - 0.2, n_top + 0.1)
+        drawing.cuts("via3", 0.2, 0.2, cap_x0 + 0.3, cap_y0 + 0.3, cap_x0 + cap["w"] - 0.3, cap_y0 + cap["l"] - 0.3)
+        drawing.box("met4", cap_x0 + 0.15, cap_y0 + 0.15, cap_x0 + cap["w"] - 0.15, cap_y0 + cap["l"] - 0.15)
+        tongue_x = plate[2] + 2.0
+        tongue_y = cap_y0 + cap["l"] / 2
+        drawing.box("met4", cap_x0 + cap["w"] - 1.0, tongue_y - 0.5, tongue_x + 0.4, tongue_y + 0.5)
+        drawing.box("via3", tongue_x - 0.1, tongue_y - 0.1, tongue_x + 0.1, tongue_y + 0.1)
+        drawing.blocked.append((plate[0] - 1.5, plate[1] - 1.5, plate[2] + 1.5, plate[3] + 1.5))
+        tongues.append((cap["nets"][0], tongue_x, tongue_y))
 
     # sense resistor, horizontal, cp end on the left
     resistor = devices["xsenseres"]
@@ -346,11 +358,11 @@ def draw(drawing, devices, rows, resistor_channel, channel_of):
         x = place_stub(drawing, terminal.net, terminal.x0, terminal.x1, terminal.y, track_y)
         low, high = reach.get(terminal.net, (x, x))
         reach[terminal.net] = (min(low, x), max(high, x))
-    # the top plate's stub comes down from the tongue
-    replica_y = channel_y[channel_of["replica"]]["replica"]
-    stub(drawing, "replica", tongue_x, replica_y, tongue_y, via_top="via3")
-    low, high = reach["replica"]
-    reach["replica"] = (low, max(high, tongue_x))
+    # each top plate's stub comes down from its tongue
+    for net, tongue_x, tongue_y in tongues:
+        stub(drawing, net, tongue_x, channel_y[channel_of[net]][net], tongue_y, via_top="via3")
+        low, high = reach[net]
+        reach[net] = (low, max(high, tongue_x))
 
     # tracks, and the port labels on them
     for net, (low, high) in reach.items():

@@ -21,19 +21,19 @@ N = 25
 PEAKING_LIMIT_DB = 1.5
 BANDWIDTH_LIMITS = (1.5e6, 2.5e6)
 
-# Model bench at each corner, schematic blocks, typed in from
-# signoff sim signoff/sacpll.toml model --corner CORNER at commit b2e140e
-# (typical and slow in the working tree, fast in a clean clone).
+# Model bench at each corner, extracted pump and schematic blocks, typed in from
+# signoff sim signoff/sacpll.toml model --corner typical,slow,fast on the working
+# tree of commit 050e5a1 with the 36-unit filter of circuits/sacpll_lf.spice.
 BENCH_FIGURES = {
     "typical": dict(icp_up_ua=35.853, icp_down_ua=35.881, icp_up_code30_ua=38.389, icp_down_code30_ua=38.418,
-                    trim_code=28, kvco_lock_mhz_v=457.3, r1_kohm=12.4633, c1_pf=83.1870, c2_pf=2.0794,
-                    r3_kohm=10.0011, c3_pf=0.9999),
-    "slow": dict(icp_up_ua=44.572, icp_down_ua=44.600, icp_up_code30_ua=40.586, icp_down_code30_ua=40.613,
-                 trim_code=33, kvco_lock_mhz_v=312.8, r1_kohm=14.8728, c1_pf=93.3400, c2_pf=2.3378,
-                 r3_kohm=11.9298, c3_pf=1.1244),
+                    trim_code=28, kvco_lock_mhz_v=457.3, r1_kohm=12.4633, c1_pf=63.7673, c2_pf=1.0626,
+                    r3_kohm=5.9992, c3_pf=0.9999),
+    "slow": dict(icp_up_ua=44.573, icp_down_ua=44.601, icp_up_code30_ua=40.586, icp_down_code30_ua=40.614,
+                 trim_code=33, kvco_lock_mhz_v=312.8, r1_kohm=14.8728, c1_pf=71.5550, c2_pf=1.1946,
+                 r3_kohm=7.1465, c3_pf=1.1244),
     "fast": dict(icp_up_ua=33.866, icp_down_ua=33.902, icp_up_code30_ua=39.030, icp_down_code30_ua=39.067,
-                 trim_code=26, kvco_lock_mhz_v=550.6, r1_kohm=10.4484, c1_pf=73.5693, c2_pf=1.8352,
-                 r3_kohm=8.3870, c3_pf=0.8824),
+                 trim_code=26, kvco_lock_mhz_v=550.6, r1_kohm=10.4484, c1_pf=56.3912, c2_pf=0.9379,
+                 r3_kohm=5.0365, c3_pf=0.8824),
 }
 
 FIGURE_NAMES = ("icp_up_ua", "icp_down_ua", "icp_up_code30_ua", "icp_down_code30_ua", "trim_code",
@@ -322,7 +322,7 @@ def main(argv=None):
         text, loops = corner_report(corner, figures)
         print(text)
         if args.plot and corner == "typical":
-            plot(loops, args.plot, "Gardner's loop and ours at typical, N = 25 (model, schematic block figures)\n"
+            plot(loops, args.plot, "Gardner's loop and ours at typical, N = 25 (model, model bench block figures)\n"
                                    f"run: python -m model.change_note --plot {args.plot}")
     return 0
 

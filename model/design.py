@@ -7,10 +7,13 @@ import re
 import sys
 from dataclasses import dataclass, replace
 
+import numpy as np
 from scipy import optimize
 
-from model.kit import high_po_length, high_po_resistance, mim_array
-from model.loop import LoopParams, bandwidth_and_peaking, is_stable, stability_margin
+from model.change_note import BENCH_FIGURES, read_bench_figures
+from model.kit import GRID, MimArray, high_po_length, high_po_resistance, mim_array
+from model.loop import LoopParams, bandwidth_and_peaking, impedance, is_stable, stability_margin, z_step_response
+from model.measure import mean_drift
 from model.spice import figure_lines, figure_number
 
 TRIM_STEP = 1.25e-6
@@ -19,6 +22,28 @@ PEAKING_LIMIT_DB = 1.2
 DIVIDE_RATIOS = range(20, 28)
 NO_DESIGN_DB = 100.0
 C1_RANGE = (10e-12, 400e-12)
+
+# Corner sizing
+CORNER_PEAKING_LIMIT_DB = 1.5
+BANDWIDTH_LIMITS = (1.5e6, 2.5e6)
+SETTLE_CORNER = "slow"
+SETTLE_STEP = -3e-9
+SETTLE_STOP = 6e-6
+SETTLE_WINDOW = 1e-6
+SETTLE_CYCLES = 20
+# The loop bench asks for under 2 ps over the last microsecond on transistors.
+# At slow the model's tail has read 1.65 to 1.97 times the settling run's (4.79
+# against 2.70 ps, 2.60 against 1.58 ps, 2.19 against 1.11 ps) and 1.39 to 1.81
+# times the whole transistor loop's (2.19 against 1.58 ps, 4.79 against 2.65 ps).
+# 2.2 ps here keeps the settling run a third inside the criterion and the whole
+# loop a fifth.
+SETTLE_BOUND = 2.2e-12
+C1_OVER_C2_CHOICES = (40.0, 50.0, 60.0)
+# R3 with C3 = 1 pF puts the third pole at 16 to 27 MHz. C3 stays 30 times the
+# ring's control input, and C2 stays at 1 pF or more. The ripple at 40 MHz then
+# rises at most 7 dB over C1/40 with 10 kOhm, whose spur read -90 dBc.
+R3_CHOICES = (10e3, 7.5e3, 6e3)
+C3_CHOICE = 1e-12
 
 
 @dataclass(frozen=True)
@@ -93,6 +118,153 @@ def kit_values(params):
 def evaluate(params, code):
     bandwidth, peaking = bandwidth_and_peaking(params)
     return Design(params, code, bandwidth, peaking, stability_margin(params))
+
+
+# Corners after trim
+
+@dataclass(frozen=True)
+class CornerLoop:
+    """A corner's pump and ring from the model bench, with its resistors and capacitors over typical."""
+
+    name: str
+    kvco: float
+    icp_trimmed: float
+    icp_nominal: float
+    resistance: float
+    capacitance: float
+
+    def params(self, typical, trimmed=True):
+        """The loop at this corner for a filter given by its typical values."""
+        r, c = self.resistance, self.capacitance
+        return replace(typical, icp=self.icp_trimmed if trimmed else self.icp_nominal, kvco=self.kvco,
+                       r1=typical.r1 * r, c1=typical.c1 * c, c2=typical.c2 * c, r3=typical.r3 * r, c3=typical.c3 * c)
+
+
+def corner_loops(figures):
+    """CornerLoop for every corner of model bench figures, scaled against the typical corner's filter."""
+    if "typical" not in figures:
+        raise ValueError("the corner figures have no typical corner")
+    typical = figures["typical"]
+    loops = {}
+    for name, f in figures.items():
+        loops[name] = CornerLoop(name, f["kvco_lock_mhz_v"] * 1e6,
+                                 0.5e-6 * (f["icp_up_ua"] + f["icp_down_ua"]),
+                                 0.5e-6 * (f["icp_up_code30_ua"] + f["icp_down_code30_ua"]),
+                                 f["r1_kohm"] / typical["r1_kohm"], f["c1_pf"] / typical["c1_pf"])
+    return loops
+
+
+def settling_drift(params, stop=SETTLE_STOP):
+    """Drift (s) of the 20-cycle mean phase error over the last microsecond after the bench's 3 ns step."""
+    cycles = int(round(stop * params.fref))
+    errors = z_step_response(params, cycles, SETTLE_STEP)
+    return abs(mean_drift(np.arange(cycles) * params.period, errors, SETTLE_WINDOW, SETTLE_CYCLES))
+
+
+def ripple_impedance(params):
+    """Filter transimpedance (Ohm) at the reference frequency, which sets the spur."""
+    return float(abs(impedance(params, 2j * math.pi * params.fref)))
+
+
+@dataclass(frozen=True)
+class CornerDesign:
+    params: LoopParams
+    drift: float
+    figures: dict
+
+    @property
+    def worst_peaking_db(self):
+        return max(peaking for _, peaking in self.figures.values())
+
+    @property
+    def bandwidth_range(self):
+        bandwidths = [bandwidth for bandwidth, _ in self.figures.values()]
+        return min(bandwidths), max(bandwidths)
+
+
+def corner_design(typical, corners):
+    """Trimmed bandwidth and peaking at every corner, and the settling corner's drift at code 30."""
+    figures = {name: bandwidth_and_peaking(corner.params(typical)) for name, corner in corners.items()}
+    return CornerDesign(typical, settling_drift(corners[SETTLE_CORNER].params(typical, trimmed=False)), figures)
+
+
+def settling_c1(typical, corners, c1_over_c2, bound=SETTLE_BOUND):
+    """Largest C1, with C2 = C1 / c1_over_c2, whose step response at the settling corner meets the bound.
+
+    The drift grows with C1 over the useful range, but a small C1 rings, so the
+    search steps down from the top of the range and stops at the first C1 inside.
+    """
+    corner = corners[SETTLE_CORNER]
+
+    def excess(log_c1):
+        c1 = math.exp(log_c1)
+        trial = replace(typical, c1=c1, c2=c1 / c1_over_c2)
+        return settling_drift(corner.params(trial, trimmed=False)) - bound
+
+    grid = np.arange(math.log(C1_RANGE[1]), math.log(C1_RANGE[0]), -0.02)
+    above = None
+    for log_c1 in grid:
+        if excess(log_c1) <= 0:
+            if above is None:
+                return math.exp(log_c1)
+            return math.exp(optimize.brentq(excess, log_c1, above, xtol=1e-7))
+        above = log_c1
+    raise ValueError(f"no C1 down to {C1_RANGE[0] * 1e12:g} pF settles within {bound * 1e12:g} ps")
+
+
+def size_for_corners(corners, r1, bound=SETTLE_BOUND, ratios=C1_OVER_C2_CHOICES, r3_choices=R3_CHOICES,
+                     c3=C3_CHOICE, n=25, fref=40e6):
+    """C1, C2 and R3 for the corners, with R1 held: every candidate and the one picked.
+
+    For each C1/C2 and R3 the largest C1 that settles is the one with the least
+    peaking, so the candidate with the lowest worst-corner peaking after trim wins.
+    """
+    base = LoopParams(icp=1e-6, kvco=1e6, n=n, fref=fref, r1=r1, c1=80e-12, c2=2e-12, r3=r3_choices[0], c3=c3)
+    candidates = []
+    for ratio in ratios:
+        for r3 in r3_choices:
+            typical = replace(base, r3=r3)
+            c1 = settling_c1(typical, corners, ratio, bound)
+            drawn = kit_values(replace(typical, c1=c1, c2=c1 / ratio))
+            if drawn.c1 > c1:
+                # one grid step smaller, so that rounding never takes C1 past the bound
+                array = mim_array(c1)
+                drawn = replace(drawn, c1=MimArray(array.units, round(array.side_um - GRID, 2)).capacitance)
+            candidates.append(corner_design(drawn, corners))
+    passing = [d for d in candidates if d.drift <= bound and d.worst_peaking_db <= CORNER_PEAKING_LIMIT_DB
+               and BANDWIDTH_LIMITS[0] <= d.bandwidth_range[0] and d.bandwidth_range[1] <= BANDWIDTH_LIMITS[1]]
+    if not passing:
+        raise ValueError(f"no candidate settles within {bound * 1e12:g} ps and keeps peaking under "
+                         f"{CORNER_PEAKING_LIMIT_DB} dB and bandwidth in limits at every corner")
+    return candidates, min(passing, key=lambda d: d.worst_peaking_db)
+
+
+def corner_report(candidates, picked, source):
+    def row(design):
+        p = design.params
+        figures = "  ".join(f"{b / 1e6:.2f}/{pk:.2f}" for b, pk in design.figures.values())
+        return (f"  {p.c1 / p.c2:5.1f}  {p.r3 / 1e3:5.2f}  {p.c1 * 1e12:6.2f}  {p.c2 * 1e12:5.3f}  "
+                f"{design.drift * 1e12:5.2f}  {figures}  {ripple_impedance(p):6.0f}")
+
+    names = " ".join(picked.figures)
+    lines = [f"sacpll loop filter across corners, from {source} (z-domain model)",
+             f"  R1 held at {picked.params.r1 / 1e3:.3f} kOhm, C3 {picked.params.c3 * 1e12:.3f} pF; "
+             f"drift at {SETTLE_CORNER}, code 30, after a {abs(SETTLE_STEP) * 1e9:g} ns step, "
+             f"bound {SETTLE_BOUND * 1e12:g} ps",
+             f"  C1/C2  R3 kOhm  C1 pF  C2 pF  drift ps  MHz/dB after trim ({names})  |Z(fref)| Ohm"]
+    lines += [row(design) + ("   picked" if design is picked else "") for design in candidates]
+    p = picked.params
+    c1, c2, c3 = mim_array(p.c1), mim_array(p.c2), mim_array(p.c3)
+    lines += ["",
+              f"  R1  sky130_fd_pr__res_high_po w=1 l={high_po_length(p.r1):.2f}",
+              f"  C1  sky130_fd_pr__cap_mim_m3_1 w={c1.side_um:.2f} l={c1.side_um:.2f} x {c1.units}"
+              f"   ({p.c1 * 1e12:.3f} pF)",
+              f"  C2  sky130_fd_pr__cap_mim_m3_1 w={c2.side_um:.2f} l={c2.side_um:.2f} x {c2.units}"
+              f"   ({p.c2 * 1e12:.3f} pF)",
+              f"  R3  sky130_fd_pr__res_high_po w=1 l={high_po_length(p.r3):.2f}   ({p.r3 / 1e3:.3f} kOhm)",
+              f"  C3  sky130_fd_pr__cap_mim_m3_1 w={c3.side_um:.2f} l={c3.side_um:.2f} x {c3.units}"
+              f"   ({p.c3 * 1e12:.3f} pF)"]
+    return "\n".join(lines)
 
 
 # Oscillator bench figures
@@ -196,12 +368,45 @@ def report(design, kvco_source):
     return "\n".join(lines), kit
 
 
+def corners_main(logs, parser):
+    figures = dict(BENCH_FIGURES)
+    logged = []
+    for item in logs:
+        corner, _, path = item.partition("=")
+        if not path:
+            parser.error(f"--log takes CORNER=PATH, not {item}")
+        try:
+            figures[corner] = read_bench_figures(path)
+        except (OSError, ValueError) as error:
+            print(f"model.design: {error}", file=sys.stderr)
+            return 2
+        logged.append(corner)
+    typed = [corner for corner in figures if corner not in logged]
+    source = " and ".join(part for part in (f"model bench logs ({', '.join(logged)})" if logged else "",
+                                            f"typed-in model bench figures ({', '.join(typed)})" if typed else "")
+                          if part)
+    try:
+        corners = corner_loops(figures)
+        if SETTLE_CORNER not in corners:
+            raise ValueError(f"the corner figures have no {SETTLE_CORNER} corner")
+        candidates, picked = size_for_corners(corners, figures["typical"]["r1_kohm"] * 1e3)
+    except ValueError as error:
+        print(f"model.design: {error}", file=sys.stderr)
+        return 2
+    print(corner_report(candidates, picked, source))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.design", description=__doc__)
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--kvco-mhz-v", type=float, help="oscillator gain at the lock point, MHz/V")
     source.add_argument("--from-values", metavar="PATH",
                         help="oscillator bench figures (values.csv or the bench's log)")
+    source.add_argument("--corners", action="store_true",
+                        help="size C1, C2 and R3 for every corner after trim and the slow settling run, R1 held")
+    parser.add_argument("--log", action="append", default=[], metavar="CORNER=PATH",
+                        help="with --corners, a model bench log to read in place of the typed-in figures")
     parser.add_argument("--corner", default="typical", help="corner to read from a values.csv")
     parser.add_argument("--n", type=int, default=25)
     parser.add_argument("--fref-mhz", type=float, default=40.0)
@@ -210,6 +415,10 @@ def main(argv=None):
     parser.add_argument("--peaking-db", type=float, default=0.9)
     args = parser.parse_args(argv)
 
+    if args.corners:
+        return corners_main(args.log, parser)
+    if args.log:
+        parser.error("--log goes with --corners")
     if args.peaking_db > PEAKING_LIMIT_DB:
         parser.error(f"peaking target above the {PEAKING_LIMIT_DB} dB design limit")
     fref = args.fref_mhz * 1e6

@@ -97,9 +97,9 @@ icp_down_code30_ua = 38.418
 trim_code = 28
 kvco_lock_mhz_v = 457.3
 r1_kohm = 12.4633
-c1_pf = 83.1870
-c2_pf = 2.0794
-r3_kohm = 10.0011
+c1_pf = 63.7673
+c2_pf = 1.0626
+r3_kohm = 5.9992
 c3_pf = 0.9999
 """
 
@@ -111,7 +111,7 @@ def test_bench_log_is_read(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (LOG.replace("c2_pf = 2.0794\n", ""), "no c2_pf"),
+    (LOG.replace("c2_pf = 1.0626\n", ""), "no c2_pf"),
     (LOG.replace("457.3", "457.3x"), "not a number"),
     (LOG + "r1_kohm = 12.5\n", "twice"),
     ("", "no icp_up_ua"),

@@ -69,7 +69,7 @@ def test_included_cell_is_read(tmp_path):
                                           + (ROOT / "circuits" / "sacpll_lf.spice").read_text())
     text = read_netlist(tmp_path / "cells.spice")
     assert len(require_parasitics(text, "sacpll_cp")) == 5
-    assert "xc1_45" in text
+    assert "xc1_35" in text
 
 
 def test_relative_include_follows_the_including_file(tmp_path):

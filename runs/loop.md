@@ -100,14 +100,15 @@ the cause of the slow tail.
 
 ## Slow settling
 
-At slow the settling run had not met the 2 ps criterion at the 6 us cap. Run
-`signoff sim signoff/sacpll.toml loop --corner slow` (01:52 UTC, commit
-b2e140e, schematic pump with its wire estimates) drifted 2.76 ps over its last
-microsecond and read 74.15 ps. To find the node that was still moving, that
-run's own settling deck was run whole to 6 us in one transient, with every
-internal node of the pump, the bias block's nodes and the filter saved. Each
-node below is sampled 1 ns before every reference edge and averaged over 20
-cycles.
+With the first filter (C1 of 83.2 pF in 46 units, C2 of 2.08 pF and R3 of
+10 kOhm at typical) the slow settling run had not met the 2 ps criterion at
+the 6 us cap. Run `signoff sim signoff/sacpll.toml loop --corner slow`
+(01:52 UTC, commit b2e140e, schematic pump with its wire estimates) drifted
+2.76 ps over its last microsecond and read 74.15 ps. To find the node that
+was still moving, that run's own settling deck was run whole to 6 us in one
+transient, with every internal node of the pump, the bias block's nodes and
+the filter saved. Each node below is sampled 1 ns before every reference edge
+and averaged over 20 cycles.
 
 | Node | at t = 0 (V) | at 6 us (V) | change over the last 1 us (mV) |
 |---|---|---|---|
@@ -135,30 +136,89 @@ after any phase step, so it is a property of the filter and not of the bench.
 At slow R1 and C1 are both high (14.9 kOhm and 93.3 pF, so R1 C1 = 1.39 us
 against 1.04 us at typical and 0.77 us at fast), and code 30 gives 0.73 of
 typical's loop gain, so the pole is slow and carries a large share of the
-step. The z-domain model, with each corner's code-30 loop and a -3 ns step,
-gives drifts of 1.77, 4.79 and 0.36 ps over 5 to 6 us at typical, slow and
-fast. It misses at slow too, by more than the transistors do.
+step. The same slow deck with C1 in 37 units and C2 at 1.66 pF, run outside
+the repository, settled (1.58 ps on the extracted pump), but with 1.35 dB of
+peaking at fast after trim in the model and 0.4 ps to spare at slow.
 
-A smaller C1 moves the zero up and speeds the pole. The same slow deck with C1
-in 37 units of the present size (66.9 pF at typical) and C2 as two units of
-20.26 um (1.66 pF), the other filter parts unchanged, drifted 1.63 ps over 5
-to 6 us and read 74.1 ps, against 2.92 ps and 72.4 ps for the present filter
-in the same whole-transient form. On the extracted pump (the settling deck of
-the 02:35 UTC run) the same change gave 1.58 ps and 73.3 ps, against 3.08 ps
-and 71.5 ps. The whole loop on transistors shows the same tail at slow
-(2.65 ps, `loop_full.md`). Since R1 is unchanged, the trim codes do not
-move. The model, after trim and with the pump and ring of the sign-off run in
-`ci.md`, puts the cost in peaking:
+### Filter sized for the slow tail
 
-| Filter | bandwidth (MHz) typical, slow, fast | peaking (dB) typical, slow, fast | model drift over 5 to 6 us at code 30 (ps) typical, slow, fast |
+`python -m model.design --corners` now sizes C1, C2 and R3 from the model
+bench's figures at each corner, with R1 held at 12.46 kOhm because the pump
+trim is built on it (`model/calibration.py`). The settling criterion is the
+z-domain model's response to the bench's 3 ns step at slow with the pump at
+code 30: the 20-cycle mean phase error must move by under 2.2 ps over the
+last microsecond before 6 us. The model's tail had read 1.65 to 1.77 times
+the transistors' (4.79 against 2.70 ps for the first filter, 2.60 against
+1.58 ps for the 37-unit one), so 2.2 ps there leaves about a third of the
+bench's 2 ps in reserve. For each C1/C2 of 40, 50 and 60 and R3 of 10, 7.5
+and 6 kOhm (C3 stays 1 pF), the script takes the largest C1 that meets the
+criterion, because a smaller one only adds peaking, and then picks the
+candidate with the lowest peaking after trim at the worst corner. C1 comes
+out near 63.8 pF for every candidate, and the shunt and third pole decide the
+peaking:
+
+| C1/C2, R3 | C2 (pF) | peaking after trim (dB) typical, slow, fast | filter transimpedance at 40 MHz (Ohm) |
 |---|---|---|---|
-| present (46 units, C2 2.08 pF) | 1.96, 2.00, 1.82 | 0.91, 0.79, 1.14 | 1.77, 4.79, 0.36 |
-| C1 37 units, C2 1.66 pF | 1.95, 2.01, 1.83 | 1.08, 0.91, 1.35 | 0.61, 2.60, 0.06 |
+| 40, 10 kOhm | 1.60 | 1.12, 0.94, 1.40 | 791 |
+| 50, 7.5 kOhm | 1.28 | 1.07, 0.88, 1.36 | 1118 |
+| 60, 6 kOhm (picked) | 1.06 | 1.04, 0.84, 1.33 | 1395 |
 
-The margins are thin at both ends: the slow run settles at the cap with
-0.4 ps to spare, and fast peaking comes within 0.15 dB of the 1.5 dB limit.
-The static phase error at slow (74 ps) does not come from this mode; it comes
-from the pump's switching (below).
+Smaller C2 and R3 pay for the peaking in ripple. The candidates stop at
+C1/C2 = 60 and 6 kOhm to keep C2 at 1 pF or more and the 40 MHz ripple within
+7 dB of the first filter's, whose spur read -90 dBc. The filter is now C1 of
+36 units (63.8 pF), C2 of one unit (1.06 pF), R1 unchanged, R3 of 6.0 kOhm
+and C3 of 1 pF. The trim codes do not move (28, 33 and 26).
+
+### Runs of the sized filter
+
+Runs from 07:16 to 07:51 UTC on the working tree of commit 050e5a1 with the
+new filter and the extracted pump, at most three benches at a time beside
+other work on the 8-core machine: `signoff sim signoff/sacpll.toml model
+--corner typical,slow,fast -j 3`, `signoff sim signoff/sacpll.toml loop
+--corner slow`, `signoff sim signoff/sacpll.toml loop --corner typical,fast
+-j 2` and `signoff sim signoff/sacpll.toml spur --corner typical`. The first
+filter's model figures come from the same model command on the unchanged
+tree (07:08 UTC), and its loop and spur figures from the runs in the tables
+above and in `spur.md`.
+
+| Figure (source) | typical, first filter | typical, sized | slow, first filter | slow, sized | fast, first filter | fast, sized |
+|---|---|---|---|---|---|---|
+| bandwidth after trim, MHz (model) | 1.957 | 1.874 | 1.998 | 1.944 | 1.818 | 1.771 |
+| peaking after trim, dB (model) | 0.911 | 1.041 | 0.794 | 0.844 | 1.139 | 1.330 |
+| drift over 5 to 6 us at code 30, ps (model) | 1.77 | 0.46 | 4.79 | 2.19 | 0.36 | 0.03 |
+| lock time, us (model) | 11.60 | 11.60 | 12.35 | 11.95 | 11.60 | 11.60 |
+| jitter, ps (model estimate) | | | 79.12 | 72.86 | | |
+| settled, at (us) (settling run) | yes, 6.0 | yes, 5.0 | no, 6.0 | yes, 6.0 | yes, 4.5 | yes, 4.0 |
+| drift, last 1 us, ps (settling run) | 1.13 | 1.70 | 2.70 | 1.11 | 1.13 | 0.69 |
+| phase error, ps (settling run) | 29.95 | 29.13 | 73.51 | 76.37 | 26.17 | 26.68 |
+| step error, % (settling run) | 6.67 | 8.15 | 9.19 | 10.71 | 9.36 | 10.87 |
+| locked (both runs) | 1 | 1 | 1 | 1 | 1 | 1 |
+| spur, dBc (transistors, spur bench) | -90.37 | -83.88 | | | | |
+
+The slow run now settles at the cap, with 1.11 ps against the model's
+2.19 ps. Its 20-cycle means read 61.0, 68.0, 71.7, 73.8, 75.3, 76.1 and
+76.4 ps at 3 to 6 us, so the static phase error at slow is about 76 ps with
+either filter (the first filter's run was cut off at 73.5 ps while still
+rising). That leaves under 4 ps to the specification's 80 ps, and the margin
+is set by the pump's switching (below), not by the filter. The typical and
+fast runs settle 1 and 0.5 us sooner. In the transistor cycles every cycle
+counted 25 ring edges at all three corners, and the spread between the lead
+and lag runs fell from -400.1 to 50.8 ps (typical), -399.8 to 71.3 ps (slow)
+and -399.4 to 38.8 ps (fast). The ripple rose by 6.5 dB at typical
+(V1 11.23 uV), as the transimpedance at 40 MHz predicts, and stays 49 dB
+inside the spur limit.
+
+The whole loop on transistors at slow (`python -m benches.pll_bench loop
+--full --run-folder` on the slow run folder above, 07:58 to 09:08 UTC, 3672 s
+of ngspice CPU) settled at 6.0 us as well, with a drift of 1.58 ps against
+2.65 ps for the first filter (`loop_full.md`), a phase error of 75.85 ps, a
+step error of 11.04 %, 4.24 mW and 47.9 % duty. Its 20-cycle means read
+61.0, 66.6, 70.1, 72.7, 74.3, 75.2 and 75.9 ps at 3 to 6 us, so its tail is
+slower than the settling run's and leaves 0.4 ps of the 2 ps criterion.
+
+With the fault patch `tests/faults/c1_units_short.patch` (C1 in 12 of the
+36 units) applied to a copy, the model bench at fast read 3.43 dB of peaking
+and 2.13 MHz, so the peaking row fails there.
 
 ## Where the static phase error comes from
 

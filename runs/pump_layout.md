@@ -3,7 +3,7 @@
 The pump `sacpll_cp` is drawn by `layout/sacpll_cp.py` (gdstk), which reads
 every device, finger count and size from `circuits/sacpll_cp.spice` and writes
 `build/gds/sacpll_cp.gds`. The GDS is built, never committed. The cell is
-281.3 um by 96.9 um (27,256 um2). `doc/layout_sacpll_cp.png` shows it, plotted
+318.3 um by 95.9 um (30,523 um2). `doc/layout_sacpll_cp.png` shows it, plotted
 by `layout/plot_layout.py`.
 
 ## How it is drawn
@@ -29,32 +29,32 @@ are joined by met3 risers at both ends of the rows.
 The sense resistor (res_high_po, 0.69 um by 84 um, straight) lies in the
 channel between rows 3 and 4 with its cp end at the switches. The cp track
 is the first track above it, 20 um below the up and upb tracks (channel
-above row 4) and 24 um above the dn and dnb tracks (channel below row 3). The MIM
-capacitor (40 um by 40 um) sits right of the rows, with its bottom plate
-tied to the vss rail below it and its top plate brought out on met4. Ports
-are labelled on met2 in the top cell, on the tracks and on the first rail of
-each supply.
+above row 4) and 24 um above the dn and dnb tracks (channel below row 3). Two
+MIM capacitors sit side by side right of the rows: the replica loop's (40 um
+by 40 um) and the idle node's (32 um by 32 um). Each has its bottom plate
+tied to the vss rail below it and its top plate brought out on met4 to a
+stub down to its net's track. Ports are labelled on met2 in the top cell, on
+the tracks and on the first rail of each supply.
 
 ## Checks
 
-`signoff run signoff/sacpll_cp.toml -j 2 -v --out build/work/layout/final`,
-on 2026-12-21, took 216 s of wall time and 260 s of CPU, the planted fault
-included. Its one failure was the pending row sacpll_cp:spec:pump_mismatch,
-which nothing fails under any more. An earlier run of the same layout
-(`--out build/work/layout/full`) gave the same figures.
+`signoff run signoff/sacpll_cp.toml -j 2 -v --out build/work/deadzone/cp_final`,
+on 2026-12-21, ended SIGNOFF PASS. Its checks took about 170 s, the planted
+fault included.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation (density and antenna rules are not run) |
-| LVS | 43 devices and 15 ports match |
-| pex | 2,892 fF of wiring capacitance, no resistance (parasitics "c") |
-| area | sacpll_cp.area_um2 = 27,256 |
+| LVS | 44 devices and 15 ports match |
+| pex | 3,162 fF of wiring capacitance, no resistance (parasitics "c") |
+| area | sacpll_cp.area_um2 = 30,523 |
 
-The extracted netlist holds 423 devices: 421 transistor fingers (six of them
-dummies on vss or vdd), the resistor and the capacitor. Summed by gate, drain and source net and by length, every one
-of the 41 transistors has exactly the schematic's total width and finger
-count, the resistor reads res_high_po_0p69 with l = 84 and the capacitor
-cap_mim_m3_1 with w = l = 40.
+The extracted netlist holds 424 devices: 421 transistor fingers (six of them
+dummies on vss or vdd), the resistor and the two capacitors. Summed by gate,
+drain and source net and by length, every one of the 41 transistors has
+exactly the schematic's total width and finger count, the resistor reads
+res_high_po_0p69 with l = 84, and the capacitors read cap_mim_m3_1 with
+w = l = 40 (replica) and w = l = 32 (idle).
 
 ## Wiring capacitance on the switched nodes
 
@@ -64,42 +64,40 @@ ground and to other nets), from the pex run above.
 
 | Node | Extracted (fF) | Largest parts (fF) |
 |---|---|---|
-| cp | 9.4 | ndrain 3.0, pdrain 2.5, vss 2.1, upb 0.7 |
-| pdrain | 78.4 | vbp 38.8, vdd 20.9, rep_pdrain 6.6 |
-| ndrain | 32.1 | vbn 13.6, vss 6.4, idle 5.5 |
-| idle | 52.5 | buf_tail 12.0, vss 10.9, buf_load 5.6, ndrain 5.5 |
+| cp | 6.7 | ndrain 2.0, vss 1.9, pdrain 1.4, upb 0.5 |
+| pdrain | 75.6 | vbp 38.8, vdd 20.0, rep_pdrain 6.6, buf_load 4.1 |
+| ndrain | 29.2 | vbn 13.6, vss 5.5, idle 4.6, rep_ndrain 2.0 |
+| idle | 167.6 | vss 123.0, buf_tail 12.0, vdd 6.0, buf_load 5.6 |
 
 Most of pdrain's load is coupling to vbp, the gate of the output source,
 whose 16 fingers lie between pdrain's drain stripes under its strap. It was
-not split further.
+not split further. Most of idle's wiring to vss came with its track and stub
+out to the 2 pF capacitor, in parallel with it.
 
 ## Mismatch on the extracted pump
 
 The pump bench, extracted netlist, from the run above (untrimmed, worst over
-cp = 0.5 to 1.2 V and codes 16, 30 and 127). The schematic figures are those
-of the README, from before the layout.
+cp = 0.5 to 1.2 V and codes 16, 30 and 127). The schematic column comes from
+`signoff sim signoff/sacpll_cp.toml pump --corner typical,slow,fast -j 2
+--schematic` on the same sizes. At slow the worst case is code 127 with cp at
+1.2 V, where the 6 um up switches leave the source the least headroom.
 
 | Corner | mismatch_pct, extracted | mismatch_pct, schematic | icp30_ua, extracted |
 |---|---|---|---|
-| typical | 0.139 | 0.139 | 38.33 |
-| slow | 0.136 | 0.139 | 38.69 |
-| fast | 0.167 | 0.164 | 38.25 |
+| typical | 0.122 | 0.122 | 38.32 |
+| slow | 0.400 | 0.401 | 38.67 |
+| fast | 0.149 | 0.146 | 38.24 |
 
 The 20 fixed-seed mismatch samples at typical (row pump_mismatch_samples of
-`signoff/sacpll.toml`) were run three ways with `signoff sim
-signoff/sacpll.toml pump --corner typical -j 2`:
-
-| Netlist | Worst of 20 (%) | Sigma (%) | Wall time |
-|---|---|---|---|
-| schematic (`--schematic`) | 1.02 | 0.23 | 41 s |
-| Magic's extraction, one device a finger | 1.75 | 0.40 | 1,046 s |
-| Magic's extraction, fingers joined | 1.09 | 0.28 | 70 s |
-
-All three meet the 3 % limit. The kit scales each instance's threshold
-mismatch by 1/sqrt(w l), so a finger drawn alone and the joined device have
-the same spread in principle. The three columns have different random draws,
-and we have not run enough samples to tell whether the per-finger spread is
-really wider.
+`signoff/sacpll.toml`, `signoff sim signoff/sacpll.toml pump --corner typical
+-j 1`, 59 s of wall time) read a worst of 1.42 % (sample 7) with a sigma of
+0.39 % on the extracted pump with its fingers joined, within the 3 % limit.
+The earlier layout, with 12 and 10 um switches and no idle capacitor, read
+1.09 % and 0.28 % in the same run. On that layout the schematic read 1.02 %
+and Magic's extraction with one device a finger 1.75 %, each with its own
+random draws. The kit scales each instance's threshold mismatch by
+1/sqrt(w l), so a finger drawn alone and the joined device have the same
+spread in principle, and 20 samples cannot tell the three apart.
 
 ## The netlist that the loop benches get
 
@@ -126,9 +124,9 @@ included it and read bandwidth 1.957 MHz, peaking 0.911 dB and lock time
 ## Planted fault
 
 `tests/faults/replica_switch_width.patch` draws the replica switch xprepsw
-with the down switch's 5 um fingers instead of the up switch's 6 um. The run
-above caught it in 24 s: "xprepsw is
-pfet_01v8_lvt W=12 L=0.35 in the schematic and W=10 L=0.35 in the layout".
+with the down switch's width instead of the up switch's, now 2 um fingers in
+place of 3 um. The run above caught it in 19 s: "xprepsw is pfet_01v8_lvt
+W=6 L=0.35 in the schematic and W=4 L=0.35 in the layout".
 
 ## Commands
 
