@@ -135,7 +135,7 @@ plots-layout: layout
 
 layout-netlist: layout
 	signoff extract signoff/sacpll_cp.toml sacpll_cp
-	$(PYTHON) layout/merge_fingers.py build/extracted/sacpll_cp.spice build/extracted/sacpll_cp.merged.spice
+	$(PYTHON) -m layout.merge_fingers build/extracted/sacpll_cp.spice build/extracted/sacpll_cp.merged.spice
 
 clean:
 	rm -rf build

@@ -160,14 +160,14 @@ Band search        binary search on counts of f/4 at vmid, the    2.05 us, or
 Recount            chosen band at vmid, 64 cycles                 1.88 us
 Gain               pump forced up, then down, at code 10          3.75 us
 Trim               pump code from the gain counts                 0.28 us
-Acquisition        hold off, N applied, PFD on, locked after 64   up to 6 us
+Acquisition        hold off, N applied, PFD on, locked after 128  up to 8 us
                    cycles within one count
 =================  =============================================  ==========
 
 The calibration takes 398 reference cycles (9.95 us) from reset to
 acquisition, or 425 when the band search needs a fourth count. The model
-closed around the logic's arithmetic then locks at 11.6, 12.35 and 11.6 us at
-typical, slow and fast (acquisition 1.65, 2.40 and 1.65 us, model bench of
+closed around the logic's arithmetic then locks at 13.2, 13.2 and 13.2 us at
+typical, slow and fast (acquisition 3.25 us at each, model bench of
 the sign-off run below), against the specification's 15 us. Lock time counts
 from power-up to the later of the lock flag and the phase error staying under
 1 ns.
@@ -176,7 +176,7 @@ Writing DIVIDE, writing start, or changing pd or enable restarts the sequence
 and the loop relocks in the same time. If no band comes within 10 % of the
 target, or the gain counts are unusable, cal_error is set and the sequencer
 stops with the PFD off and c1 held. If acquisition has not locked after
-6 us, acq_error is set and, with auto_recal, the logic retries once from the
+8 us (320 cycles), acq_error is set and, with auto_recal, the logic retries once from the
 neighbouring band. Once locked, a count difference of two between reference
 and divided edges sets lost_lock and, with auto_recal, restarts the sequence.
 When the reference stops, the watchdog pulls ``en`` low within three divided

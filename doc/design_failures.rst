@@ -201,6 +201,16 @@ Degenerated starving devices sped the ring up
 Loop bench
 ----------
 
+Slow corner's step tail outlasted the settling run
+   With C1 at 83.2 pF (46 units) the slow settling run still drifted 2.70 ps
+   over its last microsecond at the 6 us cap. c1 recovers from the phase
+   step through the pole near 1/(R1 C1), which is slowest at slow (1.39 us),
+   where the untrimmed loop gain is also lowest. model.design now sizes C1
+   so that the model's tail at slow drifts under 2.2 ps, and sets C2 to
+   C1/60 and R3 to 6 kOhm to win back peaking. With C1 in 36 units
+   (63.8 pF) the run settles at 6 us with 1.43 ps and the peaking at fast
+   is 1.33 dB (loop and model benches, extracted pump).
+
 Ring measured while it was still starting
    The loop bench first measured the ring with en already high, so the ring
    grew out of its metastable operating point and read 1.000 GHz at
@@ -298,6 +308,18 @@ Detector drive too slow for its own pulse
 
 Calibration logic
 -----------------
+
+Lock detector passed a 3 % frequency error
+   The acquisition lock detector set locked once the divided-minus-reference
+   count had stayed within one for 64 reference cycles, which a steady error
+   of up to 2/64 = 3.1 % can do. With C1 at 63.8 pF, c1 reached the rail
+   inside the time-out in the logic bench's wrong-band case, and the ring,
+   3 % slow there, was taken as locked. Lock was lost a window later and the
+   loop recalibrated fully instead of retrying from the band above (4 failed
+   checks, typical). Lock now needs 128 cycles (resolution 1.6 %), and the
+   time-out is 320 cycles on a 9-bit timer, which leaves 192 cycles to
+   settle. A bench case with the ring forced 2 % off through acquisition
+   never locks.
 
 Quadratic slope estimate amplified count quantisation
    The first trim took the slope at the predicted lock point from the

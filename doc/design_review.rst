@@ -65,7 +65,7 @@ First review
      - With no band covering the target the loop rails and nothing ever
        flags an error; a wrong band hangs silently.
      - serious
-     - 240-cycle acquisition time-out sets acq_error and, with auto_recal,
+     - 320-cycle acquisition time-out sets acq_error and, with auto_recal,
        retries from the neighbouring band.
      - ``logic``, ``logic_bench``
    * - 7

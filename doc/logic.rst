@@ -44,21 +44,21 @@ Gain               force_up then force_dn at   150            3.75 us
                    code 10, 64 cycles each
 Trim               code by successive          11             0.28 us
                    approximation
-Acquisition        hold off, N applied, PFD    up to 240      up to 6 us
-                   on, lock after 64 good
+Acquisition        hold off, N applied, PFD    up to 320      up to 8 us
+                   on, lock after 128 good
                    cycles
 =================  ==========================  =============  ===========
 
 From reset release to the first cycle of acquisition this is 398 cycles
 (9.95 us), or 425 cycles when the band search needs its fourth count, and
 ``calibration.sequence_cycles`` gives the same figure. In the logic bench the
-loop then locked 11.6 to 12.4 us after power-up (ring tables of all three
+loop then locked 13.2 to 14.0 us after power-up (ring tables of all three
 corners, N = 20 to 27), against the specification's 15 us.
 
 The start-up wait comes from the bias bench: the bias starts within 1 us, and
-the class-AB hold slews the 77 pF of c1 to vmid at 250 uA or more, which takes
-about 0.4 us from either rail. The recount and gain windows stay at 64 cycles
-because the trim's error is mostly count quantisation (see below).
+the class-AB hold slews the 63.8 pF of c1 to vmid at 250 uA or more, which
+takes about 0.25 us from either rail. The recount and gain windows stay at
+64 cycles because the trim's error is mostly count quantisation (see below).
 
 Band search
 -----------
@@ -109,9 +109,9 @@ At 64 cycles the side difference can be off by two counts, one on each of its
 counts. That is 7 % of the 28 counts it holds at typical and 14 % of the 14 at
 the slow corner, where the ring's gain is only about 200 MHz/V. The logic bench pushes the three gain counts of the largest band
 offset at each corner by one count in the worst pattern: bandwidth stayed
-within 1.80 to 2.34 MHz and peaking at or under 0.96 dB. Over all the
-bench's calibrations it stayed within 1.69 to 2.34 MHz and 0.99 dB. Codes at the fast
-corner came out at 17 to 20, close to the floor of 16.
+within 1.79 to 2.09 MHz and peaking at or under 1.07 dB, which is also the
+range over all the bench's calibrations. Codes at the fast corner came out at
+21 to 24, above the floor of 16.
 
 Lock and loss of lock
 ---------------------
@@ -120,14 +120,22 @@ A 3-bit Gray counter in the divided clock counts div edges, and the reference
 domain reads it through a two-flop synchroniser, so each reference cycle gives
 the number of divided edges (0, 1 or 2). Their difference from one edge a cycle
 accumulates. In acquisition the sum is cleared whenever it leaves -1..1, and
-locked is set once it has stayed inside for 64 cycles. Once locked, the sum is
+locked is set once it has stayed inside for 128 cycles. Once locked, the sum is
 never cleared: a difference of two clears locked and sets lost_lock (sticky).
 A constant 1 % frequency error therefore takes 100 to 300 cycles to reach two,
-depending on where in the -1..1 range the sum sat (102 cycles in the logic
+depending on where in the -1..1 range the sum sat (203 cycles in the logic
 bench). With auto_recal the sequencer then starts again from start-up,
 otherwise it goes back to acquisition.
 
-If acquisition has not locked after 240 cycles, acq_error is set (sticky).
+The sum stays inside -1..1 only while the divided phase moves by less than two
+cycles against the reference, so the detector's resolution is 2 / 128 = 1.6 %
+of frequency. A steady error above that is never taken as lock, while the
+locked loop's own wander (under 1 ns, 0.04 of a cycle) sits far inside it.
+For example, a ring held 3 % slow with c1 at the rail drifts 3.8 cycles in 128
+and never locks, whereas over 64 cycles it drifts only 1.9 and could pass.
+
+If acquisition has not locked after 320 cycles, acq_error is set (sticky).
+That leaves the loop 192 cycles (4.8 us) to settle before the 128 good ones.
 With auto_recal the logic retries once from the neighbouring band, in the
 direction of the last cycle slip (down when the divided clock ran ahead), and
 goes through the start-up wait so that the hold can bring c1 back from the
@@ -155,8 +163,8 @@ fast divided clock would trip the watchdog between reference edges. At N = 16
 this holds for a ring below 2.56 GHz, against its top of 2.31 GHz at fast.
 
 In the logic bench, with the reference stopped low for 2 us in lock, ``en``
-fell 61 ns after the first missing reference edge, the filter's charge did not
-move during the gap, and the loop relocked 1.7 us after the reference
+fell 59 ns after the first missing reference edge, the filter's charge did not
+move during the gap, and the loop relocked 3.3 us after the reference
 returned.
 
 div4 counter
@@ -288,6 +296,8 @@ Cold start with c1 at 0 V and at vdd        vctrl at vmid for the first
                                             count, then as above
 Ring slows after the trim (wrong band)      acq_error, retry one band up,
                                             relock, mirror on both trims
+Ring forced 2 % fast or slow through        no lock, acq_error, time-out
+acquisition                                 length equal to the mirror's
 Reference stopped 2 us in lock              en within three divided periods,
                                             pins, charge held, relock with
                                             no recalibration
@@ -301,9 +311,10 @@ RTL parameters                              equal to the mirror's
 ==========================================  ================================
 
 The last run, ``signoff sim signoff/sacpll.toml logic --corner typical`` on
-the committed ring tables, printed ``failures = 0`` and ``checks = 744`` after
-2.4 minutes of CPU. The reset test (``make reset-test``) starts every input
-unknown, asserts reset, then checks every output for X or Z in reset, for 20
+the committed ring tables and the filter of ``circuits/sacpll_lf.spice``
+(C1 63.8 pF), printed ``failures = 0`` and ``checks = 755`` after 2.6 minutes
+of CPU. The reset test (``make reset-test``) starts every input unknown,
+asserts reset, then checks every output for X or Z in reset, for 20
 cycles after it, and through a read of each register. It printed
 ``unknown_outputs = 0``. ``make lint`` runs Verilator's lint with -Wall and
 a Yosys synthesis through read_slang, both clean.

@@ -4,16 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+from benches.netlist_check import spice_value
+
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
-SCALES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def number(text):
-    """A SPICE number such as 1.459k or 80."""
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
-    if not found:
-        raise ValueError(f"{text!r} is not a number")
-    return float(found[1]) * SCALES.get(found[2], 1.0)
 
 
 def merge(text):
@@ -33,7 +26,7 @@ def merge(text):
         if len(nets) != 4 or set(sizes) != set(SIZES):
             raise ValueError(f"a transistor line that is not drain, gate, source, body and {', '.join(SIZES)}: {line}")
         drain, gate, source, body = nets
-        sizes = {key: number(value) for key, value in sizes.items()}
+        sizes = {key: spice_value(value) for key, value in sizes.items()}
         key = (model, gate, body, frozenset((drain, source)), sizes["l"], sizes["w"])
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source, "fingers": 0, "area": {}, "perimeter": {}}

@@ -29,8 +29,11 @@ class Timing:
     drain_cycles: int = 6
 
 
+# Lock needs the divided-minus-reference count inside -1..1 for lock_cycles in a
+# row, so a frequency error above 2 / lock_cycles (1.6 %) never passes. The
+# time-out leaves 192 cycles for the loop to settle before those.
 TIMING = Timing(startup_cycles=80, band_window=16, recount_window=64, gain_window=64,
-                settle_cycles=4, trim_cycles=11, lock_cycles=64, acq_timeout=240, drain_cycles=6)
+                settle_cycles=4, trim_cycles=11, lock_cycles=128, acq_timeout=320, drain_cycles=6)
 
 # Trim target
 #

@@ -13,8 +13,8 @@ module sacpll_logic #(
     parameter int SETTLE_CYCLES        = 4,
     parameter int DRAIN_CYCLES         = 6,
     parameter int DRAIN_TIMEOUT        = 16,
-    parameter int LOCK_CYCLES          = 64,
-    parameter int ACQ_TIMEOUT          = 240,
+    parameter int LOCK_CYCLES          = 128,
+    parameter int ACQ_TIMEOUT          = 320,
     parameter int GAIN_CODE            = 10,
     parameter int NOMINAL_CODE         = 30,
     parameter int GAIN_TARGET_FIXED    = 8536,
@@ -48,6 +48,11 @@ module sacpll_logic #(
     output logic        ref_lost,
     output logic        locked
 );
+
+  // stable is 7 bits and timer 9 bits
+  if (LOCK_CYCLES > 128 || ACQ_TIMEOUT > 512) begin : g_width_check
+    $error("LOCK_CYCLES or ACQ_TIMEOUT does not fit its counter");
+  end
 
   // Register map
   localparam logic [7:0] ADDR_CTRL   = 8'h00;
@@ -83,7 +88,7 @@ module sacpll_logic #(
 
   state_t      state;
   phase_t      phase;
-  logic [7:0]  timer;
+  logic [8:0]  timer;
 
   // registers
   logic        ctrl_enable, ctrl_pd, ctrl_auto_recal, ctrl_override_band, ctrl_override_trim;
@@ -282,11 +287,11 @@ module sacpll_logic #(
   assign high_miss     = 14'd10 * 14'(high_distance) > 14'(band_target);
   assign band_miss     = choose_low ? low_miss : high_miss;
 
-  function automatic logic [7:0] window_of(input state_t s);
+  function automatic logic [8:0] window_of(input state_t s);
     case (s)
-      S_BAND:  window_of = 8'(BAND_WINDOW);
-      S_RECOUNT: window_of = 8'(RECOUNT_WINDOW);
-      default: window_of = 8'(GAIN_WINDOW);
+      S_BAND:  window_of = 9'(BAND_WINDOW);
+      S_RECOUNT: window_of = 9'(RECOUNT_WINDOW);
+      default: window_of = 9'(GAIN_WINDOW);
     endcase
   endfunction
 
@@ -386,8 +391,8 @@ module sacpll_logic #(
           S_IDLE: state <= S_STARTUP;
 
           S_STARTUP: begin
-            timer <= timer + 8'd1;
-            if (timer == 8'(STARTUP_CYCLES - 1)) begin
+            timer <= timer + 9'd1;
+            if (timer == 9'(STARTUP_CYCLES - 1)) begin
               timer       <= '0;
               phase       <= P_SETTLE;
               accumulated <= '0;
@@ -408,11 +413,11 @@ module sacpll_logic #(
           end
 
           S_BAND, S_RECOUNT, S_GAIN_UP, S_GAIN_DN: begin
-            timer <= timer + 8'd1;
+            timer <= timer + 9'd1;
             case (phase)
               P_SETTLE: begin
                 counter_clear <= 1'b1;
-                if (timer == 8'(SETTLE_CYCLES - 1)) begin
+                if (timer == 9'(SETTLE_CYCLES - 1)) begin
                   counter_clear  <= 1'b0;
                   counter_window <= 1'b1;
                   phase          <= P_WINDOW;
@@ -421,7 +426,7 @@ module sacpll_logic #(
               end
 
               P_WINDOW: begin
-                if (timer == window_of(state) - 8'd1) begin
+                if (timer == window_of(state) - 9'd1) begin
                   counter_window <= 1'b0;
                   phase          <= P_DRAIN;
                   timer          <= '0;
@@ -431,8 +436,8 @@ module sacpll_logic #(
               // Wait for the gate to close in the div4 domain, with a time-out
               // in case div4 has stopped.
               P_DRAIN: begin
-                if ((timer >= 8'(DRAIN_CYCLES - 1) && !counter_busy)
-                    || timer == 8'(DRAIN_TIMEOUT - 1)) begin
+                if ((timer >= 9'(DRAIN_CYCLES - 1) && !counter_busy)
+                    || timer == 9'(DRAIN_TIMEOUT - 1)) begin
                   phase <= P_READ;
                   timer <= '0;
                 end
@@ -520,8 +525,11 @@ module sacpll_logic #(
             end
           end
 
+          // Lock needs the count difference inside -1..1 for LOCK_CYCLES cycles in a
+          // row, so the phase may drift by under two cycles in that time and a
+          // frequency error above 2 / 128 (1.6 %) is never taken as lock.
           S_ACQUIRE: begin
-            timer <= timer + 8'd1;
+            timer <= timer + 9'd1;
             if (lost_sync) begin
               accumulated <= '0;
               stable      <= '0;
@@ -538,7 +546,7 @@ module sacpll_logic #(
                 state    <= S_LOCKED;
               end
             end
-            if (!lost_sync && timer == 8'(ACQ_TIMEOUT - 1) && !(stable == 7'(LOCK_CYCLES - 1))) begin
+            if (!lost_sync && timer == 9'(ACQ_TIMEOUT - 1) && !(stable == 7'(LOCK_CYCLES - 1))) begin
               acq_error <= 1'b1;
               timer     <= '0;
               if (ctrl_auto_recal && !retried && !ctrl_override_band) begin

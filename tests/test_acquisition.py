@@ -62,7 +62,7 @@ def test_settle_cycle_is_the_first_edge_of_the_last_run_inside():
 # Acquisition
 
 def test_small_phase_error_at_the_right_frequency():
-    run = acquire(line(), Pump.ideal(37.5e-6), FILTER, N, 0.8, 100, phase0=1.02)
+    run = acquire(line(), Pump.ideal(37.5e-6), FILTER, N, 0.8, 100, phase0=1.02, lock_cycles=64)
     assert run.phase_error[0] == pytest.approx(0.02 * PERIOD, rel=1e-6)
     assert run.settle_cycle == 0
     assert run.settle_time == pytest.approx(PERIOD)

@@ -1,9 +1,11 @@
 import math
 from fractions import Fraction
 
+import numpy as np
 import pytest
 
 from model import calibration
+from model.acquisition import lock_detector
 from model.calibration import (COUNTER_TOP, GAIN_TARGET, NOMINAL_CODE, TIMING, band_search,
                                count_target, counter_reading, nearer_by_ratio, sequence_cycles,
                                trim_code)
@@ -178,6 +180,38 @@ def test_sequence_cycles():
     assert sequence_cycles(3) * 25e-9 < 10e-6
     with pytest.raises(ValueError):
         sequence_cycles(5)
+
+
+# Lock detector timing
+
+def _divided_counts(error, phase, cycles):
+    """Divided edges in each reference cycle for a ring at (1 + error) N FREF."""
+    edges = np.floor(np.arange(cycles + 1) * (1.0 + error) + phase)
+    return np.diff(edges).astype(int)
+
+
+PHASES = np.linspace(0.005, 0.995, 100)
+
+
+def test_exact_frequency_locks_after_lock_cycles():
+    for phase in PHASES:
+        counts = _divided_counts(0.0, phase, TIMING.acq_timeout)
+        assert lock_detector(counts, TIMING.lock_cycles) == TIMING.lock_cycles + 2
+    assert TIMING.lock_cycles + 2 < TIMING.acq_timeout
+
+
+@pytest.mark.parametrize("error", [0.03, -0.03, 0.016, -0.016])
+def test_frequency_error_above_the_resolution_never_locks(error):
+    for phase in PHASES:
+        counts = _divided_counts(error, phase, TIMING.acq_timeout)
+        assert lock_detector(counts, TIMING.lock_cycles) == -1
+
+
+def test_half_the_lock_cycles_would_pass_a_three_percent_error():
+    # 64 cycles at 3 % drift by 1.92, under the two counts that break a run
+    locked = [lock_detector(_divided_counts(-0.03, phase, TIMING.acq_timeout), TIMING.lock_cycles // 2)
+              for phase in PHASES]
+    assert any(cycle > 0 for cycle in locked)
 
 
 def test_count_target():

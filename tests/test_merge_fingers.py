@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from layout.merge_fingers import main, merge, number
+from layout.merge_fingers import main, merge
 
 CASE = Path(__file__).parent / "cases" / "fingers_extracted.spice"
 
@@ -62,15 +62,6 @@ def test_other_lines_pass_unchanged():
     assert "Cw0 in out 1.5e-15" in text.splitlines()
     assert text.splitlines()[1] == ".subckt pair vdd vss in out"
     assert text.splitlines()[-1] == ".ends pair"
-
-
-def test_numbers():
-    assert number("1.459k") == pytest.approx(1459)
-    assert number("80") == pytest.approx(80)
-    assert number("2.5u") == pytest.approx(2.5e-6)
-    assert number("1meg") == pytest.approx(1e6)
-    with pytest.raises(ValueError):
-        number("8um2x")
 
 
 def test_garbled_transistor_fails():

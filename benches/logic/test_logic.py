@@ -471,6 +471,39 @@ async def wrong_band_retried(dut):
 
 
 @cocotb.test()
+@cocotb.parametrize(error=(-0.02, 0.02))
+async def frequency_error_in_acquisition(dut, error):
+    checks = Checks(f"acquisition_error_{error * 100:+.0f}pct")
+    bench = await begin(dut, "typical")
+    entered = {}
+
+    def force():
+        # The ring is forced 2 % off from the first cycle of acquisition, above the
+        # lock detector's resolution of 2 / 128 cycles.
+        if entered:
+            return
+        entered["cycle"] = bench.cycle
+        bench.plant.frequency_forced = (1.0 + error) * 25 * FREF
+
+    bench.on_state[S_ACQUIRE] = force
+    await bench.wait_for(lambda: int(dut.locked.value) == 1 or int(dut.acq_error.value) == 1, 20e-6)
+    bench.plant.frequency_forced = None
+    checks.check("acquisition reached", bool(entered))
+    checks.check(f"never locked at {error * 100:+.0f} %", int(dut.locked.value) == 0 and not bench.visited(S_LOCKED),
+                 f"state {bench.state()}")
+    checks.check("acquisition times out", int(dut.acq_error.value) == 1)
+    await Timer(100, "ns")
+    if entered:
+        timeout = next((cycle for cycle, state, _ in bench.states if state == S_STARTUP and cycle > entered["cycle"]),
+                       None)
+        cycles = timeout - entered["cycle"] if timeout is not None else None
+        checks.check("time-out after the mirror's cycles", cycles == TIMING.acq_timeout,
+                     f"rtl {cycles} mirror {TIMING.acq_timeout}")
+    await bench.finish()
+    checks.save()
+
+
+@cocotb.test()
 async def reference_stopped(dut):
     checks = Checks("reference_stop")
     bench = await begin(dut, "typical")
