@@ -87,26 +87,53 @@ sweep-n: $(VENV)/stamp
 	exit $$status
 
 # Pump over 100 seeds, the loop's settling run over five and the spur over 20. The loop
-# and spur rows have no samples, so each seed gets the typical run's header with the
-# kit's mismatch switched on, as signoff writes a sample's.
-.PHONY: sweep-mismatch sweep-mismatch-pump sweep-mismatch-loop sweep-mismatch-spur
-sweep-mismatch: sweep-mismatch-pump sweep-mismatch-loop sweep-mismatch-spur
+# and spur rows have no samples, so each seed gets the header of a nominal typical spur
+# run with the kit's mismatch switched on, as signoff writes a sample's, and its cells.
+# Every seed is a target of its own, so that SWEEP_JOBS seeds of both benches run at once.
+SWEEP_NOMINAL := $(SWEEP_MISMATCH)/spur/bench/spec/spur/typical
+LOOP_SEED_RUNS := $(foreach seed,$(shell seq $(LOOP_SEEDS)),$(SWEEP_MISMATCH)/loop/seed$(seed)/status)
+SPUR_SEED_RUNS := $(foreach seed,$(shell seq $(SPUR_SEEDS)),$(SWEEP_MISMATCH)/spur/seed$(seed)/status)
+
+.PHONY: sweep-mismatch sweep-mismatch-pump sweep-mismatch-seeds sweep-mismatch-loop sweep-mismatch-spur \
+  sweep-mismatch-tables
+sweep-mismatch: sweep-mismatch-pump sweep-mismatch-seeds
+
+sweep-mismatch-seeds:
+	$(MAKE) --no-print-directory -j $(SWEEP_JOBS) $(LOOP_SEED_RUNS) $(SPUR_SEED_RUNS)
+	$(MAKE) --no-print-directory sweep-mismatch-tables
 
 sweep-mismatch-pump: $(VENV)/stamp
 	-signoff sim signoff/sacpll.toml pump --corner typical --samples 100 -j $(SWEEP_JOBS) --out $(SWEEP_MISMATCH)/pump
 	$(PYTHON) -m benches.sweeps samples $(SWEEP_MISMATCH)/pump/spec/values.csv pump_mismatch_samples
 
-sweep-mismatch-loop: $(VENV)/stamp
-	-signoff sim signoff/sacpll.toml loop --corner typical --out $(SWEEP_MISMATCH)/loop/bench
-	$(PYTHON) -m benches.sweeps seeds --run-folder $(SWEEP_MISMATCH)/loop/bench/spec/loop/typical \
-	  --out $(SWEEP_MISMATCH)/loop --seeds $(LOOP_SEEDS) --jobs $(SWEEP_JOBS) --figure phase_error_ps \
-	  -- $(PYTHON) -m benches.pll_bench loop
+sweep-mismatch-loop:
+	$(MAKE) --no-print-directory -j $(SWEEP_JOBS) $(LOOP_SEED_RUNS)
+	$(PYTHON) -m benches.sweeps seed-table --out $(SWEEP_MISMATCH)/loop --seeds $(LOOP_SEEDS) --figure phase_error_ps
 
-sweep-mismatch-spur: $(VENV)/stamp
+sweep-mismatch-spur:
+	$(MAKE) --no-print-directory -j $(SWEEP_JOBS) $(SPUR_SEED_RUNS)
+	$(PYTHON) -m benches.sweeps seed-table --out $(SWEEP_MISMATCH)/spur --seeds $(SPUR_SEEDS) --figure spur_dbc
+
+sweep-mismatch-tables:
+	@status=0; \
+	$(PYTHON) -m benches.sweeps seed-table --out $(SWEEP_MISMATCH)/loop --seeds $(LOOP_SEEDS) --figure phase_error_ps || status=1; \
+	$(PYTHON) -m benches.sweeps seed-table --out $(SWEEP_MISMATCH)/spur --seeds $(SPUR_SEEDS) --figure spur_dbc || status=1; \
+	exit $$status
+
+# The nominal spur run's rows may fail (dead zone); its header and cells are still sound.
+$(SWEEP_NOMINAL)/cells.spice:
 	-signoff sim signoff/sacpll.toml spur --corner typical --out $(SWEEP_MISMATCH)/spur/bench
-	$(PYTHON) -m benches.sweeps seeds --run-folder $(SWEEP_MISMATCH)/spur/bench/spec/spur/typical \
-	  --out $(SWEEP_MISMATCH)/spur --seeds $(SPUR_SEEDS) --jobs $(SWEEP_JOBS) --figure spur_dbc \
-	  -- $(PYTHON) -m benches.pll_spur
+	test -f $(SWEEP_NOMINAL)/header.spice -a -f $@
+
+# A seed that fails still writes its status, and the tables count it as a failure. A seed
+# with a status is not run again, so remove build/sweep_mismatch to start afresh.
+$(SWEEP_MISMATCH)/loop/seed%/status: $(SWEEP_NOMINAL)/cells.spice
+	-$(PYTHON) -m benches.sweeps seeds --run-folder $(SWEEP_NOMINAL) --out $(SWEEP_MISMATCH)/loop \
+	  --seeds $*-$* --jobs 1 --figure phase_error_ps -- $(PYTHON) -m benches.pll_bench loop
+
+$(SWEEP_MISMATCH)/spur/seed%/status: $(SWEEP_NOMINAL)/cells.spice
+	-$(PYTHON) -m benches.sweeps seeds --run-folder $(SWEEP_NOMINAL) --out $(SWEEP_MISMATCH)/spur \
+	  --seeds $*-$* --jobs 1 --figure spur_dbc -- $(PYTHON) -m benches.pll_spur
 
 .PHONY: lint logic-bench reset-test
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass, replace
@@ -61,6 +62,9 @@ class Corner:
         except KeyError as missing:
             raise SimulationError(f"{missing} is not set; run this bench through signoff")
         self.vmid = 0.47 * self.vdd
+        if not self.header.is_file():
+            raise SimulationError(f"no corner header at {self.header}")
+        self.mismatch = mismatch_on(self.header.read_text())
         self.text = netlist_check.read_netlist(self.netlist)
         self.cells = subcircuits(self.text)
         absent = [name for name in BLOCKS if name not in self.cells]
@@ -81,6 +85,21 @@ class LoopDeck:
         if name.replace("sacpll_", "") in self.behavioural:
             return (BEHAVIOURAL / f"{name}.spice").read_text()
         return self.corner.cells[name]
+
+    def text(self, lines):
+        """The deck as ngspice gets it, its blocks in draw order when the kit's mismatch is on."""
+        text = "\n".join(lines)
+        return in_draw_order(text, self.corner.cells) if self.corner.mismatch else text
+
+    def idle_ahead(self, block):
+        """Under mismatch, idle instances of the blocks that draw ahead of block, with their definitions."""
+        if not self.corner.mismatch:
+            return []
+        lines = []
+        for name in DRAW_ORDER[:DRAW_ORDER.index(block)]:
+            lines += missing_definitions(name, self.corner.cells, "\n".join(lines))
+            lines.append(idle_instance(name, self.corner.cells[name]))
+        return lines
 
     def preamble(self, title, names):
         lines = [title, f".include {self.corner.header}"]
@@ -106,6 +125,132 @@ class LoopDeck:
                   "xpll " + " ".join(pins) + " sacpll",
                   f"cload clk_out 0 {LOAD}"]
         return lines
+
+
+# Mismatch draws
+
+# ngspice draws the kit's mismatch for one device after another in netlist
+# order, every deck afresh from the header's seed, so a device gets the same
+# draw in two decks only when the devices ahead of it draw alike. Under
+# mismatch every deck of the loop and spur benches therefore lists its blocks
+# in this order, and a block that the deck leaves out ahead of one it uses is
+# put in idle, every pin on ground, so that one seed is one chip in every deck.
+DRAW_ORDER = ("sacpll_bias", "sacpll_pfd", "sacpll_cp", "sacpll_lf", "sacpll_vco", "sacpll_buf", "sacpll_div")
+# Cells made of the first devices of a block, in the block's own order
+DRAW_PARTS = {"sacpll_div_input": "sacpll_div"}
+MISMATCH_SWITCH = re.compile(r"\.param\s+mc_mm_switch\s*=\s*(\S+)", re.IGNORECASE)
+
+
+def mismatch_on(header_text):
+    """Whether a corner header switches the kit's mismatch on; a header without the switch has it off."""
+    values = []
+    for line in header_text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("*") or "mc_mm_switch" not in stripped.lower():
+            continue
+        match = MISMATCH_SWITCH.fullmatch(stripped)
+        if not match or match.group(1) not in ("0", "1"):
+            raise SimulationError(f"cannot read the mismatch switch from: {stripped}")
+        values.append(match.group(1))
+    if len(values) > 1:
+        raise SimulationError(f"the header sets MC_MM_SWITCH {len(values)} times")
+    return values == ["1"]
+
+
+def instance_cell(line):
+    """The subcircuit of an instance line, or None for any other line."""
+    words = line.split()
+    if not words or not words[0].lower().startswith("x"):
+        return None
+    positional = [word for word in words[1:] if "=" not in word]
+    return positional[-1] if positional else None
+
+
+def idle_instance(name, cell_text):
+    pins = [word for word in cell_text.splitlines()[0].split()[2:] if "=" not in word]
+    return f"xidle_{name.removeprefix('sacpll_')} " + " ".join("0" for _ in pins) + f" {name}"
+
+
+def missing_definitions(name, cells, text):
+    """The cell and the cells it uses that the deck does not define yet, used ones first."""
+    if re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s", text):
+        return []
+    if name not in cells:
+        raise SimulationError(f"the netlist lacks {name}, needed idle in the deck")
+    found = []
+    for line in cells[name].splitlines()[1:]:
+        used = instance_cell(line)
+        if used in cells:
+            found += [cell for cell in missing_definitions(used, cells, text) if cell not in found]
+    return found + [cells[name]]
+
+
+def scope_order(lines, indices, top, cells, text):
+    """Lines of one scope's block instances in DRAW_ORDER, with idle blocks in the gaps at the top level."""
+    found = {}
+    for index in indices:
+        cell = instance_cell(lines[index])
+        block = DRAW_PARTS.get(cell, cell)
+        if block not in DRAW_ORDER:
+            if not found:
+                raise SimulationError(f"{lines[index].split()[0]} draws ahead of the blocks in the deck")
+            continue
+        if block in found:
+            raise SimulationError(f"{block} is placed twice in one scope of the deck")
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise SimulationError(f"the instance of {block} runs on a continuation line")
+        found[block] = index
+    last = max(DRAW_ORDER.index(block) for block in found)
+    sequence = []
+    for block in DRAW_ORDER[:last + 1]:
+        if block in found:
+            if instance_cell(lines[found[block]]) != block and block != DRAW_ORDER[last]:
+                raise SimulationError(f"{instance_cell(lines[found[block]])} holds part of {block} only, "
+                                      f"and blocks follow it")
+            sequence.append(lines[found[block]])
+        elif not top:
+            raise SimulationError(f"{block} is missing ahead of the other blocks inside a subcircuit")
+        else:
+            sequence += [definition for definition in missing_definitions(block, cells, text)
+                         if definition not in sequence]
+            sequence.append(idle_instance(block, cells[block]))
+    return found, sequence
+
+
+def in_draw_order(text, cells):
+    """The deck with each scope's block instances in DRAW_ORDER, and idle blocks in the gaps.
+
+    A scope is the deck's top level or one subcircuit. Its block instances are
+    put together where the first one stood. Gaps are filled only at the top
+    level, with the block's definition added if the deck lacks it.
+    """
+    lines = text.split("\n")
+    scopes, stack = {}, ["top"]
+    for index, line in enumerate(lines):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            stack.append(index)
+        elif keyword == ".ends":
+            if len(stack) == 1:
+                raise SimulationError(f".ends without .subckt in the deck: {line}")
+            stack.pop()
+        elif instance_cell(line) is not None:
+            scopes.setdefault(stack[-1], []).append(index)
+    if len(stack) != 1:
+        raise SimulationError("the deck has a .subckt without .ends")
+
+    replaced = {}
+    for scope, indices in scopes.items():
+        cells_here = [instance_cell(lines[index]) for index in indices]
+        if not any(DRAW_PARTS.get(cell, cell) in DRAW_ORDER for cell in cells_here):
+            continue
+        found, sequence = scope_order(lines, indices, scope == "top", cells, text)
+        for index in found.values():
+            replaced[index] = []
+        replaced[min(found.values())] = sequence
+    return "\n".join(part for index, line in enumerate(lines)
+                     for part in (replaced[index] if index in replaced else [line]))
 
 
 DIVIDER_INPUT = ("xnin1", "xpin1", "xnin2", "xpin2")
@@ -169,7 +314,7 @@ def ring_curve(corner, deck, sim):
             lines += ["reset", f"tran 5p {RING_START + points * window:.4e} 0 {step:.4e}",
                       f"wrdata {name}_{index}.txt v(vco)", "destroy all"]
         lines += [".endc", ".end"]
-        sim.run("\n".join(lines), name)
+        sim.run(deck.text(lines), name)
         freqs = []
         for index, (band, volts, window, points) in enumerate(runs):
             table = measure.read_wrdata(corner.folder / f"{name}_{index}.txt")
@@ -214,7 +359,7 @@ def pump_current(corner, deck, sim, vcp):
               f"alter vdn dc={corner.vdd}", "alter vdnb dc=0", "op",
               "echo \"icp_dn = $&i(vcp)\"",
               ".endc", ".end"]
-    output = sim.run("\n".join(lines), "pump")
+    output = sim.run(deck.text(lines), "pump")
     # current into vcp's positive node is the pump's output current
     return sim.figure(output, "icp_up"), -sim.figure(output, "icp_dn")
 
@@ -239,13 +384,14 @@ def filter_values(corner, deck, sim):
         extra = " 0" if len(nodes) > 2 else ""
         body += [f"x{index} a{index} 0{extra} {model} {params}",
                  f"v{index} a{index} 0 dc 1 ac 1"]
-    lines = ["filter devices", f".include {corner.header}"] + body + [".control", "set num_threads=1", "op"]
+    lines = ["filter devices", f".include {corner.header}"] + deck.idle_ahead("sacpll_lf") + body
+    lines += [".control", "set num_threads=1", "op"]
     lines += [f"echo \"dc_{i} = $&i(v{i})\"" for i in range(len(devices))]
     lines += ["ac lin 1 1meg 1meg"]
     lines += [f"let acmag_{i} = abs(i(v{i}))" for i in range(len(devices))]
     lines += [f"echo \"ac_{i} = $&acmag_{i}\"" for i in range(len(devices))]
     lines += [".endc", ".end"]
-    output = sim.run("\n".join(lines), "filter")
+    output = sim.run(deck.text(lines), "filter")
     values = {"r1": 0.0, "r3": 0.0, "c1": 0.0, "c2": 0.0, "c3": 0.0}
     for i, branch in enumerate(branches):
         if branch[0] == "r":
@@ -319,7 +465,7 @@ def ring_input_capacitance(corner, deck, sim, band, vctrl):
               f"let cin = -imag(i(vctrl)) / (2 * pi * {frequency:g})",
               "echo \"ring_cin = $&cin\"",
               ".endc", ".end"]
-    output = sim.run("\n".join(lines), "ring_input")
+    output = sim.run(deck.text(lines), "ring_input")
     capacitance = sim.figure(output, "ring_cin")
     if not 0 < capacitance < 10e-12:
         raise SimulationError(f"ring control input reads {capacitance:.3g} F")
@@ -358,7 +504,7 @@ def ring_divider_start(corner, deck, sim, band, preset, stages=DIVIDER_CHAIN):
     lines = deck.top("loop start", band, "vref ref_src 0 dc 0",
                      "ven en_src 0 pulse(0 {vdd} 1n 100p 100p 1 2)")
     lines += [preset_line(preset)] + transient_lines(" ".join(stages), START_TIME, FULL_STEP, "start.txt")
-    sim.run("\n".join(lines), "start")
+    sim.run(deck.text(lines), "start")
     table = measure.read_wrdata(corner.folder / "start.txt")
     t = table["time"]
     trains = [measure.rising_edges(t, table[name], half) for name in stages]
@@ -387,7 +533,7 @@ def transistor_first_edge(corner, deck, sim, band, preset):
     lines = deck.top("first divided edge", band, "vref ref_src 0 dc 0",
                      "ven en_src 0 pulse(0 {vdd} 1n 100p 100p 1 2)")
     lines += [preset_line(preset)] + transient_lines("v(div)", FIRST_EDGE_TIME, FULL_STEP, "first_edge.txt")
-    sim.run("\n".join(lines), "first_edge")
+    sim.run(deck.text(lines), "first_edge")
     table = measure.read_wrdata(corner.folder / "first_edge.txt")
     edges = measure.rising_edges(table["time"], table["v(div)"], corner.vdd / 2)
     edges = edges[edges > 2e-9]
@@ -469,7 +615,7 @@ def settling_run(corner, deck, sim, fit, start, cin):
     preset = {"vctrl": fit.vlock, "cp": fit.vlock, "c1": fit.vlock}
     lines += [preset_line(preset), ".options method=trap", ".end"]
     vectors = "v(ref_clk) v(div) v(xpll.vctrl) v(xpll.cp) v(xpll.c1)"
-    return stepped_run(corner, sim, "\n".join(lines), "settling", vectors, SETTLING_STEP, judge_settling)
+    return stepped_run(corner, sim, deck.text(lines), "settling", vectors, SETTLING_STEP, judge_settling)
 
 
 def stepped_run(corner, sim, deck_text, name, vectors, step, judge_run):
@@ -551,7 +697,7 @@ def closed_loop(corner, deck, sim, band, vlock, t_first):
                      "ven en_src 0 pulse(0 {vdd} 1n 100p 100p 1 2)")
     lines += [preset_line({"vctrl": vlock, "cp": vlock, "c1": vlock}), ".options method=trap", ".end"]
     vectors = "v(ref_clk) v(div) v(clk_out) i(vdd) v(xpll.vctrl)"
-    return stepped_run(corner, sim, "\n".join(lines), "loop", vectors, FULL_STEP, judge)
+    return stepped_run(corner, sim, deck.text(lines), "loop", vectors, FULL_STEP, judge)
 
 
 # Transistor run: every block, ten reference cycles from lock
@@ -568,7 +714,7 @@ def transistor_cycles(corner, deck, sim, band, preset, t_first, offset, settled_
                      "ven en_src 0 pulse(0 {vdd} 1n 100p 100p 1 2)")
     vectors = "v(ref_clk) v(div) v(xpll.vco) v(clk_out) i(vdd) v(xpll.vctrl)"
     lines += [preset_line(preset)] + transient_lines(vectors, stop, FULL_STEP, f"{name}.txt")
-    sim.run("\n".join(lines), name)
+    sim.run(deck.text(lines), name)
 
     table = measure.read_wrdata(corner.folder / f"{name}.txt")
     result = judge_cycles(table, corner.vdd, t_first, settled_error, name)
@@ -666,6 +812,7 @@ def loop_main(args):
     # ring and divider fitted at this corner, the level from the whole loop's ring
     start = ring_divider_start(corner, deck, sim, fit.band, {"vctrl": fit.vlock, "cp": fit.vlock, "c1": fit.vlock})
     fit = fit.scaled(start["ring_start"], fit.vlock)
+    sys.stderr.write(f"whole loop's ring {(fit.scale - 1) * 100:+.3f} % off its curve\n")
     if abs(fit.scale - 1.0) > RING_SCALE_LIMIT:
         raise SimulationError(f"the whole loop's ring runs {(fit.scale - 1) * 100:+.2f} % off its curve")
     params = loop_params(fit, pump, filt)

@@ -117,7 +117,7 @@ def dead_zone(corner, deck, sim, start):
                      extra=divided_source(schedule, start["rise"] / 0.8, start["fall"] / 0.8))
     lines += [preset_line({"vctrl": corner.vmid, "cp": corner.vmid, "c1": corner.vmid})]
     lines += transient("i(v.xpll.vcharge) v(xpll.cp) v(xpll.up) v(xpll.dn)", stop, "dead_zone.txt")
-    sim.run("\n".join(lines), "dead_zone")
+    sim.run(deck.text(lines), "dead_zone")
 
     table = measure.read_wrdata(corner.folder / "dead_zone.txt")
     t = table["time"]
@@ -151,7 +151,7 @@ def filter_transimpedance(corner, deck, sim, cin, vlock):
               "let ripple = abs(v(vctrl))",
               "echo \"transimpedance = $&ripple\"",
               ".endc", ".end"]
-    output = sim.run("\n".join(lines), "transimpedance")
+    output = sim.run(deck.text(lines), "transimpedance")
     value = sim.figure(output, "transimpedance")
     if not 0 < value < 1e6:
         raise SimulationError(f"filter transimpedance reads {value:.4g} Ohm")
@@ -191,7 +191,7 @@ def spur_run(corner, deck, sim, fit, start, cin, offset):
     lines += [preset_line({"vctrl": vlock, "cp": vlock, "c1": vlock}), TOLERANCES, ".end"]
     vectors = "v(ref_clk) v(div) v(xpll.vctrl) i(v.xpll.vcharge)"
     data_file = corner.folder / "spur.txt"
-    session = sim.interactive("\n".join(lines), "spur")
+    session = sim.interactive(deck.text(lines), "spur")
     cycles = 2 * SPUR_BLOCK
     try:
         session.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
@@ -250,6 +250,7 @@ def spur_main(args):
     fit = ring_fit(band, grid, freqs)
     start = ring_divider_start(corner, deck, sim, band, {"vctrl": fit.vlock, "cp": fit.vlock, "c1": fit.vlock})
     fit = fit.scaled(start["ring_start"], fit.vlock)
+    sys.stderr.write(f"whole loop's ring {(fit.scale - 1) * 100:+.3f} % off its curve\n")
     if abs(fit.scale - 1.0) > RING_SCALE_LIMIT:
         raise SimulationError(f"the whole loop's ring runs {(fit.scale - 1) * 100:+.2f} % off its curve")
     cin = ring_input_capacitance(corner, deck, sim, band, fit.vlock)

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model import band_plan, calibration
-from model.spice import SimulationError
+from model.spice import SimulationError, figure_lines, figure_number
 from benches.pll_bench import signoff_init
 
 # The specification's limits, for marking sweep points that miss them
@@ -21,6 +21,7 @@ BANDWIDTH_MHZ = (1.5, 2.5)
 PEAKING_DB = 1.5
 LOCK_TIME_US = 15.0
 MARGIN_V = 0.0
+SEED_LIMITS = {"phase_error_ps": 80.0, "spur_dbc": -35.0, "pump_mismatch_samples": 3.0}
 
 N_COLUMNS = ("corner", "n", "band", "band_cal_error", "trim_code", "trim_cal_error", "vctrl_lock_v",
              "kvco_lock_mhz_v", "icp_ua", "bandwidth_mhz", "peaking_db", "loop_gain_margin",
@@ -204,42 +205,99 @@ def sample_folder(run_folder, folder, seed):
     return folder
 
 
+def seed_run_folder(run_folder, out, seed):
+    """One seed's run folder laid out as signoff's, SEED/spec/BENCH/CORNER beside SEED/spice with the run's init."""
+    run_folder = Path(run_folder)
+    seed_folder = Path(out) / f"seed{seed}"
+    init = seed_folder / "spice"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text((signoff_init(run_folder) / ".spiceinit").read_text())
+    return sample_folder(run_folder, seed_folder / "spec" / run_folder.parent.name / run_folder.name, seed)
+
+
 def seeded_runs(run_folder, out, seeds, command, jobs):
     """A command bench once a seed, each on the run's cells and its header with mismatch on.
 
-    Each seed's figures go to seedN/figures.txt and its log to seedN/bench.log.
+    Each seed's figures go to seedN/figures.txt, its log to seedN/bench.log, and
+    its exit code and CPU time (the bench and its simulations) to seedN/status.
     Returns the exit code of every seed's run.
     """
     run_folder, out = Path(run_folder), Path(out)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(signoff_init(run_folder)))
+    signoff_init(run_folder)
 
     def one(seed):
         folder = out / f"seed{seed}"
-        inputs = sample_folder(run_folder, folder / run_folder.name, seed)
+        inputs = seed_run_folder(run_folder, out, seed)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(signoff_init(inputs)))
+        (folder / "status").unlink(missing_ok=True)
         with open(folder / "figures.txt", "w") as figures, open(folder / "bench.log", "w") as log:
-            done = subprocess.run([*command, "--run-folder", str(inputs), "--out", str(folder / "run")],
-                                  stdout=figures, stderr=log, env=environment)
-        return seed, done.returncode
+            process = subprocess.Popen([*command, "--run-folder", str(inputs), "--out", str(folder / "run")],
+                                       stdout=figures, stderr=log, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        (folder / "status").write_text(f"exit = {code}\ncpu_s = {usage.ru_utime + usage.ru_stime:.0f}\n")
+        return seed, code
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, seeds))
 
 
-def seed_figures(out, codes, name):
-    """Each seed's figure, or the reason it has none; a failed run never counts as a value."""
-    values, lines = [], []
-    for seed, code in sorted(codes.items()):
-        path = Path(out) / f"seed{seed}" / "figures.txt"
+def seed_status(folder):
+    """Exit code and CPU seconds of one seed's run, from its status file."""
+    path = Path(folder) / "status"
+    if not path.is_file():
+        raise ValueError(f"no status in {folder}: the seed did not run to its end")
+    found = dict(figure_lines(path.read_text()))
+    try:
+        return int(figure_number("exit", found["exit"])), figure_number("cpu_s", found["cpu_s"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path} does not hold an exit code and a CPU time") from None
+
+
+def failure_reason(log):
+    """The last line that a failed bench wrote, which names what stopped it."""
+    path = Path(log)
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    return lines[-1] if lines else "no log"
+
+
+def seed_figures(out, seeds, name):
+    """Each seed's figure, or the reason it has none; a failed run never counts as a value.
+
+    Returns the values, a line a seed, and the CPU seconds of the seeds that ran.
+    """
+    values, lines, cpu = [], [], 0.0
+    for seed in seeds:
+        folder = Path(out) / f"seed{seed}"
         try:
-            value = figure_values([path], name)[0] if code == 0 else None
+            code, seconds = seed_status(folder)
         except ValueError as error:
-            value, code = None, str(error)
-        if value is None:
-            lines.append(f"seed {seed}: failed ({'exit ' + str(code) if isinstance(code, int) else code})")
-        else:
-            values.append(value)
-            lines.append(f"seed {seed}: {name} = {value:.6g}")
-    return values, lines
+            lines.append(f"seed {seed}: failed ({error})")
+            continue
+        cpu += seconds
+        if code != 0:
+            lines.append(f"seed {seed}: failed (exit {code}, {seconds:.0f} s): {failure_reason(folder / 'bench.log')}")
+            continue
+        try:
+            value = figure_values([folder / "figures.txt"], name)[0]
+        except ValueError as error:
+            lines.append(f"seed {seed}: failed ({error})")
+            continue
+        values.append(value)
+        lines.append(f"seed {seed}: {name} = {value:.6g} ({seconds:.0f} s)")
+    return values, lines, cpu
+
+
+def seed_table(out, seeds, name):
+    """The seed lines, the spread and the verdict against the figure's limit; True when every seed meets it."""
+    values, lines, cpu = seed_figures(out, seeds, name)
+    limit = SEED_LIMITS[name]
+    lines.append(f"{len(values)} of {len(seeds)} seeds gave {name}, {cpu:.0f} s of CPU")
+    if values:
+        lines.append(" ".join(f"{key} = {value:.6g}" for key, value in spread(values).items()))
+    over = [value for value in values if value > limit]
+    lines.append(f"{len(over)} over the limit of {limit:g}")
+    return len(values) == len(seeds) and not over, lines
 
 
 def figure_values(paths, name):
@@ -276,11 +334,14 @@ def sample_values(values_csv, row):
 
 
 def spread(values):
-    """Count, least, largest, mean and sample standard deviation."""
-    if len(values) < 2:
-        raise ValueError("a spread needs two values or more")
-    return {"count": len(values), "min": min(values), "max": max(values),
-            "mean": statistics.fmean(values), "sigma": statistics.stdev(values)}
+    """Count, least, median, largest, mean and sample standard deviation; one value has no deviation."""
+    if not values:
+        raise ValueError("a spread needs a value")
+    result = {"count": len(values), "min": min(values), "median": statistics.median(values), "max": max(values),
+              "mean": statistics.fmean(values)}
+    if len(values) > 1:
+        result["sigma"] = statistics.stdev(values)
+    return result
 
 
 def main(argv=None):
@@ -297,8 +358,12 @@ def main(argv=None):
     seeds.add_argument("--out", required=True)
     seeds.add_argument("--seeds", required=True, help="N for seeds 1 to N, or FIRST-LAST")
     seeds.add_argument("--jobs", type=int, default=2)
-    seeds.add_argument("--figure", required=True)
+    seeds.add_argument("--figure", required=True, choices=sorted(SEED_LIMITS))
     seeds.add_argument("bench", nargs=argparse.REMAINDER, help="the bench's command, after --")
+    recorded = commands.add_parser("seed-table", help="the seeds' figures and their spread, from their run folders")
+    recorded.add_argument("--out", required=True)
+    recorded.add_argument("--seeds", required=True, help="N for seeds 1 to N, or FIRST-LAST")
+    recorded.add_argument("--figure", required=True, choices=sorted(SEED_LIMITS))
     samples = commands.add_parser("samples", help="spread of a row's mismatch samples in a values.csv")
     samples.add_argument("values_csv")
     samples.add_argument("row")
@@ -317,12 +382,14 @@ def main(argv=None):
         command = args.bench[1:] if args.bench[:1] == ["--"] else args.bench
         if not command:
             raise ValueError("seeds needs a bench command after --")
-        codes = seeded_runs(args.run_folder, args.out, seed_list(args.seeds), command, args.jobs)
-        values, lines = seed_figures(args.out, codes, args.figure)
+        seeded_runs(args.run_folder, args.out, seed_list(args.seeds), command, args.jobs)
+        met, lines = seed_table(args.out, seed_list(args.seeds), args.figure)
         print("\n".join(lines))
-        if len(values) > 1:
-            print(" ".join(f"{key} = {value:.6g}" for key, value in spread(values).items()))
-        return 0 if len(values) == len(codes) else 1
+        return 0 if met else 1
+    elif args.command == "seed-table":
+        met, lines = seed_table(args.out, seed_list(args.seeds), args.figure)
+        print("\n".join(lines))
+        return 0 if met else 1
     else:
         if args.command == "samples":
             values = sample_values(args.values_csv, args.row)
@@ -333,6 +400,10 @@ def main(argv=None):
         for label, value in zip(labels, values):
             print(f"{label}: {value:.6g}")
         print(" ".join(f"{key} = {value:.6g}" for key, value in spread(values).items()))
+        if args.command == "samples" and args.row in SEED_LIMITS:
+            over = [value for value in values if value > SEED_LIMITS[args.row]]
+            print(f"{len(over)} over the limit of {SEED_LIMITS[args.row]:g}")
+            return 1 if over else 0
     return 0
 
 

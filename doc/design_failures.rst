@@ -201,6 +201,18 @@ Degenerated starving devices sped the ring up
 Loop bench
 ----------
 
+Mismatch seeds saw a different chip in every deck
+   ngspice draws the kit's mismatch device by device in netlist order,
+   afresh from the seed in every deck, and the loop and spur benches built
+   each deck from their own subset and order of blocks. The ring of the
+   curve deck and the ring of the whole loop's start-up deck were therefore
+   different samples, 2 to 7.6 % apart, and the 2 % ring check stopped 16
+   of the 18 seeds that finished. Under mismatch every deck now lists its
+   blocks as bias, detector, pump, filter, ring, buffer, divider, and a
+   block left out ahead of one in use is placed idle with every pin on
+   ground, so each device draws alike in every deck. The ring then sits
+   0.006 to 0.031 % under its curve at every seed (runs/sweep_mismatch.md).
+
 Slow corner's step tail outlasted the settling run
    With C1 at 83.2 pF (46 units) the slow settling run still drifted 2.70 ps
    over its last microsecond at the 6 us cap. c1 recovers from the phase

@@ -4,9 +4,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import pll_model, sweeps
+from benches import pll_bench, pll_model, sweeps
 from model.band_plan import BandCurves, lock_case
 from model.spice import SimulationError
+from test_pll_model import square_wave
 
 GOOD = {"corner": "typical", "n": "25", "band": "4", "band_cal_error": "0", "trim_code": "28",
         "trim_cal_error": "0", "vctrl_lock_v": "0.771", "kvco_lock_mhz_v": "457.3", "icp_ua": "35.867",
@@ -142,20 +143,13 @@ def test_figure_values_one_a_log(tmp_path):
 def test_spread_of_known_values():
     result = sweeps.spread([4.0, 1.0, 3.0, 2.0])
     assert result["count"] == 4 and result["min"] == 1.0 and result["max"] == 4.0
-    assert result["mean"] == pytest.approx(2.5)
+    assert result["median"] == pytest.approx(2.5) and result["mean"] == pytest.approx(2.5)
     assert result["sigma"] == pytest.approx(1.2909944, rel=1e-6)
+    assert sweeps.spread([9.0, 1.0, 2.0])["median"] == 2.0
     assert sweeps.spread([1.0, 4.0])["max"] == sweeps.spread([4.0, 1.0])["max"] == 4.0
+    assert sweeps.spread([-88.7]) == {"count": 1, "min": -88.7, "median": -88.7, "max": -88.7, "mean": -88.7}
     with pytest.raises(ValueError):
-        sweeps.spread([1.0])
-
-
-def square_wave(path, freqs, windows, step=5e-12):
-    ends = pll_model.window_ends(windows)
-    time = np.arange(0.0, ends[-1], step)
-    index = np.minimum(np.searchsorted(ends, time, side="right"), len(freqs) - 1)
-    phase = np.cumsum(np.asarray(freqs)[index] * step)
-    values = np.where((phase % 1.0) < 0.5, 1.8, 0.0)
-    path.write_text(" time v(vco)\n" + "".join(f" {t:.10e} {v:.4e}\n" for t, v in zip(time, values)))
+        sweeps.spread([])
 
 
 def test_read_ring_takes_a_recorded_run(tmp_path):
@@ -183,6 +177,7 @@ seed = int(re.search(r"seed=(\\d+)", header).group(1))
 assert folder.name == "typical" and "MC_MM_SWITCH=1" in header
 assert os.environ["SPICE_USERINIT_DIR"].endswith("spice")
 if seed == 3:
+    sys.stderr.write("ring 3.4 % off\\n")
     sys.exit(1)
 print("phase_error_ps = %g" % (30.0 + seed))
 if seed == 4:
@@ -201,18 +196,63 @@ def test_signoff_init_is_the_runs_own(tmp_path):
 
 
 def test_seeded_runs_count_failed_seeds_as_failures(tmp_path):
-    run = tmp_path / "sim" / "spec" / "loop" / "typical"
+    run = tmp_path / "sim" / "spec" / "spur" / "typical"
     run.mkdir(parents=True)
     (tmp_path / "sim" / "spice").mkdir()
     (tmp_path / "sim" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
     (run / "header.spice").write_text(HEADER)
     (run / "cells.spice").write_text("* cells\n")
-    codes = sweeps.seeded_runs(run, tmp_path / "out", range(1, 5), [sys.executable, "-c", SEED_BENCH], 2)
+    out = tmp_path / "out"
+    codes = sweeps.seeded_runs(run, out, range(1, 5), [sys.executable, "-c", SEED_BENCH], 2)
     assert codes == {1: 0, 2: 0, 3: 1, 4: 0}
-    values, lines = sweeps.seed_figures(tmp_path / "out", codes, "phase_error_ps")
-    assert values == [31.0, 32.0]
-    assert lines[0] == "seed 1: phase_error_ps = 31" and lines[2] == "seed 3: failed (exit 1)"
+    assert (out / "seed2" / "spec" / "spur" / "typical" / "header.spice").read_text() == sweeps.sample_header(
+        run / "header.spice", 2)
+    assert (out / "seed2" / "spice" / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
+    assert sweeps.seed_status(out / "seed3")[0] == 1
+    values, lines, cpu = sweeps.seed_figures(out, [1, 2, 3, 4], "phase_error_ps")
+    assert values == [31.0, 32.0] and cpu >= 0
+    assert lines[0].startswith("seed 1: phase_error_ps = 31 (")
+    assert lines[2].startswith("seed 3: failed (exit 1") and lines[2].endswith("ring 3.4 % off")
     assert lines[3].startswith("seed 4: failed") and "2 times" in lines[3]
+    met, table = sweeps.seed_table(out, [1, 2], "phase_error_ps")
+    assert met and table[-1] == "0 over the limit of 80"
+    assert "min = 31 median = 31.5 max = 32" in table[-2]
+    met, table = sweeps.seed_table(out, [1, 2, 3], "phase_error_ps")
+    assert not met and table[-3].startswith("2 of 3 seeds")
+
+
+def test_seed_table_against_the_limit(tmp_path):
+    for seed, (value, code) in enumerate([(-88.7, 0), (-30.0, 0), (-40.0, 0)], start=1):
+        folder = tmp_path / f"seed{seed}"
+        folder.mkdir()
+        (folder / "status").write_text(f"exit = {code}\ncpu_s = 900\n")
+        (folder / "figures.txt").write_text(f"spur_dbc = {value}\n")
+    met, table = sweeps.seed_table(tmp_path, [1, 3], "spur_dbc")
+    assert met and table[-1] == "0 over the limit of -35" and "1800 s of CPU" in table[-3]
+    met, table = sweeps.seed_table(tmp_path, [2, 1], "spur_dbc")
+    assert not met and table[-1] == "1 over the limit of -35" and "max = -30" in table[-2]
+    with pytest.raises(KeyError):
+        sweeps.seed_table(tmp_path, [1], "spur_db")
+
+
+def test_seed_status_refuses_a_missing_or_garbled_record(tmp_path):
+    (tmp_path / "status").write_text("exit = 0\ncpu_s = 812\n")
+    assert sweeps.seed_status(tmp_path) == (0, 812.0)
+    for text in ("exit = 0\n", "exit = zero\ncpu_s = 1\n", "finished\n"):
+        (tmp_path / "status").write_text(text)
+        with pytest.raises(ValueError):
+            sweeps.seed_status(tmp_path)
+    (tmp_path / "status").unlink()
+    with pytest.raises(ValueError):
+        sweeps.seed_status(tmp_path)
+    values, lines, _ = sweeps.seed_figures(tmp_path.parent, [7], "spur_dbc")
+    assert values == [] and lines[0].startswith("seed 7: failed (no status")
+
+
+def test_failure_reason_is_the_last_line(tmp_path):
+    (tmp_path / "bench.log").write_text("band 4\nloop bench failed: ring off\n\n")
+    assert sweeps.failure_reason(tmp_path / "bench.log") == "loop bench failed: ring off"
+    assert sweeps.failure_reason(tmp_path / "none.log") == "no log"
 
 
 def design_blocks(ready=0.8e-6):
@@ -259,3 +299,100 @@ def test_calibrate_keeps_the_loop_product_in_step_with_n(monkeypatch):
     assert results[20].band < results[25].band
     late = pll_model.calibrate(None, None, None, design_blocks(ready=2.5e-6), 25)
     assert late.lock_time is None and "start-up" in late.failures[0]
+
+
+# Mismatch draws in every deck of a seed
+
+CELLS = {"sacpll_bias": ".subckt sacpll_bias vdd vss pd hold_en c1 ibias_cp ibias_vco\nxm1 a b vss vss nfet\n.ends",
+         "sacpll_pfd": ".subckt sacpll_pfd vdd vss ref div\nxflop vdd vss ref q sacpll_pfd_flop\n.ends",
+         "sacpll_pfd_flop": ".subckt sacpll_pfd_flop vdd vss clk q\nxm1 q clk vss vss nfet\n.ends",
+         "sacpll_cp": ".subckt sacpll_cp vdd vss up dn cp\nxm1 cp up vss vss nfet\n.ends",
+         "sacpll_lf": ".subckt sacpll_lf cp c1 vctrl vss\nxr1 cp c1 vss res w=1 l=2\n.ends",
+         "sacpll_vco": ".subckt sacpll_vco vdd vss vctrl vco\nxm1 vco vctrl vss vss nfet\n.ends"}
+
+
+def test_mismatch_switch_read_from_the_header():
+    assert pll_bench.mismatch_on(HEADER) is False
+    assert pll_bench.mismatch_on(HEADER.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1")) is True
+    assert pll_bench.mismatch_on(".param MC_MM_SWITCH = 1\n") is True
+    assert pll_bench.mismatch_on("* no switch here\n.temp 27\n") is False
+    assert pll_bench.mismatch_on("* MC_MM_SWITCH=1 in a comment\n") is False
+    for text in (".param MC_MM_SWITCH=2\n", ".param MC_MM_SWITCH=1 MC_PR_SWITCH=0\n",
+                 ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n", ".param mc_mm_switch={x}\n"):
+        with pytest.raises(SimulationError):
+            pll_bench.mismatch_on(text)
+
+
+def block_lines(text):
+    return [line.split()[0] for line in text.splitlines()
+            if line.split() and line.split()[0].startswith("x") and pll_bench.instance_cell(line) in
+            (*pll_bench.DRAW_ORDER, *pll_bench.DRAW_PARTS)]
+
+
+def test_draw_order_fills_the_gaps_with_idle_blocks():
+    deck = "\n".join(["ring", ".include header.spice", CELLS["sacpll_bias"], CELLS["sacpll_vco"],
+                      "xbias vdd 0 low low c1 ibias_cp ibias_vco sacpll_bias", "rhold c1 0 1meg",
+                      "xvco vdd 0 vctrl vco sacpll_vco", "xdiv vdd 0 vco sacpll_div_input",
+                      "xbuf vdd 0 vco clk_out sacpll_buf", "cload clk_out 0 0.5p", ".end"])
+    text = pll_bench.in_draw_order(deck, {**CELLS, "sacpll_buf": ".subckt sacpll_buf vdd vss vco out\n.ends"})
+    assert block_lines(text) == ["xbias", "xidle_pfd", "xidle_cp", "xidle_lf", "xvco", "xbuf", "xdiv"]
+    lines = text.splitlines()
+    assert "xidle_cp 0 0 0 0 0 sacpll_cp" in lines and "xidle_lf 0 0 0 0 sacpll_lf" in lines
+    # each missing cell is defined once, the flop ahead of the detector that uses it
+    assert [line for line in lines if line.startswith(".subckt")] == [
+        ".subckt sacpll_bias vdd vss pd hold_en c1 ibias_cp ibias_vco", ".subckt sacpll_vco vdd vss vctrl vco",
+        ".subckt sacpll_pfd_flop vdd vss clk q", ".subckt sacpll_pfd vdd vss ref div",
+        ".subckt sacpll_cp vdd vss up dn cp", ".subckt sacpll_lf cp c1 vctrl vss"]
+    assert lines.index("rhold c1 0 1meg") > lines.index("xdiv vdd 0 vco sacpll_div_input")
+    assert lines[-2:] == ["cload clk_out 0 0.5p", ".end"]
+
+
+def test_draw_order_inside_the_top_level_and_as_it_stands():
+    top = "\n".join([".subckt sacpll vdd vss", "xbias a sacpll_bias", "xpfd b sacpll_pfd", "xcp c sacpll_cp",
+                     "xlf d sacpll_lf", "xvco e sacpll_vco", "xdiv f sacpll_div", "xbuf g sacpll_buf",
+                     "cwire_vco vco vss 10f", ".ends sacpll"])
+    deck = "\n".join(["loop", top, "xpll vdd 0 sacpll", ".end"])
+    assert block_lines(pll_bench.in_draw_order(deck, CELLS)) == ["xbias", "xpfd", "xcp", "xlf", "xvco", "xbuf", "xdiv"]
+    settling = "\n".join(["settling", ".subckt sacpll vdd vss", "xbias a sacpll_bias", "xpfd b sacpll_pfd",
+                          "xcp c sacpll_cp", "xlf d sacpll_lf", "xring a b c sacpll_ring_div", ".ends sacpll",
+                          "xpll vdd 0 sacpll", ".end"])
+    assert pll_bench.in_draw_order(settling, CELLS) == settling
+    swapped = settling.replace("xpfd b sacpll_pfd\nxcp c sacpll_cp", "xcp c sacpll_cp\nxpfd b sacpll_pfd")
+    assert pll_bench.in_draw_order(swapped, CELLS) == settling
+
+
+def test_draw_order_refuses_what_it_cannot_line_up(monkeypatch):
+    lf_alone = "\n".join(["lf", ".subckt sacpll vdd vss", "xlf d sacpll_lf", ".ends sacpll", ".end"])
+    ahead = "\n".join(["pump", "xnib a a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1", "xbias a sacpll_bias", ".end"])
+    twice = "\n".join(["pump", "xbias a sacpll_bias", "xbias2 b sacpll_bias", ".end"])
+    unknown = "\n".join(["pump", "xcp a sacpll_cp", ".end"])
+    open_cell = "\n".join(["pump", ".subckt sacpll vdd", "xbias a sacpll_bias", ".end"])
+    stray_end = "\n".join(["pump", "xbias a sacpll_bias", ".ends", ".end"])
+    continued = "\n".join(["pump", "xbias a sacpll_bias", "+ mult=1", ".end"])
+    for text, cells in ((lf_alone, CELLS), (ahead, CELLS), (twice, CELLS), (unknown, {}), (open_cell, CELLS),
+                        (stray_end, CELLS), (continued, CELLS)):
+        with pytest.raises(SimulationError):
+            pll_bench.in_draw_order(text, cells)
+    # part of a block draws like the whole only when nothing follows it
+    part = "\n".join(["ring", "xbias a sacpll_bias", "xpart a sacpll_div_input", "xbuf b sacpll_buf", ".end"])
+    assert block_lines(pll_bench.in_draw_order(part, CELLS))[-2:] == ["xbuf", "xpart"]
+    monkeypatch.setattr(pll_bench, "DRAW_ORDER", ("sacpll_bias", "sacpll_div", "sacpll_buf"))
+    with pytest.raises(SimulationError):
+        pll_bench.in_draw_order(part, CELLS)
+
+
+def mismatch_corner(on):
+    return SimpleNamespace(mismatch=on, cells=CELLS)
+
+
+def test_decks_change_only_under_mismatch():
+    lines = ["pump", CELLS["sacpll_cp"], "xcp vdd 0 up dn cp sacpll_cp", "xbias a sacpll_bias", ".end"]
+    nominal = pll_bench.LoopDeck(mismatch_corner(False))
+    assert nominal.text(lines) == "\n".join(lines)
+    assert nominal.idle_ahead("sacpll_lf") == []
+    sampled = pll_bench.LoopDeck(mismatch_corner(True))
+    assert block_lines(sampled.text(lines)) == ["xbias", "xidle_pfd", "xcp"]
+    idle = sampled.idle_ahead("sacpll_lf")
+    assert [line for line in idle if line.startswith("xidle")] == [
+        "xidle_bias 0 0 0 0 0 0 0 sacpll_bias", "xidle_pfd 0 0 0 0 sacpll_pfd", "xidle_cp 0 0 0 0 0 sacpll_cp"]
+    assert sum(line.startswith(".subckt sacpll_pfd_flop") for line in idle) == 1

@@ -4,27 +4,103 @@
 typical corner, in three parts. The pump bench runs through signoff with 100
 samples (`--samples 100`), where sample k is the typical corner with the
 kit's mismatch switched on and ngspice seed k. The loop bench and the spur
-bench have no sampled row, so `python -m benches.sweeps seeds` gives each seed
-a run folder with the typical run's cells and its header changed in exactly
-those two lines, as signoff writes a sample's header, and runs the bench's
-command on it with signoff's ngspice init. The loop part takes five seeds and
-the spur part twenty.
+bench have no sampled row, so `python -m benches.sweeps seeds` gives each
+seed a run folder laid out as signoff's, with the cells and init of a nominal
+typical spur run and its header changed in exactly two lines
+(`MC_MM_SWITCH=1` and `.option seed=k`), as signoff writes a sample's header,
+and runs the bench's command on it. The loop part takes five seeds and the
+spur part twenty. Every seed is a make target of its own, so that
+`SWEEP_JOBS` seeds of both benches run at once, and each writes its exit code
+and CPU time to `status` beside its figures and log.
 
-All runs below were made on 2026-12-21 (UTC) on the working tree at commit
-b2e140e with uncommitted changes in progress, on the shared 8-core machine
-with other simulations running. The pump in every part is its extracted
-layout: each run folder's cells include
-`build/extracted/sacpll_cp.merged.spice` (Magic, 230 parasitic capacitors,
-2.89 pF in all), and signoff lists only the other blocks as schematics. The
-extraction holds capacitance only, so the pump's DC currents are those of its
-schematic devices.
+## One chip per seed
+
+The kit draws mismatch in `.param` and `.model` lines of its device
+subcircuits with `AGAUSS`, and ngspice evaluates them once per device
+instance, in the order of the flattened netlist, from the seed in the header.
+Every deck starts again from that seed. Five small decks were run at seed 3,
+each with three kit transistors probed at a fixed bias, to see what sets a
+device's draw:
+
+| Ahead of the probed transistors | Drain current of the first (uA) |
+|---|---|
+| three kit transistors | -2.63616 |
+| the same three, and two more transistors after the probed ones | -2.63616 |
+| the same three inside a subcircuit, defined ahead of its instance | -2.63616 |
+| three transistors of the other polarity | -2.63616 |
+| nothing | -4.27341 |
+
+A device therefore gets the same draw in two decks when the devices ahead of
+it draw alike, whatever they are and wherever they are defined. `reset` after
+`alterparam` draws the same values again, so the band scan's eight runs in
+one deck see one chip. A stand-in subcircuit with nothing but an unused
+`AGAUSS` parameter draws nothing, and one that uses it draws a quarter of
+what a kit transistor draws, so counting draws is not a safe way to fill a
+gap.
+
+The loop and spur benches built each deck with only the blocks it needs,
+in an order of its own. The ring in the curve deck (bias, ring, divider
+input, buffer) and the ring in the whole loop's start-up deck (bias,
+detector, pump, filter, ring, divider, buffer) were two different samples,
+and the benches' check that the whole loop's ring runs within 2 % of its
+curve stopped most seeds. Under mismatch the benches now list their blocks
+in one order in every deck: bias, detector, pump, filter, ring, buffer,
+divider (`DRAW_ORDER` in `benches/pll_bench.py`). A block that a deck leaves
+out ahead of one it uses is placed idle, every pin on ground, so that its
+devices draw but do not move. The divider's input buffer in the curve decks is
+the first four devices of the divider, which is last. Decks that already
+follow the order, such as the settling run's (bias, detector, pump, filter,
+then the behavioural block), are unchanged. With mismatch off nothing is
+reordered. To show it, the benches were run with ngspice replaced by the
+outputs of recorded runs (a replay script outside the project). On an
+earlier nominal typical loop run, the loop bench of commit 050e5a1 and the
+changed one built the same ten decks byte for byte and printed the same
+figures. On the nominal spur run below, which the bench of 050e5a1 made, the
+changed spur bench built exactly that run's seven decks and printed its
+figures.
+
+The whole loop's ring now runs within a few hundredths of a percent of its
+curve at every seed, as it does nominally. The table gives the loop part's
+seeds that stopped before (the earlier record of this sweep), and the spur
+part's 20 seeds read 0.006 to 0.031 % under the curve.
+
+| Seed | Ring off its curve, before (%) | Ring off its curve, now (%) |
+|---|---|---|
+| nominal, no mismatch | -0.027 | -0.027 |
+| 1 | +5.30 | -0.021 |
+| 2 | +3.79 | -0.022 |
+| 3 | -5.62 | -0.019 |
+| 5 | +2.40 | -0.008 |
+
+## Runs
+
+All runs below were made on 2026-12-21 (UTC) on commit 050e5a1 with the
+uncommitted changes to `benches/pll_bench.py`, `benches/pll_spur.py`,
+`benches/sweeps.py`, `tests/test_sweeps.py` and the `Makefile` that this
+record describes, on the shared 8-core machine with other simulations
+running. The pump in every part is its extracted layout
+(`build/extracted/sacpll_cp.merged.spice`, Magic, 230 parasitic capacitors,
+2.89 pF in all). The extraction holds capacitance only, so the pump's DC
+currents are those of its schematic devices.
+
+The nominal spur run (`signoff sim signoff/sacpll.toml spur --corner typical
+--out build/sweep_mismatch/spur/bench`, the rule for its `cells.spice`) ran at
+07:12, before the changes, and gives the header and cells of every loop and
+spur seed. Its decks are those that the changed bench builds. It read
+-90.37 dBc, a ring 0.027 % under its curve and a dead-zone gain ratio of
+1.2566, in 257 s of ngspice CPU. Then `make -o .venv/stamp sweep-mismatch
+SWEEP_JOBS=3` ran from 07:20 to 08:32 and took 11139 s of CPU (user and
+system, make and everything below it). `-o .venv/stamp` leaves the existing
+virtual environment as it is. The loop part was then taken on to 20 seeds
+(below), for 21342 s of CPU in all. After the runs, `in_draw_order` was
+tidied (one expression and a blank line), and the changed benches, replayed
+on seed 4's outputs, built that seed's seventeen decks of both parts byte for
+byte again.
 
 ## Pump
 
-`make sweep-mismatch-pump SWEEP_JOBS=1` ran at 02:47 to 02:53 and took 350 s
-of CPU (user and system, signoff and ngspice). The figure is the largest
-up/down mismatch over cp from 0.5 to 1.2 V at codes 16, 30 and 127, against
-the specification's 3 % at most.
+The figure is the largest up/down mismatch over cp from 0.5 to 1.2 V at codes
+16, 30 and 127, against the specification's 3 % at most.
 
 | Run | Mismatch (%) |
 |---|---|
@@ -36,93 +112,102 @@ the specification's 3 % at most.
 | 100 seeds, largest (seed 96) | 1.646 |
 | Seeds 1 to 20, largest (the sign-off row's samples) | 1.087 |
 
-Every seed meets the limit. The five largest are seeds 96 (1.646 %), 88
-(1.480 %), 34 (1.431 %), 38 (1.264 %) and 73 (1.259 %), and nine seeds of the
-100 read over 1 %.
+Every seed meets the limit, and the figures repeat the earlier run of the
+same bench exactly. The five largest are seeds 96 (1.646 %), 88 (1.480 %), 34
+(1.431 %), 38 (1.264 %) and 73 (1.259 %), and nine seeds of the 100 read
+over 1 %.
 
 ## Loop
 
-The loop part ran at 03:22 to 04:31 with `python -m benches.sweeps seeds
---run-folder build/sweep_n/bench/spec/model/typical --out
-build/sweep_mismatch/loop --seeds 1-3 --jobs 1 --figure phase_error_ps --
-.venv/bin/python -m benches.pll_bench loop`, and the same for seeds 4 and 5.
-It took the header and cells of the N sweep's typical model bench run, which
-are the typical corner's and hold every block, in place of the target's own
-nominal loop bench run, to save that run's CPU. The figure is the settling
-run's static phase error (behavioural ring and divider fitted at the corner,
-detector, pump, filter and bias on transistors), against the specification's
-80 ps at most. The nominal loop bench reads 32.5 ps (`runs/loop.md`).
+The figure is the settling run's static phase error (detector, pump, filter
+and bias on transistors, ring and divider as the behavioural block fitted to
+the seed's own ring), against the specification's 80 ps at most. Every seed
+also ran the ten transistor cycles leading and lagging. The nominal loop
+bench with the extracted pump read 29.95 ps at typical (`runs/loop.md`).
 
-| Seed | Result | Static phase error (ps) | ngspice CPU (s) |
-|---|---|---|---|
-| 1 | stopped: the whole loop's ring runs +5.30 % off its curve | | |
-| 2 | stopped: ring +3.79 % off its curve | | |
-| 3 | stopped: ring -5.62 % off its curve | | |
-| 4 | locked, settled at 5.5 us; ring +1.97 % off its curve, step error 6.75 %, power 4.61 mW | 38.8 | 2358 |
-| 5 | stopped: ring +2.40 % off its curve | | |
+`make sweep-mismatch` ran seeds 1 to 5. Seed 4 came within 10 % of the
+limit, so the part was taken on to 20 seeds with `make -o .venv/stamp
+sweep-mismatch-loop LOOP_SEEDS=14 SWEEP_JOBS=3` (08:36 to 09:09, 5755 s of
+CPU) and then `LOOP_SEEDS=20` (09:12 to 09:37, 4448 s of CPU). Both ran only
+the seeds without a `status`, on the same code and nominal run. The CPU
+column is the bench and its simulations, from each seed's `status`.
 
-Seeds 1 to 3 took 661 s of CPU together and seeds 4 and 5 took 2584 s (user
-and system, the runner and its benches). Four of the five seeds gave no phase
-error. Seeds 1, 2, 3 and 5 stop on
-the bench's own check that the whole loop's ring runs within 2 % of the curve
-that the ring deck measured. Under mismatch that check compares two
-different draws. Every ngspice run draws the kit's mismatch afresh for each
-device in netlist order, so the ring in the curve deck and the ring in the
-whole loop's start-up deck are different samples, which here differ by 2 to
-6 %. The one seed that passed (seed 4) reads 38.8 ps, 6.3 ps above the
-nominal run and well inside the limit. A first pass at 02:53, run without
-signoff's ngspice init, stopped on the same check at seeds 1 and 2 (-2.50 and
-+2.65 %) and was discarded. The loop bench with the extracted pump took 2358 s of
-ngspice CPU for that seed, five times its schematic-pump figure in
-`runs/ci.md`.
+| Seed | Band | vctrl at lock (V) | Kvco (MHz/V) | Icp up, down (uA) | Ring off its curve (%) | Static phase error (ps) | Settled at (us) | Step error (%) | Locked, 25 ring cycles in all 20 | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 4 | 0.777 | 460 | 36.20, 36.48 | -0.021 | 14.27 | 6.0 | 6.61 | yes | 4.59 | 908 |
+| 2 | 4 | 0.756 | 458 | 38.50, 38.39 | -0.022 | 43.02 | 5.5 | 7.73 | yes | 4.61 | 926 |
+| 3 | 4 | 0.754 | 458 | 38.06, 38.21 | -0.019 | 8.88 | 5.5 | 5.53 | yes | 4.60 | 902 |
+| 4 | 3 | 0.932 | 429 | 38.27, 38.43 | -0.031 | 72.36 | 6.0 | 10.69 | yes | 4.77 | 906 |
+| 5 | 4 | 0.799 | 463 | 39.39, 39.56 | -0.008 | 8.08 | 5.5 | 6.26 | yes | 4.63 | 852 |
+| 6 | 4 | 0.720 | 445 | 38.00, 38.05 | -0.024 | 21.35 | 5.5 | 5.94 | yes | 4.59 | 591 |
+| 7 | 4 | 0.725 | 458 | 37.78, 37.82 | -0.010 | 19.74 | 5.5 | 5.73 | yes | 4.58 | 565 |
+| 8 | 4 | 0.856 | 462 | 37.98, 37.74 | -0.018 | 41.32 | 5.5 | 8.48 | yes | 4.65 | 607 |
+| 9 | 4 | 0.741 | 453 | 37.17, 37.20 | -0.021 | 23.49 | 5.5 | 5.72 | yes | 4.59 | 672 |
+| 10 | 3 | 0.903 | 428 | 37.68, 37.71 | -0.027 | 41.15 | 6.0 | 8.62 | yes | 4.77 | 679 |
+| 11 | 4 | 0.775 | 458 | 38.60, 38.57 | -0.011 | 19.19 | 5.5 | 6.39 | yes | 4.62 | 657 |
+| 12 | 4 | 0.884 | 468 | 37.30, 37.60 | -0.015 | 32.98 | 5.5 | 8.08 | yes | 4.65 | 648 |
+| 13 | 4 | 0.788 | 450 | 38.56, 38.57 | -0.021 | 27.38 | 5.5 | 7.11 | yes | 4.62 | 681 |
+| 14 | 4 | 0.771 | 466 | 37.73, 37.76 | -0.019 | 34.85 | 5.5 | 6.99 | yes | 4.61 | 635 |
+| 15 | 4 | 0.747 | 456 | 39.18, 39.10 | -0.020 | 10.57 | 5.5 | 5.57 | yes | 4.60 | 756 |
+| 16 | 4 | 0.874 | 469 | 38.48, 38.40 | -0.009 | 48.45 | 5.5 | 8.76 | yes | 4.66 | 800 |
+| 17 | 4 | 0.727 | 452 | 37.37, 37.53 | -0.016 | 0.71 | 5.5 | 4.84 | yes | 4.59 | 806 |
+| 18 | 4 | 0.750 | 448 | 37.09, 37.17 | -0.021 | 15.02 | 6.0 | 5.85 | yes | 4.59 | 709 |
+| 19 | 4 | 0.722 | 454 | 38.28, 38.37 | -0.027 | 27.60 | 5.5 | 6.08 | yes | 4.60 | 693 |
+| 20 | 4 | 0.807 | 462 | 38.61, 38.76 | -0.006 | 12.03 | 5.5 | 5.68 | yes | 4.64 | 668 |
+
+Every seed ran to the end, locked, counted exactly 25 ring cycles in every
+divided cycle of its transistor runs, and settled within the 2 ps criterion
+by the 6 us cap. Over the 20 seeds the static phase error is 0.71 ps at
+least, 22.42 ps at the median and 72.36 ps at most (mean 26.1 ps, standard
+deviation 17.2 ps), so every seed meets the 80 ps limit. Seeds 1 to 5 alone
+give 8.08, 14.27 and 72.36 ps. The largest sits 10 % inside the limit and
+the next, 48.45 ps at seed 16, 39 % inside. Seeds 4 and 10 are the two
+whose rings need band 3, and they lock at 0.932 and 0.903 V against 0.72 to
+0.88 V for the others, reading 72.36 and 41.15 ps. Seed 4 also has the
+largest step error, 10.69 %. The step error
+stays within 4.84 to 10.69 % against the model row's 20 %, the power within
+4.58 to 4.77 mW and the duty cycle within 47.6 to 50.6 %.
 
 ## Spur
 
-The spur bench (`benches/pll_spur.py`) was listed in `signoff/sacpll.toml` by
-02:46. Its part ran at 03:34 to 04:33 in the same way, on the same run
-folder, with seeds 1 to 10 and 11 to 20 in two runners of one job each. The
-spur bench fits the ring and divider with the loop bench's decks and stops
-on the same 2 % check, and a seed draws the same mismatch in those decks as
-in the loop part. The figure is the reference spur in the loop closed around
-the behavioural ring and divider (detector, pump, filter and bias on
-transistors), against the specification's -35 dBc at most.
+The figure is the reference spur in the loop closed around the behavioural
+ring and divider (detector, pump, filter and bias on transistors), against
+the specification's -35 dBc at most. The same runs give the dead-zone gain
+ratio (the dead_zone row, 0.9 to 1.1, on the pending list) and the spur run's
+mean phase error in lock, at the spur bench's tighter tolerances. The nominal
+run read -90.37 dBc, 1.2566 and -28.91 ps, in band 4 at 0.772 V.
 
-| Seed | Result | Spur (dBc) |
-|---|---|---|
-| 1 | stopped: ring +5.30 % off its curve | |
-| 2 | stopped: ring +3.79 % off its curve | |
-| 3 | stopped: ring -5.62 % off its curve | |
-| 4 | ran; ring +1.97 % off its curve, dead-zone gain ratio 1.159 | -88.7 |
-| 5 | stopped: ring +2.40 % off its curve | |
-| 6 | stopped: ring -2.80 % off its curve | |
-| 7 | stopped: ring +4.10 % off its curve | |
-| 8 | stopped: ring -5.00 % off its curve | |
-| 9 | stopped: ring +7.60 % off its curve | |
-| 10 | not finished, stopped at 04:33 | |
-| 11 | stopped: ring +4.38 % off its curve | |
-| 12 | stopped: ring -6.40 % off its curve | |
-| 13 | stopped: ring -5.82 % off its curve | |
-| 14 | stopped: ring -4.14 % off its curve | |
-| 15 | stopped: ring +4.67 % off its curve | |
-| 16 | stopped: ring -3.10 % off its curve | |
-| 17 | stopped: ring +6.06 % off its curve | |
-| 18 | stopped: ring -3.82 % off its curve | |
-| 19 | not finished, stopped at 04:33 | |
-| 20 | not finished, stopped at 04:33 | |
+| Seed | Band | vctrl at lock (V) | Kvco (MHz/V) | Ring off its curve (%) | Spur (dBc) | Dead-zone gain ratio | Phase error in the spur run (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 4 | 0.7774 | 459.9 | -0.021 | -88.35 | 1.2184 | -13.15 | 342 |
+| 2 | 4 | 0.7560 | 457.9 | -0.022 | -90.87 | 1.2758 | -43.56 | 332 |
+| 3 | 4 | 0.7544 | 458.4 | -0.019 | -88.13 | 1.2282 | -9.03 | 338 |
+| 4 | 3 | 0.9318 | 429.2 | -0.031 | -101.21 | 1.1539 | -73.91 | 451 |
+| 5 | 4 | 0.7992 | 462.9 | -0.008 | -90.77 | 1.3733 | -7.14 | 342 |
+| 6 | 4 | 0.7202 | 445.0 | -0.024 | -89.75 | 1.2988 | -21.19 | 375 |
+| 7 | 4 | 0.7246 | 458.2 | -0.010 | -89.05 | 1.3034 | -20.95 | 366 |
+| 8 | 4 | 0.8556 | 461.8 | -0.018 | -93.32 | 1.2429 | -42.70 | 364 |
+| 9 | 4 | 0.7406 | 453.4 | -0.021 | -89.29 | 1.2148 | -23.40 | 363 |
+| 10 | 3 | 0.9034 | 428.5 | -0.027 | -94.75 | 1.2159 | -42.55 | 339 |
+| 11 | 4 | 0.7754 | 457.8 | -0.011 | -89.54 | 1.2171 | -18.90 | 311 |
+| 12 | 4 | 0.8839 | 467.8 | -0.015 | -94.03 | 1.2753 | -34.84 | 280 |
+| 13 | 4 | 0.7876 | 450.0 | -0.021 | -91.16 | 1.3953 | -27.71 | 261 |
+| 14 | 4 | 0.7711 | 465.8 | -0.019 | -91.99 | 1.3921 | -35.42 | 255 |
+| 15 | 4 | 0.7466 | 456.5 | -0.020 | -88.23 | 1.2665 | -10.48 | 247 |
+| 16 | 4 | 0.8739 | 469.3 | -0.009 | -94.33 | 1.2555 | -49.06 | 258 |
+| 17 | 4 | 0.7266 | 451.7 | -0.016 | -88.11 | 1.2442 | -0.14 | 255 |
+| 18 | 4 | 0.7502 | 447.8 | -0.021 | -89.24 | 1.2696 | -14.64 | 239 |
+| 19 | 4 | 0.7222 | 453.7 | -0.027 | -89.74 | 1.2849 | -27.69 | 237 |
+| 20 | 4 | 0.8070 | 461.8 | -0.006 | -88.58 | 1.3142 | -11.77 | 237 |
 
-Only seed 4 gave a spur figure, -88.7 dBc, far inside the limit (992 s of
-ngspice CPU). The same run printed the dead-zone gain ratio at 1.159, outside
-the dead_zone row's 0.9 to 1.1. This sweep made no nominal spur run to set
-it against. Every other seed that finished stopped on the ring check, with the same
-ring scale as the loop part at seeds 1 to 5. Seeds 10, 19 and 20 were still
-in their ring decks when the runs were stopped at 04:33. The runner of seeds
-1 to 10 took 3120 s of CPU (user and system).
+Every seed ran to the end. The spur is -101.21 dBc at least, -89.745 dBc at
+the median and -88.11 dBc at most, so every seed meets the -35 dBc limit by
+more than 50 dB, and the 20 seeds took 6192 s of CPU. The ring runs 0.006 to
+0.031 % under its curve. The dead-zone gain ratio is 1.154 to 1.395 (median
+1.268), outside 0.9 to 1.1 at every seed as it is nominally.
 
-## What is not done
-
-The loop part has one figure of five seeds and the spur part one of the
-seventeen seeds that finished.
-Both benches need their ring decks and their loop decks to see the same
-mismatch draw before a seed count means anything, for example by building
-every deck of a seed from the same full netlist in the same order, or by
-fitting the ring in the loop deck itself.
+Seed k of both benches simulates the same chip. At every one of the 20
+seeds band, lock voltage, ring gain and ring scale agree exactly between the
+loop and spur parts, and the magnitude of the spur run's phase error agrees
+with the loop's static phase error within 1.9 ps (-73.91 ps here and
+72.36 ps there at seed 4).
