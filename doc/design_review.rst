@@ -264,8 +264,8 @@ speed).
      - serious
      - The spur bench and dead-zone check move with the drawn pump, and the
        recorded whole-transistor run with the sweeps.
-     - spur and dead_zone rows, runs/loop_full.md, runs/sweep_n.md, and
-       ``sweep_mismatch`` (loop and spur seeds incomplete)
+     - spur and dead_zone rows, runs/loop_full.md, runs/sweep_n.md and
+       runs/sweep_mismatch.md (pump 100 seeds, loop 5, spur 20)
    * - 25
      - The divider was checked at 2.0 GHz only, while the ring reaches
        2.42 GHz at fast in band 7 with vctrl at vdd.
@@ -275,11 +275,12 @@ speed).
    * - 26
      - The PFD's reset pulse is 161 ps at fast against a 150 ps floor.
      - moderate
-     - A low-Vt delay inverter with 0.6 um devices gives 163 ps at fast and
-       252 ps at slow, 281 ps with slow transistors cold.
+     - A low-Vt delay inverter gives the reset pulse, and with the detector
+       widened for the dead-zone row and a 2.52 um reset driver it reads
+       172 ps at fast and 272 ps at slow, 281 ps with slow transistors cold
+       (runs/spur.md).
      - ``pfd_reset`` row (digital bench, every corner); ``dead_zone`` row
-       (spur bench), which shows excess gain near zero rather than a dead
-       zone and stays pending (``sacpll:spec:dead_zone``)
+       (spur bench, 1.045 to 1.083)
    * - 27
      - The loop bench lived in the model package, two functions parsed
        "name = number" lines, and a test named for a frequency ramp applied

@@ -300,6 +300,23 @@ def corner_report(corner, figures):
     return "\n".join(lines), loops
 
 
+class LogArgumentError(ValueError):
+    pass
+
+
+def logged_figures(items):
+    """The typed-in figures with each CORNER=PATH model bench log read in its corner's place, and the corners read."""
+    figures = dict(BENCH_FIGURES)
+    logged = []
+    for item in items:
+        corner, _, path = item.partition("=")
+        if not path:
+            raise LogArgumentError(f"--log takes CORNER=PATH, not {item}")
+        figures[corner] = read_bench_figures(path)
+        logged.append(corner)
+    return figures, logged
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.change_note", description=__doc__)
     parser.add_argument("--log", action="append", default=[], metavar="CORNER=PATH",
@@ -307,16 +324,13 @@ def main(argv=None):
     parser.add_argument("--plot", type=Path, help="write the typical corner's figure here")
     args = parser.parse_args(argv)
 
-    corners = dict(BENCH_FIGURES)
-    for item in args.log:
-        corner, _, path = item.partition("=")
-        if not path:
-            parser.error(f"--log takes CORNER=PATH, not {item}")
-        try:
-            corners[corner] = read_bench_figures(path)
-        except (OSError, ValueError) as error:
-            print(f"model.change_note: {error}", file=sys.stderr)
-            return 2
+    try:
+        corners, _ = logged_figures(args.log)
+    except LogArgumentError as error:
+        parser.error(str(error))
+    except (OSError, ValueError) as error:
+        print(f"model.change_note: {error}", file=sys.stderr)
+        return 2
 
     for corner, figures in corners.items():
         text, loops = corner_report(corner, figures)

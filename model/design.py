@@ -10,7 +10,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy import optimize
 
-from model.change_note import BENCH_FIGURES, read_bench_figures
+from model.change_note import LogArgumentError, logged_figures
 from model.kit import GRID, MimArray, high_po_length, high_po_resistance, mim_array
 from model.loop import LoopParams, bandwidth_and_peaking, impedance, is_stable, stability_margin, z_step_response
 from model.measure import mean_drift
@@ -369,18 +369,13 @@ def report(design, kvco_source):
 
 
 def corners_main(logs, parser):
-    figures = dict(BENCH_FIGURES)
-    logged = []
-    for item in logs:
-        corner, _, path = item.partition("=")
-        if not path:
-            parser.error(f"--log takes CORNER=PATH, not {item}")
-        try:
-            figures[corner] = read_bench_figures(path)
-        except (OSError, ValueError) as error:
-            print(f"model.design: {error}", file=sys.stderr)
-            return 2
-        logged.append(corner)
+    try:
+        figures, logged = logged_figures(logs)
+    except LogArgumentError as error:
+        parser.error(str(error))
+    except (OSError, ValueError) as error:
+        print(f"model.design: {error}", file=sys.stderr)
+        return 2
     typed = [corner for corner in figures if corner not in logged]
     source = " and ".join(part for part in (f"model bench logs ({', '.join(logged)})" if logged else "",
                                             f"typed-in model bench figures ({', '.join(typed)})" if typed else "")

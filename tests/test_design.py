@@ -9,6 +9,7 @@ import pytest
 
 from benches.logic.plant import filter_values
 from model import design
+from model.change_note import BENCH_FIGURES
 from model.loop import LoopParams, bandwidth_and_peaking, simulate_step, stability_margin
 
 CASES = Path(__file__).parent / "cases"
@@ -85,7 +86,7 @@ def test_script_refuses_unusable_figures(name, capsys):
 
 # Corner sizing
 
-FIGURES = design.BENCH_FIGURES
+FIGURES = BENCH_FIGURES
 ROOT = Path(__file__).resolve().parent.parent
 
 

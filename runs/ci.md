@@ -114,3 +114,52 @@ list; the three faults were caught in 559 s), and `signoff/sacpll_cp.toml`
 ended SIGNOFF PASS. The figures are those of the run on 29dddf6. With every
 core busy the sampled CPU read higher again (loop 2,282 s, model 983 s, spur
 875 s, model fault 496 s), so this run gives no new budget figure.
+
+## Run on commit e513a60: filter, detector and lock detector
+
+`.ci/run` ran on a clean clone of commit e513a60 on 2026-12-21 from 09:43
+UTC, with an empty HOME and CI=true, on the 8-core machine. Six other
+simulations ran beside it the whole time (the whole loop on transistors at
+three corners for `loop_full.md`, and three jobs of the mismatch sweep), so
+the load stayed at 12 to 14. It exited 0 after 2810 s (46 min 50 s): the
+Python environment, `make lint`, pytest (364 passed), `make layout-netlist`,
+then `signoff run` on both configurations. `signoff/sacpll.toml` ended
+SIGNOFF OPEN (spec 40 of 42 items passed in 1863 s, the two failures, jitter
+and band drift, on the pending list; the three faults were caught in 640 s),
+and `signoff/sacpll_cp.toml` ended SIGNOFF PASS (drc, lvs, pex, the pump row
+with its samples, and the layout fault).
+
+CPU was sampled as before. The flow's figure is the sum of the CPU times that
+its own logs print (user and system). The logic bench, the reset test and the
+lint ran in `build/logic` and are given together; the logic fault's copy was
+not sampled.
+
+| Bench | typical (s) | slow (s) | fast (s) | sum (s) | longest wall (s) | limit a run (min) |
+|---|---|---|---|---|---|---|
+| vco | 121 | 113 | 132 | 366 | | 30 |
+| vco_drift | 187 | 173 | 191 | 550 | | 30 |
+| vco_top | 116 | 106 | 119 | 341 | | 30 |
+| pump, three corners and 20 samples | | | | 84 | | 30 |
+| bias, with the 125 C and 1.71 V run of each corner | | | | 35 | | 30 |
+| digital | 48 | 47 | 51 | 146 | | 15 |
+| divider | 97 | 88 | 100 | 285 | | 10 |
+| loop | 839 | 813 | 850 | 2502 | 1351 (typical) | 70 |
+| model (jitter at slow) | 315 | 422 | 288 | 1025 | 693 (slow) | 35 |
+| spur | 486 | 410 | 369 | 1265 | 768 (typical) | 40 |
+| logic, reset and lint (one run each) | | | | 191 | 329 (logic) | 20 |
+| flow (one run) | | | | 790 | 1204 | 65 |
+| `signoff/sacpll_cp.toml`: pump, DRC, extraction and LVS | | | | about 190 | | 30 |
+| fault c1_units_short, model bench at three corners | | | | 880 | 435 | 35 |
+| fault hold_tail_width, bias bench at three corners | | | | 18 | | 30 |
+| layout fault replica_switch_width, LVS | | | | 8 | | 30 |
+
+The benches took about 7,770 s of CPU (130 minutes), and about 8,680 s
+(145 minutes) with the faults, against the 90-minute budget, in a run with
+six other simulations beside it. The loop, model, spur, logic and flow
+benches read 1.6 to 2.2 times the wall time of the run on 29dddf6, so their
+limits were raised after this run to at least three times the longest wall
+time here (loop 60 to 70, model 30 to 35, spur 20 to 40, logic 12 to 20 and
+flow 50 to 65 minutes); every bench finished inside its old limit. The
+spur bench also does more work than before: at typical the smaller C1 leaves
+a longer settling tail, and the run read its ripple at 56 cycles against 16
+to 31 before. The budget stays on the pending list (`bench_cpu`).

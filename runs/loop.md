@@ -69,34 +69,41 @@ with 100 ps, 500 ps and 1 ns steps, at 202, 134 and 116 s of ngspice CPU.
 
 ## Results
 
-Run of `signoff sim signoff/sacpll.toml loop --corner typical,slow,fast -j 3`,
-as the first step of `make loop-full`, from 02:35 to 03:04 UTC on commit
-b2e140e with the working tree's changes (the pump drawn and extracted, its
-schematic without wire loads, and this bench's netlist check). The pump is
-Magic's extraction with the fingers merged
-(`build/extracted/sacpll_cp.merged.spice`, 230 parasitic capacitors,
-2892 fF). The three corners ran side by side on the shared 8-core machine at a
-load of 12 to 17.
+Run of `signoff sim signoff/sacpll.toml loop --corner slow,typical,fast -j 3
+--out build/work/coord/loop` from 09:24 to 09:38 UTC on commit 12839b6, whose
+circuits and loop bench decks are those of e513a60: the filter sized for the
+slow tail (below), the widened detector with its input buffers, and the pump
+with 6 and 4 um switches and 2 pF on idle. The pump is Magic's extraction
+with the fingers merged (`build/extracted/sacpll_cp.merged.spice`, 229
+parasitic capacitors, 3162 fF). The three corners ran side by side with
+other simulations on the shared 8-core machine.
 
 | Corner | Band | vctrl at lock (V) | Kvco (MHz/V) | Icp (uA) | divider delay (ps) | phase error (ps) | settled | drift, last 1 us (ps) | settling end (us) | step error (%) | locked |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 4 | 0.772 | 456 | 38.40 | 699 | 29.95 | yes | 1.13 | 6.0 | 6.67 | 1 |
-| slow | 5 | 0.887 | 314 | 40.60 | 909 | 73.51 | no | 2.70 | 6.0 | 9.19 | 1 |
-| fast | 2 | 0.897 | 584 | 39.05 | 558 | 26.17 | yes | 1.13 | 4.5 | 9.36 | 1 |
+| typical | 4 | 0.772 | 456 | 38.39 | 703 | 34.46 | yes | 1.73 | 5.0 | 5.64 | 1 |
+| slow | 5 | 0.887 | 314 | 40.58 | 913 | 63.60 | yes | 1.43 | 6.0 | 5.37 | 1 |
+| fast | 2 | 0.898 | 583 | 39.04 | 562 | 32.80 | yes | 0.53 | 4.5 | 6.25 | 1 |
 
 | Corner | ring cycles a divided cycle | lead: first, last error (ps) | lead: vctrl step (mV) | lag: first, last error (ps) | lag: vctrl step (mV) | spread: first, last (ps) | power (mW) | duty (%) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 25 in all 20 | 200.0, -68.1 | +1.66 | -200.1, 2.3 | -1.43 | -400.1, 70.5 | 4.61 | 49.1 |
-| slow | 25 in all 20 | 199.7, -157.7 | +2.87 | -200.1, -55.2 | -1.14 | -399.8, 102.5 | 4.24 | 47.9 |
-| fast | 25 in all 20 | 198.5, -57.5 | +1.60 | -200.1, -9.1 | -1.22 | -398.6, 48.4 | 5.37 | 50.8 |
+| typical | 25 in all 20 | 200.1, -53.9 | +1.70 | -200.2, -36.0 | -1.19 | -400.3, 17.9 | 4.63 | 49.1 |
+| slow | 25 in all 20 | 199.5, -78.1 | +2.28 | -200.2, -60.8 | -1.18 | -399.7, 17.3 | 4.25 | 47.9 |
+| fast | 25 in all 20 | 199.2, -49.8 | +1.50 | -200.2, -19.9 | -1.01 | -399.4, 29.9 | 5.39 | 50.8 |
 
-At slow the settling run still misses the 2 ps criterion at the 6 us cap, so
-its 73.51 ps is the value at 6 us. The loop is locked there by the bench's
-rule (inside 1 ns, moving less than 100 ps a microsecond). Against the
-schematic pump with its wire estimates (01:52 UTC, same commit), the static
-phase error fell by 2.5 ps at typical and 4.5 ps at fast and by 0.6 ps at
-slow, and the slow drift moved from 2.76 to 2.70 ps. The next section gives
-the cause of the slow tail.
+Every corner now settles inside the 6 us cap, slow at the cap with 1.43 ps
+of drift over its last microsecond. The static phase error at slow fell from
+73.51 ps (not settled) to 63.60 ps and rose at typical and fast by 4.5 and
+6.6 ps. The detector's changes move it, not the filter's: with the first
+detector and pump and the sized filter the slow run read 76.37 ps (below).
+
+The run of 02:35 UTC on commit b2e140e with the first filter, detector and
+pump read:
+
+| Corner | phase error (ps) | settled | drift, last 1 us (ps) | settling end (us) | step error (%) |
+|---|---|---|---|---|---|
+| typical | 29.95 | yes | 1.13 | 6.0 | 6.67 |
+| slow | 73.51 | no | 2.70 | 6.0 | 9.19 |
+| fast | 26.17 | yes | 1.13 | 4.5 | 9.36 |
 
 ## Slow settling
 
@@ -244,7 +251,10 @@ Both parts grow at slow, at 125 C and 1.71 V.
 
 ## Run time
 
-The run of 02:35 UTC in the results above, at a load of 12 to 17 on 8 cores:
+The run of 09:24 UTC in the results above took 785, 744 and 827 s of ngspice
+CPU at typical, slow and fast (settling run 145, 171 and 138 s, transistor
+cycles 531, 467 and 548 s) in 801, 763 and 843 s of wall time. The run of
+02:35 UTC on commit b2e140e, at a load of 12 to 17 on 8 cores:
 
 | Corner | ring curve, pump, filter, start-up, input (s) | settling run (s) | transistor cycles with their first-edge deck (s) | ngspice CPU (s) | wall (s) | settling time points per ns |
 |---|---|---|---|---|---|---|

@@ -51,6 +51,24 @@ vctrl fell 133 uV over the 16 cycles read. Such a ramp of steps has a 40 MHz
 component of its own, so the slow figure holds part of the loop's settling.
 Before the two attempts the bench read -90.4, -108.0 and -89.6 dBc.
 
+### Sign-off run on e513a60
+
+`.ci/run` on a clean clone of commit e513a60 (`runs/ci.md`) ran the bench
+with the filter sized for the slow tail (C1 63.8 pF, C2 1.06 pF, R3 6 kOhm
+at typical, `runs/loop.md`) and the detector and pump of the second attempt
+below. The current check agreed within 1.6 % at every corner.
+
+| Corner | phase error (ps) | cycles read | V1 (uV) | V1 from the current (uV) | transimpedance at 40 MHz (Ohm) | spur (dBc) | dead-zone ratio | narrow, wide gain (uA) | zero-charge offset (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | -35.2 | 40 to 55 | 1.786 | 1.794 | 1324 | -99.85 | 1.051 | 41.25, 39.25 | -42.2 |
+| slow | -67.1 | 24 to 39 | 7.539 | 7.558 | 1058 | -90.59 | 1.045 | 44.56, 42.65 | -57.4 |
+| fast | -33.3 | 8 to 23 | 1.323 | 1.303 | 1609 | -100.31 | 1.083 | 41.53, 38.35 | -33.2 |
+
+The smaller filter raises the ripple's transimpedance, and the slow corner's
+ripple grew fourfold, still 55 dB inside the limit. At typical the ripple
+fell from block to block until cycle 55 (2.12, 1.86 and 1.72 uV), so the
+figure holds part of the loop's settling tail there too.
+
 ## Dead zone
 
 ref comes from the reference's pulse source (100 ps ramps) and div from a PWL
