@@ -188,15 +188,15 @@ Results
 
 Each figure names its source (model, schematic or extracted layout) and the
 run that made it. The sign-off run is ``.ci/run`` on a clean clone of commit
-29dddf6 (``runs/ci.md``). For ``signoff/sacpll.toml`` it ended SIGNOFF OPEN,
-with 39 of the 42 spec items met and the other three (jitter, dead zone and
-band drift) on the pending list, and all three planted faults were caught.
-For ``signoff/sacpll_cp.toml`` it ended SIGNOFF PASS, with no DRC violation,
-an LVS match of 43 devices and 15 ports, 2,892 fF of extracted wiring, the
-pump row met at the three corners and the layout fault caught.
+e513a60 (``runs/ci.md``). For ``signoff/sacpll.toml`` it ended SIGNOFF OPEN,
+with 40 of the 42 spec items met and the other two (jitter and band drift) on
+the pending list, and all three planted faults were caught. For
+``signoff/sacpll_cp.toml`` it ended SIGNOFF PASS, with no DRC violation, an
+LVS match of 44 devices and 15 ports, 3,162 fF of extracted wiring, the pump
+row met at the three corners and the layout fault caught.
 
 In every bench of ``signoff/sacpll.toml`` the pump is its extracted layout
-(Magic's extraction with each device's fingers joined again, 230 parasitic
+(Magic's extraction with each device's fingers joined again, 229 parasitic
 capacitors, ``build/extracted/sacpll_cp.merged.spice``). The extraction holds
 capacitance only, so the pump's DC currents are those of its schematic
 devices. Every other block is its schematic with estimated wire loads.
@@ -234,67 +234,67 @@ devices. Every other block is its schematic with estimated wire loads.
      - sign-off, vco bench
    * - Pump up/down mismatch, 0.5 to 1.2 V, codes 16, 30, 127 (%)
      - at most 3
-     - 0.139
-     - 0.139
-     - 0.164
+     - 0.122
+     - 0.401
+     - 0.146
      - extracted pump
      - sign-off, pump bench
    * - The same, worst of 20 mismatch samples (%)
      - at most 3
-     - 1.09
+     - 1.42
      -
      -
      - extracted pump
      - sign-off, pump bench
    * - The same, worst of 100 mismatch seeds (%)
      - at most 3
-     - 1.65 (seed 96)
+     - 1.42 (seed 7)
      -
      -
      - extracted pump
      - mismatch sweep, pump bench
    * - Reference spur at 40 MHz (dBc)
      - at most -35 (stretch -40)
-     - -90.37
-     - -108.00
-     - -89.62
+     - -99.85
+     - -90.59
+     - -100.31
      - extracted pump, schematic detector, filter and bias, behavioural
        ring and divider
      - sign-off, spur bench
    * - Pump charge gain within +-10 ps of zero offset, over its gain
        across +-100 ps
      - 0.9 to 1.1
-     - 1.257, unmet
-     - 1.160, unmet
-     - 1.330, unmet
+     - 1.051
+     - 1.045
+     - 1.083
      - extracted pump, schematic detector
      - sign-off, spur bench (dead-zone run)
    * - Bandwidth after trim, N = 25 (MHz)
      - 1.5 to 2.5
-     - 1.96
-     - 2.00
-     - 1.82
+     - 1.87
+     - 1.94
+     - 1.77
      - model on schematic blocks and extracted pump
      - sign-off, model bench
    * - Peaking after trim, N = 25 (dB)
      - at most 1.5
-     - 0.91
-     - 0.79
-     - 1.14
+     - 1.04
+     - 0.84
+     - 1.33
      - model on schematic blocks and extracted pump
      - sign-off, model bench
    * - Cold start, calibration and lock (us)
      - at most 15
-     - 11.6
-     - 12.35
-     - 11.6
+     - 13.2
+     - 13.2
+     - 13.2
      - model with the logic's arithmetic, schematic blocks and extracted
        pump
      - sign-off, model bench
    * - Integrated random jitter, 10 kHz to 20 MHz (ps rms)
      - at most 15
      -
-     - 79.1, unmet
+     - 72.9, unmet
      -
      - model estimate, schematic blocks and extracted pump
      - sign-off, model bench
@@ -307,21 +307,21 @@ devices. Every other block is its schematic with estimated wire loads.
      - sign-off, loop bench (both runs)
    * - Static phase error before trim (ps)
      - at most 80
-     - 29.95
-     - 73.51 (not settled)
-     - 26.17
+     - 34.46
+     - 63.60
+     - 32.80
      - schematic, extracted pump, behavioural ring and divider
      - sign-off, loop bench (settling run)
    * - Model against transistors, phase step (%)
      - at most 20
-     - 6.67
-     - 9.19
-     - 9.36
+     - 5.64
+     - 5.37
+     - 6.25
      - schematic, extracted pump, and model
      - sign-off, loop bench (settling run)
    * - Power in lock, buffer and 0.5 pF included (mW)
      - at most 20
-     - 4.61
+     - 4.63
      -
      -
      - schematic, extracted pump
@@ -343,7 +343,7 @@ devices. Every other block is its schematic with estimated wire loads.
      - sign-off, model bench
    * - Logic bench failures, of checks made
      - 0
-     - 0 of 747
+     - 0 of 755
      -
      -
      - RTL around the model
@@ -372,7 +372,7 @@ devices. Every other block is its schematic with estimated wire loads.
    * - Worst hold slack of the routed logic at slow, 5 % derate (ns)
      - at least 0
      -
-     - 0.303
+     - 0.549
      -
      - routed logic, OpenSTA
      - sign-off, flow bench
@@ -387,30 +387,32 @@ devices. Every other block is its schematic with estimated wire loads.
      - at least 0
      -
      -
-     - 0.066
+     - 0.130
      - routed logic, OpenSTA
      - sign-off, flow bench
    * - Area of the drawn pump (um2)
      -
-     - 27,256
+     - 30,523
      -
      -
      - layout
      - sign-off of ``sacpll_cp``
 
-At slow the settling run had not met its 2 ps drift criterion at the 6 us
-cap, so its 73.51 ps is the value at 6 us. It was still rising (70.8, 72.4
-and 73.5 ps at 5, 5.5 and 6 us), because c1 recovers from the phase step
-through the loop's slow pole near R1 C1 (``runs/loop.md``). The whole loop on
-transistors, with the extracted pump, read 26.56, 70.64 and 23.11 ps at
-typical, slow and fast, and at slow it had not settled at 6 us either
-(``runs/loop_full.md``).
+The settling run met its 2 ps drift criterion at every corner, at slow at
+the 6 us cap with 1.43 ps over the last microsecond (``runs/loop.md``).
+The whole loop on transistors at slow, with the extracted pump, settled at
+6 us with 1.89 ps of drift and read 60.61 ps (``runs/loop_full.md``). Its
+typical and fast runs of this design were stopped before 6 us and gave no
+figures.
 
 The pump's own configuration, ``signoff/sacpll_cp.toml``, simulates Magic's
 extraction with one device a finger, and in the same sign-off run its pump
-row read 0.139, 0.136 and 0.167 %. The 100 seeds come from the mismatch sweep
-(``runs/sweep_mismatch.md``, median 0.39 %), whose seeds 1 to 20 are the
-sign-off run's samples.
+row read 0.122, 0.400 and 0.149 %. The 100 seeds come from the mismatch sweep
+(``runs/sweep_mismatch.md``, median 0.46 %), whose seeds 1 to 20 are the
+sign-off run's samples. Over the sweep's
+5 loop seeds the static phase error reads 23.6 to 55.7 ps, and over 18 of its
+20 spur seeds the spur reads -118.0 to -90.7 dBc. The other two spur seeds
+stopped on the spur bench's 64-cycle cap with the ripple still falling.
 
 The flow times the routed logic at the kit's hd libraries nearest to the
 project's corners, ss at 1.60 V and 100 C for slow and ff at 1.95 V and
@@ -419,16 +421,17 @@ temperature than the project's slow corner.
 
 The model bench calibrates the loop at N = 25. The N sweep repeated its
 calibration for every N from 20 to 27 at the three corners
-(``runs/sweep_n.md``, model on schematic blocks and the extracted pump). Over
-those 24 cases the bandwidth stayed within 1.77 to 2.07 MHz, the peaking
-within 0.79 to 1.13 dB and the cold-start lock within 11.6 to 12.7 us. The one
-miss was the band-drift margin at fast for N = 20, which is the figure in the
-table.
+(``runs/sweep_n.md``, run on commit e513a60, model on schematic blocks and
+the extracted pump). Over those 24 cases the bandwidth stayed within 1.56 to
+2.00 MHz, the peaking within 0.83 to 1.45 dB and the cold-start lock within
+13.2 to 13.9 us. The margins are least at fast for N = 20 (1.56 MHz and
+1.45 dB), and the one miss there is the band-drift margin, which is the
+figure in the table.
 
 Power by block
 --------------
 
-The signed-off figure is the total, 4.61 mW at typical in lock, from the loop
+The signed-off figure is the total, 4.63 mW at typical in lock, from the loop
 bench's transistor cycles (every block on transistors with the extracted pump,
 N = 25, band 4, pump code 30, buffer into 0.5 pF). No bench splits it by
 block. For the table below, the same deck of the loop bench's typical run
@@ -452,7 +455,9 @@ Loop filter            0
 Total                  4.614
 =====================  ==========
 
-The total agrees with the bench's own run (4.616 mW for the same cycles). The
+The total agrees with the bench's own run of that commit (4.616 mW for the
+same cycles). The split has not been run again since the detector was widened
+and the pump's switches narrowed, which moved the total by 0.02 mW. The
 calibration logic is not included, because no run gives its power yet.
 The specification allows 20 mW at typical with the buffer included.
 
@@ -495,10 +500,11 @@ Known limitations
 These rows and parts are unmet or incomplete, and stay on the pending list in
 ``signoff/pending``:
 
-- Random jitter is 79.1 ps rms at slow (model estimate) against 15 ps. Nearly
+- Random jitter is 72.9 ps rms at slow (model estimate) against 15 ps. Nearly
   all of it is flicker noise in the ring's bias chain, which moves every stage
-  together. The best of three recorded attempts, attempt 3 with 1:1 starving
-  mirrors and a degenerated floor mirror, reached 47.5 ps. It was not kept
+  together. The best of three recorded attempts (made with the first filter,
+  79.1 ps there), attempt 3 with 1:1 starving mirrors and a degenerated floor
+  mirror, reached 47.5 ps. It was not kept
   because it moves the band-drift margin at fast from -0.014 to -0.043 V. The
   analysis in ``runs/jitter_attempts.md`` puts 15 ps out of reach for this
   current-starved stage, so the row stays printed as unmet with 47.5 ps as
@@ -508,21 +514,3 @@ These rows and parts are unmet or incomplete, and stay on the pending list in
   0.5 V (``runs/band_drift.md``). With fast transistors at 125 C and 1.71 V
   the lowest band also reads 0.804 GHz at 0.5 V, against 0.8 GHz
   (``runs/crossings.md``).
-- The dead-zone row reads 1.257, 1.160 and 1.330 against 0.9 to 1.1. This is
-  excess gain near zero offset, not a dead zone. The difference of the
-  detector's up and dn pulse widths grows faster near zero than over
-  +-100 ps, and the pump delivers 11 to 13 % more charge per picosecond of
-  that difference near zero. A wider detector drive reached 1.11 to 1.13 in
-  copies of the cells, and the rest comes through the pump's idle node
-  (``runs/spur.md``).
-- At slow the settling run still drifts 2.70 ps over its last microsecond at
-  the 6 us cap, and the whole loop on transistors 2.65 ps. c1 recovers
-  through the pole near R1 C1 (1.39 us at slow). C1 in 37 units with C2 at
-  1.66 pF settled in a scratch run, at the cost of 1.35 dB of peaking at
-  fast in the model, and the filter has not yet been resized by its design
-  script (``runs/loop.md``).
-- The mismatch sweep of the loop and spur benches is incomplete. Each ngspice
-  deck of a seed draws its own mismatch, so the ring of the benches' curve
-  deck and that of the loop deck differ by up to 7.6 % and most seeds stop on
-  the benches' 2 % ring check. One loop seed (38.8 ps) and one spur seed
-  (-88.7 dBc) gave figures (``runs/sweep_mismatch.md``).

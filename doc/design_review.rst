@@ -242,7 +242,7 @@ speed).
        parasitics.
      - the loop bench's check (tests/test_pll_bench.py feeds it the
        schematic), and every loop, model and spur run printing
-       ``pump_parasitic_count`` (230 in runs/ci.md)
+       ``pump_parasitic_count`` (229 in the sign-off run of e513a60)
    * - 22
      - With the reference stopped, en, STATUS and the sequencer are frozen
        in the stopped domain, so the pump keeps pulling c1 down.

@@ -163,3 +163,12 @@ flow 50 to 65 minutes); every bench finished inside its old limit. The
 spur bench also does more work than before: at typical the smaller C1 leaves
 a longer settling tail, and the run read its ripple at 56 cycles against 16
 to 31 before. The budget stays on the pending list (`bench_cpu`).
+
+A second `.ci/run`, on a clean clone of commit 5495a7a (these limits, a log
+reader shared by the filter sizing and the change note, and records), ran
+from 10:42 UTC beside the mismatch sweep and the whole loop at slow. It
+exited 0 after 2666 s (44 min 26 s) with the same verdicts and figures:
+pytest passed 364 tests, `signoff/sacpll.toml` ended SIGNOFF OPEN (spec 40 of
+42 in 1886 s, jitter and band drift pending; the three faults caught in
+533 s), and `signoff/sacpll_cp.toml` ended SIGNOFF PASS.
+

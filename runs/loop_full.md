@@ -8,6 +8,31 @@ is stepped in half microseconds until the 20-cycle mean phase error moves by
 less than 2 ps over the last microsecond, or until 6 us. ngspice 45, trap,
 20 ps step limit, one thread a corner.
 
+## Run on commit e513a60
+
+The three corners were started at 09:44 UTC on 2026-12-21 with `python -m
+benches.pll_bench loop --full --run-folder build/work/coord/loop/spec/loop/CORNER
+--out build/loop_full2/CORNER`, the second step of `make loop-full` on the
+header and cells of a loop bench run of that design (`runs/loop.md`,
+Results): the filter sized for the slow tail, the widened detector, and the
+extracted pump with 6 and 4 um switches and 2 pF on idle (229 parasitic
+capacitors, 3162 fF). A sign-off run and the mismatch sweep ran beside it at
+a load of 12 to 15 on 8 cores. The typical and fast runs were stopped at
+10:42 UTC, before they reached 6 us, to give the sign-off run their cores,
+so they gave no figures. The slow run went on to the end.
+
+| Corner | Band | vctrl preset (V) | Kvco (MHz/V) | Icp (uA) | locked | phase error (ps) | settled | drift, last 1 us (ps) | end (us) | step error (%) | power (mW) | duty (%) | time points | points per ns | ngspice CPU (s) | wall (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow | 5 | 0.887 | 314 | 40.58 | 1 | 60.61 | yes | 1.89 | 6.0 | 6.10 | 4.25 | 47.9 | 305,920 | 51.0 | 4401 | 6002 |
+
+The whole loop at slow settles at the 6 us cap, with 0.11 ps to spare on the
+2 ps criterion, and reads the static phase error 3.0 ps under the settling
+run of the loop bench (63.60 ps, drift 1.43 ps), much as the earlier design
+did. Its 20-cycle means read 51.6, 56.8, 59.9 and 60.6 ps at 4, 4.5, 5.5 and
+6 us. The step error is within 0.8 points of the settling run's (5.37 %).
+
+## Run on commit b2e140e
+
 The run below was started at 02:35 UTC on commit b2e140e with the working
 tree's changes of that time. Those that reach the run are the drawn pump (a
 `layout` and a `netlist` key on `sacpll_cp` in `signoff/sacpll.toml`), the

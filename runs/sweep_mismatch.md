@@ -13,6 +13,79 @@ spur part twenty. Every seed is a make target of its own, so that
 `SWEEP_JOBS` seeds of both benches run at once, and each writes its exit code
 and CPU time to `status` beside its figures and log.
 
+## Sweep of commit e513a60
+
+`make -o .venv/stamp sweep-mismatch SWEEP_JOBS=3` ran in a clean worktree of
+commit e513a60 (the filter sized for the slow tail, the widened detector, the
+pump with 6 and 4 um switches and 2 pF on idle, the 128-cycle lock detector)
+from 09:43 to 11:30 UTC on 2026-12-21, beside a sign-off run and the
+whole loop on transistors, at a load of 12 to 15 on 8 cores. The loop seeds took 4186 s and the spur
+seeds 8269 s of CPU (each seed's `status`), and the target exited 2 because
+two spur seeds failed. The pump is Magic's extraction with the fingers joined
+(229 parasitic capacitors, 3.16 pF). The nominal spur run that gives every
+seed its header and cells read -99.85 dBc and a dead-zone ratio of 1.051 at
+typical, as the sign-off run did.
+
+| Part | Seeds | Least | Median | Largest | Limit | Nominal |
+|---|---|---|---|---|---|---|
+| Pump mismatch (%) | 100 | 0.138 | 0.460 | 1.423 (seed 7) | at most 3 | 0.122 |
+| Static phase error (ps) | 5 | 23.59 | 40.84 | 55.72 (seed 5) | at most 80 | 34.46 |
+| Spur (dBc) | 20 (18 gave a figure) | -118.01 | -98.49 | -90.67 (seed 8) | at most -35 | -99.85 |
+| Dead-zone gain ratio | 20 (18 gave a figure) | 1.0409 | 1.0530 | 1.0642 | 0.9 to 1.1 | 1.051 |
+
+The pump's 100 seeds have a mean of 0.540 % and a standard deviation of
+0.312 %, and its seeds 1 to 20 are the sign-off row's samples (1.42 % at
+most). The loop's seeds:
+
+| Seed | Band | vctrl at lock (V) | Kvco (MHz/V) | Ring off its curve (%) | Static phase error (ps) | Settled at (us) | Drift, last 1 us (ps) | Step error (%) | Locked, 25 ring cycles in all 20 | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 3 | 0.899 | 433 | -0.042 | 34.25 | 5.0 | 1.61 | 5.43 | yes | 4.77 | 877 |
+| 2 | 4 | 0.734 | 449 | -0.039 | 23.59 | 5.0 | 1.86 | 5.41 | yes | 4.62 | 846 |
+| 3 | 4 | 0.806 | 474 | -0.031 | 40.84 | 5.5 | 0.79 | 5.86 | yes | 4.63 | 867 |
+| 4 | 4 | 0.815 | 457 | -0.032 | 46.89 | 5.5 | 1.25 | 5.61 | yes | 4.64 | 797 |
+| 5 | 3 | 0.915 | 428 | -0.040 | 55.72 | 5.0 | 1.58 | 5.74 | yes | 4.78 | 799 |
+
+Every loop seed locked, counted exactly 25 ring cycles in every divided cycle
+of its transistor runs and settled by the 6 us cap. Seeds 1 and 5 lock in
+band 3 at 0.90 and 0.92 V, and seed 5 reads the largest error, 30 % inside
+the limit. The spur's seeds:
+
+| Seed | Band | vctrl at lock (V) | Kvco (MHz/V) | Ring off its curve (%) | Spur (dBc) | Dead-zone gain ratio | Phase error in the spur run (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 3 | 0.8992 | 433.0 | -0.042 | -98.02 | 1.0538 | -35.40 | 494 |
+| 2 | 4 | 0.7337 | 448.6 | -0.039 | -92.71 | 1.0525 | -23.64 | 489 |
+| 3 | 4 | 0.8062 | 474.0 | -0.031 | -104.80 | 1.0495 | -40.75 | 328 |
+| 4 | 4 | 0.8148 | 457.1 | -0.032 | -110.28 | 1.0614 | -46.81 | 356 |
+| 5 | | | | | failed: the ripple still fell at the bench's 64-cycle cap | | | |
+| 6 | 4 | 0.8576 | 465.0 | -0.041 | -97.52 | 1.0446 | -53.72 | 358 |
+| 7 | 4 | 0.8144 | 457.8 | -0.046 | -118.01 | 1.0507 | -37.56 | 368 |
+| 8 | 3 | 0.9296 | 426.3 | -0.040 | -90.67 | 1.0474 | -70.92 | 600 |
+| 9 | 4 | 0.7433 | 455.5 | -0.036 | -99.67 | 1.0535 | -45.48 | 586 |
+| 10 | 4 | 0.8043 | 464.9 | -0.038 | -102.31 | 1.0409 | -31.57 | 359 |
+| 11 | 4 | 0.8341 | 467.0 | -0.025 | -100.25 | 1.0562 | -36.52 | 330 |
+| 12 | 4 | 0.7842 | 460.9 | -0.037 | -98.96 | 1.0517 | -19.03 | 329 |
+| 13 | 4 | 0.7659 | 456.0 | -0.039 | -95.54 | 1.0574 | -33.95 | 391 |
+| 14 | 4 | 0.8679 | 459.4 | -0.028 | -96.47 | 1.0545 | -44.93 | 319 |
+| 15 | 4 | 0.8021 | 462.5 | -0.035 | -106.96 | 1.0446 | -38.98 | 314 |
+| 16 | 3 | 0.9003 | 429.1 | -0.033 | -94.67 | 1.0560 | -48.12 | 474 |
+| 17 | 4 | 0.8557 | 464.4 | -0.039 | -102.49 | 1.0483 | -39.35 | 348 |
+| 18 | | | | | failed: the ripple still fell at the bench's 64-cycle cap | | | |
+| 19 | 4 | 0.7262 | 458.2 | -0.033 | -93.87 | 1.0575 | -23.07 | 429 |
+| 20 | 3 | 0.8718 | 420.0 | -0.049 | -95.11 | 1.0642 | -58.40 | 377 |
+
+Spur seeds 5 and 18 failed. The spur run reads the ripple once two blocks of
+8 cycles agree within 3 % or 0.2 uV, and it stops at 64 cycles. At both
+seeds the ripple was still falling there (3.37 to 3.13 uV at seed 5 and 5.67
+to 5.38 uV at seed 18) while the phase error moved by 0.1 to 0.3 ps a
+block. The smaller C1 of this design leaves a longer tail: the
+nominal run at typical read its ripple at cycles 40 to 55, close to the
+cap, against 16 to 31 with the first filter. The two seeds stay in the
+record as failures, and the bench's cap is on the pending list
+(`spur_settling_cap`). Every seed that gave a figure meets the -35 dBc limit
+by 55 dB or more and the dead-zone row's 0.9 to 1.1. Loop and spur seed k
+lock in the same band at the same vctrl and ring gain, as on the earlier
+design.
+
 ## One chip per seed
 
 The kit draws mismatch in `.param` and `.model` lines of its device
@@ -72,13 +145,14 @@ part's 20 seeds read 0.006 to 0.031 % under the curve.
 | 3 | -5.62 | -0.019 |
 | 5 | +2.40 | -0.008 |
 
-## Runs
+## Earlier design, commit 050e5a1
 
-All runs below were made on 2026-12-21 (UTC) on commit 050e5a1 with the
+The runs in this section were made on 2026-12-21 (UTC) on commit 050e5a1 with the
 uncommitted changes to `benches/pll_bench.py`, `benches/pll_spur.py`,
 `benches/sweeps.py`, `tests/test_sweeps.py` and the `Makefile` that this
 record describes, on the shared 8-core machine with other simulations
-running. The pump in every part is its extracted layout
+running. That commit has the first filter, detector and pump, so these
+figures are the earlier design's. The pump in every part is its extracted layout
 (`build/extracted/sacpll_cp.merged.spice`, Magic, 230 parasitic capacitors,
 2.89 pF in all). The extraction holds capacitance only, so the pump's DC
 currents are those of its schematic devices.
@@ -97,7 +171,7 @@ tidied (one expression and a blank line), and the changed benches, replayed
 on seed 4's outputs, built that seed's seventeen decks of both parts byte for
 byte again.
 
-## Pump
+### Pump, commit 050e5a1
 
 The figure is the largest up/down mismatch over cp from 0.5 to 1.2 V at codes
 16, 30 and 127, against the specification's 3 % at most.
@@ -117,7 +191,7 @@ same bench exactly. The five largest are seeds 96 (1.646 %), 88 (1.480 %), 34
 (1.431 %), 38 (1.264 %) and 73 (1.259 %), and nine seeds of the 100 read
 over 1 %.
 
-## Loop
+### Loop, commit 050e5a1
 
 The figure is the settling run's static phase error (detector, pump, filter
 and bias on transistors, ring and divider as the behavioural block fitted to
@@ -168,12 +242,12 @@ largest step error, 10.69 %. The step error
 stays within 4.84 to 10.69 % against the model row's 20 %, the power within
 4.58 to 4.77 mW and the duty cycle within 47.6 to 50.6 %.
 
-## Spur
+### Spur, commit 050e5a1
 
 The figure is the reference spur in the loop closed around the behavioural
 ring and divider (detector, pump, filter and bias on transistors), against
 the specification's -35 dBc at most. The same runs give the dead-zone gain
-ratio (the dead_zone row, 0.9 to 1.1, on the pending list) and the spur run's
+ratio (the dead_zone row, 0.9 to 1.1, unmet on that design) and the spur run's
 mean phase error in lock, at the spur bench's tighter tolerances. The nominal
 run read -90.37 dBc, 1.2566 and -28.91 ps, in band 4 at 0.772 V.
 

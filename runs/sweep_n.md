@@ -25,7 +25,58 @@ other, the worse of the two ways. The last column lists what misses the
 specification's limits (bandwidth 1.5 to 2.5 MHz, peaking at most 1.5 dB,
 lock time at most 15 us, both margins at least 0 V).
 
-## Run
+## Run on commit e513a60
+
+`make sweep-n SWEEP_JOBS=3` ran on commit e513a60 (the filter sized for the
+slow tail, the widened detector, the pump with 6 and 4 um switches and 2 pF on
+idle, and the 128-cycle lock detector) from 10:35 to 10:58 UTC on 2026-12-21,
+beside a sign-off run and other simulations on the 8-core machine. The model
+bench took 259, 371 and 284 s of ngspice CPU at typical, slow and fast (387,
+544 and 447 s of wall time), and the sweep's own ngspice runs 200, 149 and
+324 s. The pump is its extracted layout (Magic, 229 parasitic capacitors);
+every other block is its schematic with estimated wire loads. The figures are
+from the model, fitted to those blocks.
+
+| Corner | N | Band | Trim code | vctrl at lock (V) | Kvco (MHz/V) | Icp (uA) | Bandwidth (MHz) | Peaking (dB) | Lock time (us) | Lock margin (V) | Band-drift margin (V) | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 20 | 1 | 28 | 0.9119 | 384.4 | 35.819 | 1.9763 | 1.007 | 13.2 | 0.2881 | 0.2232 | none |
+| typical | 21 | 2 | 27 | 0.8148 | 408.4 | 34.578 | 1.9258 | 1.023 | 13.2 | 0.3148 | 0.1284 | none |
+| typical | 22 | 2 | 28 | 0.9125 | 410.8 | 35.819 | 1.9141 | 1.027 | 13.2 | 0.2876 | 0.2439 | none |
+| typical | 23 | 3 | 27 | 0.8126 | 433.0 | 34.579 | 1.8582 | 1.046 | 13.2 | 0.3127 | 0.24 | none |
+| typical | 24 | 3 | 30 | 0.9048 | 432.0 | 38.355 | 1.9823 | 1.005 | 13.2 | 0.2948 | 0.2707 | none |
+| typical | 25 | 4 | 28 | 0.771 | 457.4 | 35.851 | 1.8736 | 1.041 | 13.2 | 0.2709 | 0.2226 | none |
+| typical | 26 | 4 | 30 | 0.8579 | 466.8 | 38.368 | 1.9774 | 1.006 | 13.2 | 0.3421 | 0.3303 | none |
+| typical | 27 | 4 | 31 | 0.945 | 457.6 | 39.607 | 1.9217 | 1.024 | 13.2 | 0.2549 | 0.2107 | none |
+| slow | 20 | 3 | 30 | 0.8062 | 278.8 | 40.602 | 1.9753 | 0.836 | 13.2 | 0.3063 | 0.3063 | none |
+| slow | 21 | 4 | 30 | 0.6876 | 287.9 | 40.629 | 1.9402 | 0.845 | 13.2 | 0.1878 | 0.2335 | none |
+| slow | 22 | 4 | 31 | 0.8253 | 286.6 | 41.927 | 1.899 | 0.856 | 13.2 | 0.3254 | 0.3254 | none |
+| slow | 23 | 5 | 29 | 0.6297 | 291.4 | 39.292 | 1.7141 | 0.91 | 13.2 | 0.1298 | 0.1219 | none |
+| slow | 24 | 5 | 31 | 0.7586 | 313.7 | 41.946 | 1.9073 | 0.853 | 13.2 | 0.2587 | 0.0938 | none |
+| slow | 25 | 5 | 33 | 0.8861 | 312.8 | 44.558 | 1.9427 | 0.844 | 13.2 | 0.314 | 0.3127 | none |
+| slow | 26 | 6 | 32 | 0.7586 | 329.5 | 43.27 | 1.9077 | 0.853 | 13.2 | 0.2588 | 0.1401 | none |
+| slow | 27 | 6 | 35 | 0.8801 | 327.5 | 47.23 | 2.0016 | 0.829 | 13.2 | 0.3199 | 0.0508 | none |
+| fast | 20 | 0 | 24 | 0.8873 | 422.0 | 31.278 | 1.5643 | 1.448 | 13.875 | 0.3126 | -0.0144 | band drift -0.014 V |
+| fast | 21 | 0 | 25 | 0.9669 | 504.0 | 32.57 | 1.8583 | 1.287 | 13.875 | 0.233 | 0.0958 | none |
+| fast | 22 | 1 | 25 | 0.8489 | 538.4 | 32.596 | 1.8982 | 1.269 | 13.875 | 0.3489 | 0.0005 | none |
+| fast | 23 | 1 | 26 | 0.9226 | 545.6 | 33.868 | 1.9126 | 1.263 | 13.2 | 0.2773 | 0.0747 | none |
+| fast | 24 | 2 | 25 | 0.8275 | 574.3 | 32.599 | 1.8543 | 1.289 | 13.2 | 0.3273 | 0.0334 | none |
+| fast | 25 | 2 | 26 | 0.8969 | 550.8 | 33.874 | 1.7714 | 1.329 | 13.2 | 0.3033 | 0.1302 | none |
+| fast | 26 | 3 | 25 | 0.8096 | 618.3 | 32.602 | 1.8425 | 1.295 | 13.2 | 0.3093 | 0.0654 | none |
+| fast | 27 | 3 | 26 | 0.8739 | 622.6 | 33.879 | 1.8571 | 1.288 | 13.2 | 0.326 | 0.1599 | none |
+
+Every N meets bandwidth, peaking and lock time at every corner, and the only
+miss is again the band-drift margin at fast for N = 20 (-0.014 V, pending).
+The bandwidth stays within 1.56 to 2.00 MHz, the peaking within 0.83 to
+1.45 dB and the lock time within 13.2 to 13.9 us. The margins are thin at
+fast for N = 20, where the bandwidth is 0.06 MHz above its floor and the
+peaking 0.05 dB under its limit. There the ring's gain at the lock point read
+422 MHz/V and the trim code 24, against 478 MHz/V and code 25 in the earlier
+run below at the same lock point (0.887 V in band 0), while the ring's gain at every
+other N moved by under 1.5 %. The cause of that change has not been found. Lock takes
+13.2 us at every N but the fast corner's three lowest, which take 13.875 us. Calibration sets no
+cal_error at any point.
+
+## Earlier run, commit b2e140e
 
 The run was made on 2026-12-21 (UTC) on the working tree at commit b2e140e
 with uncommitted changes in progress (among them the extracted pump), on the
@@ -47,7 +98,7 @@ to those blocks.
 At N = 25 the sweep repeats the model bench's band, trim code, lock point,
 ring gain, bandwidth, peaking and lock time at every corner.
 
-## Results
+### Results of the earlier run
 
 | Corner | N | Band | Trim code | vctrl at lock (V) | Kvco (MHz/V) | Icp (uA) | Bandwidth (MHz) | Peaking (dB) | Lock time (us) | Lock margin (V) | Band-drift margin (V) | Misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
