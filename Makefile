@@ -4,6 +4,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Pump layout and the extracted netlist, with its fingers joined, that signoff/sacpll.toml simulates
+PUMP_GDS := build/gds/sacpll_cp.gds
+PUMP_NETLIST := build/extracted/sacpll_cp.merged.spice
+
 .PHONY: all test signoff design plots ring-tables plots-tuning clean
 
 all: signoff
@@ -16,11 +20,11 @@ $(VENV)/stamp: requirements.txt
 test: $(VENV)/stamp lint
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/stamp
+signoff: $(VENV)/stamp $(PUMP_NETLIST)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
-design: $(VENV)/stamp
+design: $(VENV)/stamp $(PUMP_NETLIST)
 	signoff sim signoff/sacpll.toml vco --corner typical
 	$(PYTHON) -m model.design --from-values build/signoff/sacpll.sim.vco/spec/vco/typical/run.log
 	-signoff sim signoff/sacpll.toml model --corner typical,slow,fast -j 3 --out build/design/model
@@ -35,7 +39,7 @@ plots: $(VENV)/stamp
 LOOP_RUNS := build/loop_full/bench/spec/loop
 
 .PHONY: loop-full
-loop-full: $(VENV)/stamp
+loop-full: $(VENV)/stamp $(PUMP_NETLIST)
 	-signoff sim signoff/sacpll.toml loop --corner typical,slow,fast -j 3 --out build/loop_full/bench
 	@status=0; pids=""; for corner in typical slow fast; do \
 	  mkdir -p build/loop_full/$$corner; \
@@ -51,7 +55,7 @@ loop-full: $(VENV)/stamp
 flow: $(VENV)/stamp
 	$(PYTHON) -m flow.run
 
-ring-tables: $(VENV)/stamp
+ring-tables: $(VENV)/stamp $(PUMP_NETLIST)
 	signoff sim signoff/sacpll.toml vco --corner typical,slow,fast -j 2
 	$(PYTHON) -m model.ring_tables
 
@@ -75,7 +79,7 @@ SPUR_SEEDS := 20
 
 # The model bench's own rows may fail here (band drift at fast), and the sweep still runs.
 .PHONY: sweep-n
-sweep-n: $(VENV)/stamp
+sweep-n: $(VENV)/stamp $(PUMP_NETLIST)
 	-signoff sim signoff/sacpll.toml model --corner typical,slow,fast -j $(SWEEP_JOBS) --out $(SWEEP_N)/bench
 	@status=0; \
 	printf '%s\n' typical slow fast | xargs -P $(SWEEP_JOBS) -I CORNER sh -c \
@@ -102,7 +106,7 @@ sweep-mismatch-seeds:
 	$(MAKE) --no-print-directory -j $(SWEEP_JOBS) $(LOOP_SEED_RUNS) $(SPUR_SEED_RUNS)
 	$(MAKE) --no-print-directory sweep-mismatch-tables
 
-sweep-mismatch-pump: $(VENV)/stamp
+sweep-mismatch-pump: $(VENV)/stamp $(PUMP_NETLIST)
 	-signoff sim signoff/sacpll.toml pump --corner typical --samples 100 -j $(SWEEP_JOBS) --out $(SWEEP_MISMATCH)/pump
 	$(PYTHON) -m benches.sweeps samples $(SWEEP_MISMATCH)/pump/spec/values.csv pump_mismatch_samples
 
@@ -121,7 +125,7 @@ sweep-mismatch-tables:
 	exit $$status
 
 # The nominal spur run's rows may fail (dead zone); its header and cells are still sound.
-$(SWEEP_NOMINAL)/cells.spice:
+$(SWEEP_NOMINAL)/cells.spice: $(PUMP_NETLIST)
 	-signoff sim signoff/sacpll.toml spur --corner typical --out $(SWEEP_MISMATCH)/spur/bench
 	test -f $(SWEEP_NOMINAL)/header.spice -a -f $@
 
@@ -150,19 +154,33 @@ reset-test:
 	iverilog -g2012 -o build/reset/tb_reset $(RTL) benches/reset/tb_reset.sv
 	vvp -n build/reset/tb_reset
 
-# Pump layout (build/gds/sacpll_cp.gds), its picture, and the extracted netlist
-# with its fingers joined that signoff/sacpll.toml simulates
+# Pump layout, its picture, and the extracted netlist. layout and layout-netlist
+# always draw again; the file targets draw only what is missing or older than its script.
 .PHONY: layout plots-layout layout-netlist
 
+define draw_pump
+$(PYTHON) layout/sacpll_cp.py
+endef
+
+define extract_pump
+signoff extract signoff/sacpll_cp.toml sacpll_cp
+$(PYTHON) -m layout.merge_fingers build/extracted/sacpll_cp.spice $(PUMP_NETLIST)
+endef
+
 layout: $(VENV)/stamp
-	$(PYTHON) layout/sacpll_cp.py
+	$(draw_pump)
+
+$(PUMP_GDS): layout/sacpll_cp.py $(VENV)/stamp
+	$(draw_pump)
 
 plots-layout: layout
 	$(PYTHON) layout/plot_layout.py
 
 layout-netlist: layout
-	signoff extract signoff/sacpll_cp.toml sacpll_cp
-	$(PYTHON) -m layout.merge_fingers build/extracted/sacpll_cp.spice build/extracted/sacpll_cp.merged.spice
+	$(extract_pump)
+
+$(PUMP_NETLIST): $(PUMP_GDS) layout/merge_fingers.py
+	$(extract_pump)
 
 clean:
 	rm -rf build

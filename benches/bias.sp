@@ -1,12 +1,15 @@
 * sacpll_bias testbench: start-up, bias currents, vmid and the c1 hold
 
-* The first run starts from all nodes at 0 V, the second from all nodes at vdd.
+* The first run ramps vdd from 0 V with every node at 0 V. The second starts
+* with vdd up, the filter at vdd, and the cell's nodes where power-down leaves
+* them, as if pd had just fallen: pbias at vdd, nbias and su at 0 V, vmid at
+* vdd and the hold buffer off. The bias core then carries no current, and only
+* the start-up can wake it.
 .param second=0
-.param vinit={second*vdd}
-.param vstart={second*vdd}
+.param vhigh={second*vdd}
 
 * supply and controls
-vdd vdd 0 pwl(0 {vstart} 100n {vdd})
+vdd vdd 0 pwl(0 {vhigh} 100n {vdd})
 vss vss 0 0
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
@@ -31,30 +34,56 @@ xlvc dvc dvc vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 iforce 0 cp pwl(0 0 5u 0 5.05u 60u 6.5u 60u 6.55u -60u 8u -60u)
 
 * start state
-.ic v(c1pin)={vinit} v(c1)={vinit} v(cp)={vinit} v(vctrl)={vinit}
-+ v(ibias_cp)={vinit} v(dcp)={vinit} v(ibias_vco)={vinit} v(dvc)={vinit}
-+ v(xdut.pbias)={vinit} v(xdut.nbias)={vinit} v(xdut.nsrc)={vinit} v(xdut.su)={vinit}
-+ v(xdut.pdb)={vinit} v(xdut.vmid)={vinit} v(xdut.vlo)={vinit}
-+ v(xdut.nd)={vinit} v(xdut.hold_onb)={vinit} v(xdut.hold_on)={vinit}
-+ v(xdut.nh)={vinit} v(xdut.pline)={vinit} v(xdut.vbp)={vinit} v(xdut.vbn)={vinit}
-+ v(xdut.nmid)={vinit} v(xdut.tail)={vinit} v(xdut.mir)={vinit} v(xdut.gp)={vinit}
-+ v(xdut.gn)={vinit} v(xdut.bout)={vinit} v(xdut.zc)={vinit}
+.ic v(c1pin)={vhigh} v(c1)={vhigh} v(cp)={vhigh} v(vctrl)={vhigh}
++ v(ibias_cp)=0 v(dcp)=0 v(ibias_vco)=0 v(dvc)=0
++ v(xdut.pbias)={vhigh} v(xdut.nbias)=0 v(xdut.nsrc)=0 v(xdut.su)=0
++ v(xdut.pdb)=0 v(xdut.vmid)={vhigh} v(xdut.vlo)={vhigh}
++ v(xdut.nd)=0 v(xdut.hold_onb)={vhigh} v(xdut.hold_on)=0
++ v(xdut.nh)=0 v(xdut.pline)={vhigh} v(xdut.vbp)={vhigh} v(xdut.vbn)=0
++ v(xdut.nmid)=0 v(xdut.tail)=0 v(xdut.mir)={vhigh} v(xdut.gp)={vhigh}
++ v(xdut.gn)=0 v(xdut.bout)={vhigh} v(xdut.zc)={vhigh}
+
+* Steers the reference operating point to the started state. Only the
+* operating point reads it, because both runs start with uic.
+.nodeset v(xdut.nbias)=0.5 v(xdut.pbias)={vdd-0.8}
 
 .control
 set num_threads=1
 
+* Start-up times run from t = 0 until ibias enters and stays within 20 % of
+* the started current. ibias moves from 7.1 uA (slow at -40 C) to 14.6 uA
+* (fast at 125 C and 1.71 V), too far from the typical 9.96 uA for one fixed
+* value, so each run takes its reference from the started operating point at
+* its own corner.
+* A reference under 1 uA means that the operating point found the dead state
+* too, and then every sample counts as outside.
 * Settling times are the last sample outside the band within a window, so a
 * signal that never settles reads the whole window. Hold times count from the
-* hold_en edge at 3 us, start-up times from t = 0.
+* hold_en edge at 3 us. The hold currents are measured only when c1 has passed
+* 90 % of its swing. Otherwise their measures would fail and void the whole
+* run, start-up figures included, and the missing figure fails its row.
+
+* reference: the started operating point with vdd up
+alterparam second=1
+reset
+op
+let iref = i(vmcp)
+let ibias_ref_ua = 1e6*iref
+print ibias_ref_ua
+set iref_started = "$&iref"
+alterparam second=0
+reset
 
 * run 1: vdd ramps up in 100 ns, hold_en pulls c1 up from 0 V
 tran 1n 8u uic
 let n = vector(length(time))
+let iref = $iref_started
+let dead = iref lt 1u
 
 meas tran ifinal find i(vmcp) at=2.9u
 meas tran ivfinal find i(vmvc) at=2.9u
 meas tran vmid find v(xdut.vmid) at=2.9u
-let outside = abs(i(vmcp) - ifinal) gt (0.1*ifinal)
+let outside = (abs(i(vmcp) - iref) gt (0.2*iref)) or dead
 let window = time le 2.9u
 let startup_us = 1e6*time[vecmax(outside*window*n)]
 
@@ -69,10 +98,14 @@ let window = (time ge 3u) and (time le 4.95u)
 let hold_slew_up_us = 1e6*time[vecmax(outside*window*n)] - 3
 let level10 = c1start + 0.1*(vmid - c1start)
 let level90 = c1start + 0.9*(vmid - c1start)
-meas tran tup10 when v(c1)=$&level10 rise=1 from=3u
-meas tran tup90 when v(c1)=$&level90 rise=1 from=3u
-meas tran iup avg i(vsense) from=$&tup10 to=$&tup90
-let hold_current_up_ua = 1e6*iup
+let crossed = vecmax((time ge 3u) and (v(c1) gt level90))
+if crossed > 0
+  meas tran tup10 when v(c1)=$&level10 rise=1 from=3u
+  meas tran tup90 when v(c1)=$&level90 rise=1 from=3u
+  meas tran iup avg i(vsense) from=$&tup10 to=$&tup90
+  let hold_current_up_ua = 1e6*iup
+  print hold_current_up_ua
+end
 
 meas tran errplus find held at=6.45u
 meas tran errminus find held at=7.95u
@@ -82,16 +115,18 @@ let ibias_cp_ua = 1e6*ifinal
 let ibias_vco_ua = 1e6*ivfinal
 let vmid_v = vmid
 print startup_us ibias_cp_ua ibias_vco_ua vmid_v power_mw
-print hold_slew_up_us hold_current_up_ua hold_error_mv
+print hold_slew_up_us hold_error_mv
 
-* run 2: vdd already up, hold_en pulls c1 down from vdd
+* run 2: vdd already up, bias dead, hold_en pulls c1 down from vdd
 alterparam second=1
 reset
 tran 1n 5u uic
 let n = vector(length(time))
+let iref = $iref_started
+let dead = iref lt 1u
 
 meas tran ifinal2 find i(vmcp) at=2.9u
-let outside = abs(i(vmcp) - ifinal2) gt (0.1*ifinal2)
+let outside = (abs(i(vmcp) - iref) gt (0.2*iref)) or dead
 let window = time le 2.9u
 let startup_vdd_us = 1e6*time[vecmax(outside*window*n)]
 
@@ -103,11 +138,15 @@ let window = (time ge 3u) and (time le 4.95u)
 let hold_slew_dn_us = 1e6*time[vecmax(outside*window*n)] - 3
 let level10 = c1start2 + 0.1*(vmid2 - c1start2)
 let level90 = c1start2 + 0.9*(vmid2 - c1start2)
-meas tran tdn10 when v(c1)=$&level10 fall=1 from=3u
-meas tran tdn90 when v(c1)=$&level90 fall=1 from=3u
-meas tran idn avg i(vsense) from=$&tdn10 to=$&tdn90
-let hold_current_dn_ua = -1e6*idn
-print startup_vdd_us hold_slew_dn_us hold_current_dn_ua
+let crossed = vecmax((time ge 3u) and (v(c1) lt level90))
+if crossed > 0
+  meas tran tdn10 when v(c1)=$&level10 fall=1 from=3u
+  meas tran tdn90 when v(c1)=$&level90 fall=1 from=3u
+  meas tran idn avg i(vsense) from=$&tdn10 to=$&tdn90
+  let hold_current_dn_ua = -1e6*idn
+  print hold_current_dn_ua
+end
+print startup_vdd_us hold_slew_dn_us
 .endc
 
 .end

@@ -12,7 +12,7 @@ import numpy as np
 from scipy import interpolate, optimize
 
 from benches import netlist_check
-from model import measure
+from model import calibration, measure
 from model.spice import Ngspice, SimulationError, device_lines, subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -276,6 +276,26 @@ def divider_input(corner):
     return "\n".join([".subckt sacpll_div_input vdd vss vco", *kept, ".ends sacpll_div_input"])
 
 
+def calibration_band(vmid_freqs, n=N):
+    """The band that the logic's search keeps, from the div4 counts of each band's ring at vmid.
+
+    Calibration counts with N preset to 16, so div4 runs at the ring's rate over
+    4, and a band it would flag with cal_error leaves the loop open.
+    """
+    freqs = np.asarray(vmid_freqs, dtype=float)
+    if freqs.shape != (calibration.BANDS,) or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise SimulationError(f"need one positive vmid frequency for each of {calibration.BANDS} bands, "
+                              f"got {vmid_freqs}")
+    window = calibration.TIMING.band_window
+    counts = [calibration.counter_reading(float(freq), window) for freq in freqs]
+    pick = calibration.band_search(lambda band: counts[band], n)
+    if pick.cal_error:
+        raise SimulationError(f"calibration would set cal_error: band {pick.band} counts {counts[pick.band]} "
+                              f"against {calibration.count_target(n, window)} in {window} cycles "
+                              f"(counts {counts})")
+    return pick
+
+
 def ring_curve(corner, deck, sim):
     """Vmid frequency of every band, then the chosen band's curve.
 
@@ -329,9 +349,12 @@ def ring_curve(corner, deck, sim):
 
     # Every window holds RING_PERIODS of the slowest ring the bands can make.
     window = RING_SETTLE + RING_PERIODS / RING_SLOWEST
-    scan = [(band, np.full(grid.size, corner.vmid), window, 1) for band in range(8)]
+    scan = [(band, np.full(grid.size, corner.vmid), window, 1) for band in range(calibration.BANDS)]
     vmid_freqs = ring_deck("ring_bands", scan, RING_SCAN_STEP)
-    band = int(np.argmin(np.abs(np.log(vmid_freqs / target))))
+    pick = calibration_band(vmid_freqs)
+    band = pick.band
+    sys.stderr.write("band search counts " + ", ".join(f"band {b} {count}" for b, count in pick.counts)
+                     + f", band {band} kept\n")
     window = RING_SETTLE + RING_PERIODS * 1.6 / vmid_freqs[band]
     freqs = ring_deck("ring", [(band, grid, window, grid.size)], RING_STEP)
     if np.any(np.diff(freqs) <= 0):
@@ -642,6 +665,21 @@ def stepped_run(corner, sim, deck_text, name, vectors, step, judge_run):
     return result
 
 
+def print_phase_error(result, run):
+    """phase_error_ps of a run that met the settling criterion; otherwise nothing, and why on stderr.
+
+    An unsettled tail approaches its static error from below, so its last means
+    would read low and could pass the row.
+    """
+    if result["settled"]:
+        print(f"phase_error_ps = {result['phase_error_ps']:.2f}")
+        return True
+    sys.stderr.write(f"phase_error_ps withheld: the {run} moved {result['drift_ps']:.2f} ps over its last "
+                     f"{SETTLE_WINDOW * 1e6:g} us at {result['end_time'] * 1e6:.2f} us, and settling needs "
+                     f"under {SETTLE_DRIFT * 1e12:g} ps\n")
+    return False
+
+
 def phase_judgement(corner, table):
     t = table["time"]
     half = corner.vdd / 2
@@ -847,8 +885,8 @@ def loop_main(args):
     sys.stderr.write(f"loop bench: {time.time() - wall:.0f} s wall, ngspice CPU {sim.cpu_seconds:.0f} s "
                      f"(settling run {settling_cpu:.0f} s, transistor runs {transistor_cpu:.0f} s)\n")
     print("Two-run form: locked needs both runs. phase_error_ps and step_error_pct come from the settling run "
-          "(settling_*, behavioural ring and divider), power_mw and duty_pct from the transistor runs "
-          "(transistor_*, every block on transistors).")
+          "(settling_*, behavioural ring and divider), phase_error_ps only once it has settled, "
+          "power_mw and duty_pct from the transistor runs (transistor_*, every block on transistors).")
     print_blocks(fit, params, pump_caps)
     print(f"ring_scale_pct = {(fit.scale - 1.0) * 100:.3f}")
     print(f"ring_cin_ff = {cin * 1e15:.2f}")
@@ -860,7 +898,7 @@ def loop_main(args):
     print(f"settling_time_us = {settling['end_time'] * 1e6:.2f}")
     print(f"settling_points_per_ns = {settling['points'] / (settling['end_time'] * 1e9):.1f}")
     print(f"settling_cpu_s = {settling_cpu:.0f}")
-    print(f"phase_error_ps = {settling['phase_error_ps']:.2f}")
+    print_phase_error(settling, "settling run")
     print(f"step_error_pct = {error_pct:.2f}")
     print(f"transistor_counts_exact = {int(exact)}")
     print(f"transistor_ring_cycles_min = {int(counts.min())}")
@@ -910,7 +948,7 @@ def full_main(args):
           + ", from a 3 ns phase error.")
     print_blocks(fit, params, pump_caps)
     print(f"locked = {result['locked']}")
-    print(f"phase_error_ps = {result['phase_error_ps']:.2f}")
+    print_phase_error(result, "whole loop")
     print(f"step_error_pct = {error_pct:.2f}")
     print(f"power_mw = {result['power_mw']:.3f}")
     print(f"duty_pct = {result['duty_pct']:.2f}")

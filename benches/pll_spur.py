@@ -7,9 +7,10 @@ import time
 import numpy as np
 
 from benches import netlist_check, spur_measure
-from benches.pll_bench import (FREF, REF_RAMP, RING_DIV, RING_SCALE_LIMIT, TOP, Corner, LoopDeck, first_settling_edge,
-                               preset_line, reference_source, ring_curve, ring_div_model, ring_divider_start,
-                               ring_fit, ring_input_capacitance, settling_top, use_run_folder, without_ring)
+from benches.pll_bench import (FREF, REF_RAMP, RING_DIV, RING_SCALE_LIMIT, TOP, Corner, LoopDeck, filter_values,
+                               first_settling_edge, loop_params, preset_line, pump_current, reference_source,
+                               ring_curve, ring_div_model, ring_divider_start, ring_fit, ring_input_capacitance,
+                               settling_top, use_run_folder, without_ring)
 from model import measure
 from model.spice import Ngspice, SimulationError
 
@@ -26,13 +27,21 @@ HOLD = 2
 NARROW = 10e-12
 WIDE = 100e-12
 
-# Spur: blocks of cycles until two successive blocks read the same ripple
+# Spur: blocks of cycles until the ripple settles, within a cap set by the loop's tail
 SPUR_SKIP = 8
 SPUR_BLOCK = 8
-SPUR_MAX_CYCLES = 56
-SPUR_STEADY = 0.03
-SPUR_FLOOR = 0.2e-6
+# settled: the ripple moves by under 0.35 % of itself a cycle, over two successive
+# pairs of blocks so that a turning point of a swinging ripple does not pass
+SPUR_STEADY = 0.0035
+SPUR_PAIRS = 2
+# A block's change under 5 nV also counts as settled. Only a ripple under 0.18 uV,
+# below -115 dBc at any of the ring's gains, can stop on it.
+SPUR_FLOOR = 5e-9
 SPUR_AGREEMENT = 0.2
+# Six of the model loop's slowest time constants (18 to 37 cycles at the three
+# corners): a tail of that mode that starts 25 times above the settled ripple has
+# slowed under SPUR_STEADY a cycle by then.
+SPUR_TAIL_CONSTANTS = 6
 
 # reltol 1e-4, vntol 0.1 uV and chgtol 1e-16 C, ten to a hundred times under ngspice's
 # defaults: at the defaults the dead zone's charges were off by up to 1 fC, while reltol
@@ -161,21 +170,28 @@ def filter_transimpedance(corner, deck, sim, cin, vlock):
 def ripple_blocks(corner, table, window, cycles):
     """Ripple of each block of SPUR_BLOCK cycles from window, and the phase error of each cycle."""
     t = table["time"]
-    vctrl = table["v(xpll.vctrl)"]
-    blocks = [spur_measure.ripple_amplitude(t, vctrl, FREF, window + first * PERIOD, SPUR_BLOCK)
-              for first in range(0, cycles - SPUR_BLOCK + 1, SPUR_BLOCK)]
+    blocks = spur_measure.block_ripples(t, table["v(xpll.vctrl)"], FREF, window, cycles, SPUR_BLOCK)
     half = corner.vdd / 2
     errors = measure.phase_errors(measure.rising_edges(t, table["v(ref_clk)"], half),
                                   measure.rising_edges(t, table["v(div)"], half))
-    return np.array(blocks), errors
+    return blocks, errors
 
 
-def spur_run(corner, deck, sim, fit, start, cin, offset):
+def tail_cycles(corner, deck, sim, fit):
+    """The model loop's slowest time constant in reference cycles, from this corner's pump, filter and ring."""
+    from model.loop import sampled_open_loop
+    pump = pump_current(corner, deck, sim, fit.vlock)
+    params = loop_params(fit, pump, filter_values(corner, deck, sim))
+    return spur_measure.slowest_mode_cycles(sampled_open_loop(params).closed_loop_poles())
+
+
+def spur_run(corner, deck, sim, fit, start, cin, offset, cap):
     """vctrl in lock, the reference placed offset ahead of the first divided edge.
 
-    The run goes on a block at a time until the ripple of the last two blocks
-    agrees within SPUR_STEADY or SPUR_FLOOR, and the figure is read over those
-    two blocks.
+    The run goes on a block at a time until the ripple changes by under
+    SPUR_STEADY a cycle, or by under SPUR_FLOOR, between each of the last
+    SPUR_PAIRS pairs of blocks, and the figure is read over the last two blocks.
+    A ripple still moving after cap cycles fails.
     """
     volts, divided = fit.table()
     # d_osc interpolates its table linearly, so the lock point is taken from the table
@@ -192,26 +208,26 @@ def spur_run(corner, deck, sim, fit, start, cin, offset):
     vectors = "v(ref_clk) v(div) v(xpll.vctrl) i(v.xpll.vcharge)"
     data_file = corner.folder / "spur.txt"
     session = sim.interactive(deck.text(lines), "spur")
-    cycles = 2 * SPUR_BLOCK
+    cycles = (SPUR_PAIRS + 1) * SPUR_BLOCK
     try:
         session.command(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
                          f"save {vectors}",
                          f"stop when time > {window + (cycles + 0.5) * PERIOD:.6e}",
-                         f"tran {STEP:.6e} {window + (SPUR_MAX_CYCLES + 1) * PERIOD:.6e} 0 {MAX_STEP:.6e}"])
+                         f"tran {STEP:.6e} {window + (cap + 1) * PERIOD:.6e} 0 {MAX_STEP:.6e}"])
         while True:
             session.command([f"wrdata {data_file} {vectors}"])
             table = measure.read_wrdata(data_file)
             blocks, errors = ripple_blocks(corner, table, window, cycles)
-            change = abs(blocks[-1] - blocks[-2])
+            change = spur_measure.ripple_change(blocks, SPUR_BLOCK)
             sys.stderr.write(f"spur run, {SPUR_SKIP + cycles} cycles: ripple {blocks[-2] * 1e6:.3f} then "
-                             f"{blocks[-1] * 1e6:.3f} uV, phase error {errors[-1] * 1e12:.2f} ps\n")
-            # Under the floor the loop's settling tail, not the ripple, sets what is left
-            # to move, and it is worth less than -110 dBc at any of the ring's gains.
-            if change <= SPUR_STEADY * blocks[-1] or change <= SPUR_FLOOR:
+                             f"{blocks[-1] * 1e6:.3f} uV ({change * 100:.3f} % a cycle), "
+                             f"phase error {errors[-1] * 1e12:.2f} ps\n")
+            if spur_measure.ripple_settled(blocks, SPUR_BLOCK, SPUR_STEADY, SPUR_FLOOR, SPUR_PAIRS):
                 break
-            if cycles + SPUR_BLOCK > SPUR_MAX_CYCLES:
-                raise SimulationError(f"the ripple still moves by {change * 1e6:.3f} uV a block after "
-                                      f"{SPUR_SKIP + cycles} cycles")
+            if cycles + SPUR_BLOCK > cap:
+                raise SimulationError(f"the ripple still moves by {change * 100:.3f} % a cycle "
+                                      f"({abs(blocks[-1] - blocks[-2]) * 1e6:.3f} uV a block) at the cap of "
+                                      f"{SPUR_SKIP + cap} cycles")
             cycles += SPUR_BLOCK
             session.command(["delete all", f"stop when time > {window + (cycles + 0.5) * PERIOD:.6e}", "resume"])
     finally:
@@ -228,6 +244,8 @@ def spur_run(corner, deck, sim, fit, start, cin, offset):
     return {"v1": amplitude,
             "i1": current,
             "blocks": blocks[-2:],
+            "change": change,
+            "last_cycle": SPUR_SKIP + cycles - 1,
             "first_cycle": first,
             "vlock": vlock,
             "phase_error": float(np.mean(errors)),
@@ -254,6 +272,9 @@ def spur_main(args):
     if abs(fit.scale - 1.0) > RING_SCALE_LIMIT:
         raise SimulationError(f"the whole loop's ring runs {(fit.scale - 1) * 100:+.2f} % off its curve")
     cin = ring_input_capacitance(corner, deck, sim, band, fit.vlock)
+    tail = tail_cycles(corner, deck, sim, fit)
+    cap = spur_measure.tail_cap(tail, SPUR_TAIL_CONSTANTS, SPUR_BLOCK, SPUR_PAIRS + 1)
+    sys.stderr.write(f"loop tail {tail:.1f} cycles, spur run capped at {SPUR_SKIP + cap} cycles\n")
     ring_cpu = sim.cpu_seconds
 
     zone = dead_zone(corner, deck, sim, start)
@@ -262,7 +283,7 @@ def spur_main(args):
     balance = spur_measure.zero_charge_offset(zone["offsets"], zone["charges"])
     dead_zone_cpu = sim.cpu_seconds - ring_cpu
 
-    spur = spur_run(corner, deck, sim, fit, start, cin, balance)
+    spur = spur_run(corner, deck, sim, fit, start, cin, balance, cap)
     impedance = filter_transimpedance(corner, deck, sim, cin, spur["vlock"])
     spur_cpu = sim.cpu_seconds - ring_cpu - dead_zone_cpu
     level = spur_measure.spur_dbc(fit.kvco, spur["v1"], FREF)
@@ -273,7 +294,7 @@ def spur_main(args):
     print("spur_dbc comes from the loop closed around the behavioural ring and divider, with the detector, pump, "
           "filter and bias on transistors; the dead zone from bench sources into the detector and pump.")
     print(f"pump_parasitic_count = {len(pump_caps)}")
-    print(f"pump_parasitic_ff = {sum(cap[-1] for cap in pump_caps) * 1e15:.2f}")
+    print(f"pump_parasitic_ff = {sum(capacitor[-1] for capacitor in pump_caps) * 1e15:.2f}")
     print(f"band = {band}")
     print(f"vctrl_lock_v = {spur['vlock']:.4f}")
     print(f"kvco_mhz_per_v = {fit.kvco / 1e6:.1f}")
@@ -289,6 +310,10 @@ def spur_main(args):
     print(f"spur_dbc = {level:.2f}")
     print(f"spur_first_cycle = {spur['first_cycle']}")
     print(f"spur_cycles = {2 * SPUR_BLOCK}")
+    print(f"spur_last_cycle = {spur['last_cycle']}")
+    print(f"spur_ripple_change_pct_per_cycle = {spur['change'] * 100:.4f}")
+    print(f"spur_tail_cycles = {tail:.2f}")
+    print(f"spur_cap_cycles = {SPUR_SKIP + cap}")
     print(f"spur_points_per_cycle = {spur['points_per_cycle']:.0f}")
     print(f"spur_phase_error_ps = {spur['phase_error'] * 1e12:.2f}")
     print(f"spur_phase_spread_ps = {spur['phase_spread'] * 1e12:.3f}")

@@ -37,6 +37,7 @@ vcp cp 0 0.846
 .control
 set num_threads=1
 set worst = 0
+set idle_worst = 0
 set complete = 1
 
 * the logic high level is the supply, read back from the source
@@ -68,6 +69,8 @@ foreach code 16 30 127
   set iup_ua = $&iup_ua
   dc vcp 0.5 1.2 0.05
   let iup = i(vcp)
+  let idle_up = abs(v(xpump.idle) - v(cp)) * 1e3
+  let tail_up = v(xpump.buf_tail) * 1e3
   set up_plot = $curplot
 
   * down branch on, up branch idle
@@ -81,10 +84,13 @@ foreach code 16 30 127
   set idn_ua = $&idn_ua
   dc vcp 0.5 1.2 0.05
   let idn = -i(vcp)
+  let idle_dn = abs(v(xpump.idle) - v(cp)) * 1e3
 
   * worst mismatch over the sweep, in percent of the mean
   let iup = {$up_plot}.iup
-  if length(iup) = 15 and length(idn) = 15
+  let idle_up = {$up_plot}.idle_up
+  let tail_up = {$up_plot}.tail_up
+  if length(iup) = 15 and length(idn) = 15 and length(idle_up) = 15 and length(idle_dn) = 15 and length(tail_up) = 15
     let mismatch = vecmax(abs(200 * (iup - idn) / (iup + idn)))
     echo "mismatch{$code}_pct = $&mismatch"
     echo "iup{$code}_ua = $iup_ua"
@@ -93,6 +99,22 @@ foreach code 16 30 127
     if mismatch > worst
       set worst = $&mismatch
     end
+
+    * idle against cp with one branch on, either branch
+    let idle_up_mv = vecmax(idle_up)
+    let idle_dn_mv = vecmax(idle_dn)
+    let tail_mv = tail_up[0]
+    echo "idle_up{$code}_mv = $&idle_up_mv"
+    echo "idle_dn{$code}_mv = $&idle_dn_mv"
+    echo "buf_tail{$code}_mv = $&tail_mv"
+    let idle_worst = $idle_worst
+    if idle_up_mv > idle_worst
+      let idle_worst = idle_up_mv
+    end
+    if idle_dn_mv > idle_worst
+      let idle_worst = idle_dn_mv
+    end
+    set idle_worst = $&idle_worst
   else
     echo "sweep at code $code is incomplete"
     set complete = 0
@@ -105,6 +127,7 @@ end
 * a short sweep gives no figure, so the row fails rather than passing on part of the range
 if $complete = 1
   echo "mismatch_pct = $worst"
+  echo "idle_offset_mv = $idle_worst"
 end
 .endc
 .end

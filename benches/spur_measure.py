@@ -174,3 +174,66 @@ def zero_charge_offset(offsets, charges):
         raise ValueError(f"the charge changes sign {crossings.size} times over the offsets, not once")
     i = crossings[0]
     return float(offsets[i] - charges[i] * (offsets[i + 1] - offsets[i]) / (charges[i + 1] - charges[i]))
+
+
+def block_ripples(time, values, frequency, start, cycles, block):
+    """Ripple of each whole block of cycles from start, in order."""
+    if int(block) != block or block < 2:
+        raise ValueError("a block needs a whole number of at least two cycles")
+    if int(cycles) != cycles or cycles < 2 * block:
+        raise ValueError(f"{cycles} cycles hold fewer than two blocks of {block}")
+    return np.array([ripple_amplitude(time, values, frequency, start + first / frequency, block)
+                     for first in range(0, int(cycles) - int(block) + 1, int(block))])
+
+
+def ripple_change(ripples, block):
+    """Change of the last block's ripple from the one before, a cycle, over the last block's ripple."""
+    ripples = np.asarray(ripples, dtype=float)
+    if ripples.ndim != 1 or ripples.size < 2:
+        raise ValueError("need the ripple of at least two blocks")
+    if not np.all(np.isfinite(ripples)) or np.any(ripples <= 0):
+        raise ValueError(f"a block's ripple is not positive and finite: {ripples}")
+    if not block >= 1:
+        raise ValueError("a block holds at least one cycle")
+    return float(abs(ripples[-1] - ripples[-2]) / block / ripples[-1])
+
+
+def ripple_settled(ripples, block, fraction, floor, pairs=2):
+    """Whether the ripple has settled over each of the last pairs of successive blocks.
+
+    A pair has settled when the ripple's change a cycle is under fraction of the
+    later block's, or the change itself under floor.
+    """
+    if not (fraction > 0 and floor >= 0):
+        raise ValueError("the fraction must be positive and the floor not negative")
+    if int(pairs) != pairs or pairs < 1:
+        raise ValueError("need at least one pair of blocks")
+    ripples = np.asarray(ripples, dtype=float)
+    if ripples.ndim != 1 or ripples.size < pairs + 1:
+        raise ValueError(f"need the ripple of at least {pairs + 1} blocks")
+    for end in range(ripples.size - pairs + 1, ripples.size + 1):
+        pair = ripples[:end]
+        if not (ripple_change(pair, block) <= fraction or abs(pair[-1] - pair[-2]) <= floor):
+            return False
+    return True
+
+
+def slowest_mode_cycles(poles):
+    """Time constant, in reference cycles, of the slowest of a sampled loop's closed-loop poles."""
+    magnitudes = np.abs(np.asarray(poles, dtype=complex))
+    if magnitudes.ndim != 1 or magnitudes.size == 0 or not np.all(np.isfinite(magnitudes)):
+        raise ValueError(f"need the loop's closed-loop poles, got {poles}")
+    slowest = float(magnitudes.max())
+    if slowest >= 1.0:
+        raise ValueError(f"a closed-loop pole sits at |z| = {slowest:.6g}, so the loop never settles")
+    if slowest == 0.0:
+        raise ValueError("every closed-loop pole is at z = 0")
+    return float(-1.0 / np.log(slowest))
+
+
+def tail_cap(time_constant, constants, block, least_blocks=2):
+    """Cycles a run may take: constants time constants, in whole blocks, and at least least_blocks."""
+    if not (np.isfinite(time_constant) and time_constant > 0 and constants > 0):
+        raise ValueError("the time constant and their number must be positive")
+    blocks = max(int(np.ceil(constants * time_constant / block)), least_blocks)
+    return blocks * int(block)

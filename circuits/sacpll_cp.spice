@@ -47,9 +47,10 @@ xprepsw replica vss rep_pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 a
 xnrepsw replica vdd rep_ndrain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copies the down switch's drop
 
 * tail bias
-xtaildiode vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide, so both tails saturate near 0.1 V with cp at 0.5 V
+xtaildiode vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Icp/8, the reference of the tails and the follower's sink
 xamptail amp_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Icp/8
-xbuftail buf_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=96 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 1.5 Icp, so the buffer can take a whole branch
+xbuftail buf_tail vtail vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ Icp/4, the follower's first stage only
+xbufsink idle vtail vss vss sky130_fd_pr__nfet_01v8 w=480 l=1 nf=96 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 1.5 Icp, so the output stage can sink or source a whole branch
 
 * replica amplifier
 * The replica's midpoint is held at cp by trimming the sink diode's current. Its own drop
@@ -67,11 +68,16 @@ xrepcap replica vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF dominant pole,
 * because cp moves slowly.
 xsenseres cp cp_sense vss sky130_fd_pr__res_high_po w=0.69 l=84 $ about 40 kOhm
 
-* idle-node buffer
-xbufin buf_load cp_sense buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ low Vt for cp 0.5 V, 1 um long for a low offset
-xbufout idle idle buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ twin of the input
-xbufload buf_load buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 2 um long for gain
-xbufsrc idle buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ sources the sink's current while up is on
+* idle-node follower
+* Two stages, so the branch current is carried by the output stage and not by the pair's
+* tail. A one-stage follower with its tail at 1.5 Icp needed most of the tail on one side to
+* carry a branch. It left idle 70 to 170 mV off cp, and near ground with up on at cp 0.5 V.
+xbufin buf_out cp_sense buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58 $ wide for its Icp/8, so the tail still conducts at cp 0.5 V and -40 C
+xbufout buf_load idle buf_tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=58 as=58 pd=400.58 ps=400.58 $ twin of the input
+xbufload buf_load buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ small, so the mirror pole sits well above the follower's bandwidth
+xbufmirror buf_out buf_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ twin of the load
+xbufsrc idle buf_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=24 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 12 times the load for 12 times its current, so the pair balances with both branches idle
+xbufcomp buf_out idle sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF Miller, as 0.5 pF rang longer at code 16
 
 * The follower is too slow to hold idle through a detector pulse. Without this capacitor idle
 * moved with every pulse, and the pump gave more charge per picosecond near zero phase offset

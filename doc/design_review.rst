@@ -300,3 +300,42 @@ speed).
        hold_current, hold_slew and hold_error rows, hold_error_hot_low at
        125 C and 1.71 V; the model bench's pump current by code;
        runs/crossings.md
+
+Review of the built IP
+----------------------
+
+This review read the netlists, benches and bench scripts at d0fffdb, after
+every part of the specification had landed, made an estimate of the ring's
+noise with decks of its own, and recomputed the loop's bandwidth and peaking
+at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
+``signoff/pending`` until the ring is redone for noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Slow, band 5, 1.0 GHz: the bias chain alone gives 49.9 ps in loop,
+       97 % of it at 100 kHz from nfet_01v8 devices that carry DC only
+       (xnbias 62 %, xnpb 14 %, xnib 13 %). That device type has 12 to 16 dB
+       more flicker per um2 than the kit's other types, and the recorded
+       attempts never changed the type, so "out of reach" was not shown.
+     - serious
+     - Not made yet. The ring's DC devices move to a quiet type at large area,
+       with the floor and the bias block as sources of their own.
+     - pending ``sacpll:spec:jitter``
+   * - 30
+     - The noise estimate range-checks the frozen cycle's gain (0.7 to 1.4 of
+       the ring's curve) and never scales by it, and averages flicker in
+       amplitude over the cycle, so at slow the ring's part reads 1.14 to
+       1.32 times high.
+     - serious
+     - Not made yet. Scale to the measured gain, and print a stationary
+       estimate of the DC devices beside the cycle estimate.
+     - pending ``noise_gain_scaling``
+

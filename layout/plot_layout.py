@@ -28,6 +28,24 @@ SHOWN = [
 ]
 
 
+def place_labels(axes, labels, width):
+    """Pin names above their pins, each lifted until it clears the names already placed."""
+    character = width / 160
+    placed = []
+    for label in sorted(labels, key=lambda label: (label.origin[0], label.origin[1])):
+        x, y = label.origin
+        span = (len(label.text) + 1) * character
+        level = 0
+        while any(abs(x - other_x) < (span + other_span) / 2 and level == other_level and abs(y - other_y) < 12
+                  for other_x, other_y, other_span, other_level in placed):
+            level += 1
+        placed.append((x, y, span, level))
+        axes.plot([x], [y], marker="o", markersize=2, color="black")
+        axes.annotate(label.text, (x, y), xytext=(0, 4 + 8 * level), textcoords="offset points", fontsize=7,
+                      ha="center", va="bottom", arrowprops=dict(arrowstyle="-", lw=0.4, color="black"),
+                      bbox=dict(boxstyle="square,pad=0.1", facecolor="white", edgecolor="none", alpha=0.8))
+
+
 def main():
     cell = gdstk.read_gds(GDS).top_level()[0]
     by_layer = {}
@@ -35,14 +53,13 @@ def main():
         by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
     (x0, y0), (x1, y1) = cell.bounding_box()
 
-    figure, axes = plt.subplots(figsize=(9, 9 * (y1 - y0) / (x1 - x0) + 0.9), dpi=110)
+    figure, axes = plt.subplots(figsize=(11, 11 * (y1 - y0) / (x1 - x0) + 1.2), dpi=110)
     handles = []
     for key, name, colour, alpha in SHOWN:
         if key in by_layer:
             axes.add_collection(PolyCollection(by_layer[key], facecolors=colour, edgecolors="none", alpha=alpha))
             handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
-    for label in cell.labels:
-        axes.annotate(label.text, label.origin, fontsize=6, ha="center", va="bottom")
+    place_labels(axes, cell.labels, x1 - x0)
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")

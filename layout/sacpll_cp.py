@@ -31,8 +31,9 @@ STUB, STUB_SPACE = 0.4, 0.3
 LEFT = 3.0
 # least width of a device's straps, so that its stubs and those passing by fit
 FOOTPRINT = 4.0
-# MIM capacitors, left to right: the replica loop's pole, then the idle node's reservoir
-CAPACITORS = ("xrepcap", "xidlecap")
+# MIM capacitors, left to right: the replica loop's pole, the idle node's reservoir, and the
+# idle follower's Miller capacitor, whose bottom plate is idle rather than vss
+CAPACITORS = ("xrepcap", "xidlecap", "xbufcomp")
 
 
 def snap(value):
@@ -179,8 +180,8 @@ def main():
         {"type": "n", "flip": False, "devices": [("dummy", "xbias"), "xbias", "xleg0", "xleg1", "xleg2", "xleg3",
                                                     "xleg4", "xleg5", "xleg6", ("dummy", "xleg6")]},
         # tail mirrors together, DAC bit switches beside them
-        {"type": "n", "flip": False, "devices": ["xtaildiode", "xamptail", "xbuftail", "xbit6", "xbit5", "xbit4",
-                                                    "xbit3", "xbit2", "xbit1", "xbit0"]},
+        {"type": "n", "flip": False, "devices": ["xtaildiode", "xamptail", "xbuftail", "xbufsink", "xbit6", "xbit5",
+                                                    "xbit4", "xbit3", "xbit2", "xbit1", "xbit0"]},
         # Down switches at the left end next to cp. The sink sits beside its replica
         # between dummies, and both pairs keep their twins side by side. The row is
         # flipped so that the dn and dnb gates face away from cp.
@@ -189,7 +190,7 @@ def main():
                                                    "xbufout"]},
         # Up switches at the left end above the down switches, loads beside them
         {"type": "p", "flip": False, "devices": ["xupon", "xupidle", "xprepsw", "xampload", "xampout", "xampdummy",
-                                                    "xbufload", "xbufsrc"]},
+                                                    "xbufload", "xbufmirror", "xbufsrc"]},
         # PMOS mirror: the output source beside its replica, dummies at both ends
         {"type": "p", "flip": False, "devices": [("dummy", "xptail"), "xptail", "xpfeed", "xpref", "xpsrc", "xprep",
                                                     ("dummy", "xprep")]},
@@ -310,12 +311,16 @@ def draw(drawing, devices, rows, resistor_channel, channel_of):
     p_rows = [index for index, row in enumerate(rows) if row["type"] == "p"]
     drawing.box("nwell", 0.0, row_y[p_rows[0]] - 0.6, right_edge, row_y[p_rows[-1]] + rows[p_rows[-1]]["height"] + 0.6)
 
-    # bottom plates to the vss rail below them, top plates out to the right
-    tongues = []
+    # bottom plates on vss to the rail below them, any other bottom plate down to its net's
+    # track; top plates out to the right
+    tongues, bottoms = [], []
     for cap, cap_x0, cap_y0, plate in capacitors:
         drawing.box("met3", *plate)
         drawing.box("capm", cap_x0, cap_y0, cap_x0 + cap["w"], cap_y0 + cap["l"])
-        drawing.cuts("via2", 0.2, 0.2, plate[0] + 0.2, n_top - 0.1, plate[2] - 0.2, n_top + 0.1)
+        if cap["nets"][1] == "vss":
+            drawing.cuts("via2", 0.2, 0.2, plate[0] + 0.2, n_top - 0.1, plate[2] - 0.2, n_top + 0.1)
+        else:
+            bottoms.append((cap["nets"][1], plate[0] + 0.4, plate[1] + 0.3))
         drawing.cuts("via3", 0.2, 0.2, cap_x0 + 0.3, cap_y0 + 0.3, cap_x0 + cap["w"] - 0.3, cap_y0 + cap["l"] - 0.3)
         drawing.box("met4", cap_x0 + 0.15, cap_y0 + 0.15, cap_x0 + cap["w"] - 0.15, cap_y0 + cap["l"] - 0.15)
         tongue_x = plate[2] + 2.0
@@ -363,6 +368,11 @@ def draw(drawing, devices, rows, resistor_channel, channel_of):
         stub(drawing, net, tongue_x, channel_y[channel_of[net]][net], tongue_y, via_top="via3")
         low, high = reach[net]
         reach[net] = (low, max(high, tongue_x))
+    # a bottom plate is met3 itself, so its stub needs no via at the plate
+    for net, x, plate_y in bottoms:
+        stub(drawing, net, x, channel_y[channel_of[net]][net], plate_y, via_top=None)
+        low, high = reach[net]
+        reach[net] = (low, max(high, x))
 
     # tracks, and the port labels on them
     for net, (low, high) in reach.items():
@@ -385,7 +395,8 @@ def stub(drawing, net, x, y0, y1, via_top="via2"):
     low, high = low - grow, high + grow
     drawing.box("met3", x - STUB / 2, low, x + STUB / 2, high)
     drawing.box("via2", x - 0.1, y0 - 0.1, x + 0.1, y0 + 0.1)
-    drawing.box(via_top, x - 0.1, y1 - 0.1, x + 0.1, y1 + 0.1)
+    if via_top:
+        drawing.box(via_top, x - 0.1, y1 - 0.1, x + 0.1, y1 + 0.1)
     drawing.stubs.append((net, x - STUB / 2, low, x + STUB / 2, high))
 
 

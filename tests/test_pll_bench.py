@@ -204,3 +204,68 @@ def test_drifting_loop_is_locked_but_not_settled():
 def test_far_error_is_not_locked():
     result = pll_bench.phase_judgement(Vdd, settling_table(lambda t: np.full(t.size, 2e-9)))
     assert result["settled"] and result["locked"] == 0
+
+
+def test_unsettled_tail_reads_low_and_its_phase_error_is_withheld(capsys):
+    # heading for 100 ps with a 1.5 us tail, still rising at the end of the record
+    result = pll_bench.phase_judgement(Vdd, settling_table(lambda t: -100e-12 * (1 - np.exp(-t / 1.5e-6))))
+    assert not result["settled"] and result["locked"] == 1
+    assert 70 < result["phase_error_ps"] < 80
+    assert not pll_bench.print_phase_error(result, "settling run")
+    out, err = capsys.readouterr()
+    assert "phase_error_ps" not in out
+    assert "phase_error_ps withheld: the settling run" in err
+
+
+def test_settled_tail_prints_its_phase_error(capsys):
+    result = pll_bench.phase_judgement(Vdd, settling_table(lambda t: np.full(t.size, -42.5e-12)))
+    assert pll_bench.print_phase_error(result, "whole loop")
+    out, err = capsys.readouterr()
+    assert out == "phase_error_ps = 42.50\n"
+    assert err == ""
+
+
+# Band from the logic's search
+
+def vmid_freqs(band3, band4):
+    return np.array([0.60e9, 0.70e9, 0.80e9, band3, band4, 1.15e9, 1.30e9, 1.45e9])
+
+
+def test_band_follows_the_counts_where_nearest_frequency_would_not():
+    # 955 MHz counts 95.5 in 16 cycles and reads 96, 1045 MHz reads 105 (104.5 rounded),
+    # so band 3 is nearer the target of 100 by ratio (96 x 105 > 100 x 100), while
+    # 1045 MHz is nearer 1 GHz in log frequency.
+    freqs = vmid_freqs(0.955e9, 1.045e9)
+    assert int(np.argmin(np.abs(np.log(freqs / 1e9)))) == 4
+    pick = pll_bench.calibration_band(freqs)
+    assert pick.band == 3 and not pick.cal_error
+    assert pick.counts == ((4, 105), (2, 80), (3, 96))
+
+
+def test_band_search_brackets_from_the_top_bit():
+    # band 4 at 98 is not fast, 6 at 130 and 5 at 115 are, and 98 is the nearer of 98 and 115
+    pick = pll_bench.calibration_band(vmid_freqs(0.90e9, 0.98e9))
+    assert pick.band == 4
+    assert pick.counts == ((4, 98), (6, 130), (5, 115))
+
+
+def test_no_band_near_the_target_fails():
+    with pytest.raises(SimulationError, match="cal_error"):
+        pll_bench.calibration_band(np.linspace(0.40e9, 0.85e9, 8))
+
+
+@pytest.mark.parametrize("freqs", [vmid_freqs(0.955e9, 1.045e9)[:7], np.r_[vmid_freqs(0.955e9, np.nan)],
+                                   np.r_[vmid_freqs(-0.955e9, 1.045e9)]])
+def test_band_needs_every_band_measured(freqs):
+    with pytest.raises(SimulationError, match="vmid frequency"):
+        pll_bench.calibration_band(freqs)
+
+
+def test_band_of_a_mismatch_seed_where_the_rules_part():
+    # vmid frequencies (MHz) of the ring at mismatch seed 18, typical: 951.23 MHz counts 95,
+    # 1054.08 counts 105, and 95 x 105 < 100 x 100 keeps band 4, while band 3 is nearer 1 GHz
+    freqs = np.array([711.27, 791.67, 869.44, 951.23, 1054.08, 1170.97, 1264.22, 1353.16]) * 1e6
+    assert int(np.argmin(np.abs(np.log(freqs / 1e9)))) == 3
+    pick = pll_bench.calibration_band(freqs)
+    assert pick.band == 4
+    assert pick.counts == ((4, 105), (2, 87), (3, 95))

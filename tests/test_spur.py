@@ -1,12 +1,14 @@
 """Ripple, spur and dead-zone measurements on synthetic records of known answer."""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from benches import pll_spur
-from benches.spur_measure import (dead_zone_gain, harmonic_amplitude, pulse_widths, ripple_amplitude, spur_dbc,
+from benches.spur_measure import (block_ripples, dead_zone_gain, harmonic_amplitude, pulse_widths, ripple_amplitude,
+                                  ripple_change, ripple_settled, slowest_mode_cycles, spur_dbc, tail_cap,
                                   window_charges, zero_charge_offset)
 from model.measure import read_wrdata
 
@@ -252,6 +254,118 @@ def test_zero_charge_offset():
         zero_charge_offset(OFFSETS, GAIN * (OFFSETS + 150e-12))
     with pytest.raises(ValueError):
         zero_charge_offset(OFFSETS, np.cos(OFFSETS * 1e11))
+
+
+# settling of the ripple
+
+TRAIN = uneven_time(42 * PERIOD)
+STEADY = pll_spur.SPUR_STEADY
+FLOOR = pll_spur.SPUR_FLOOR
+
+
+def ripple_train(time, settled, excess, constant_cycles):
+    """vctrl whose ripple falls as settled (1 + excess exp(-cycles / constant)), over a slow drift."""
+    envelope = settled * (1.0 + excess * np.exp(-time * FREF / constant_cycles))
+    return 0.8 + 30e-6 * time / time[-1] + envelope * np.cos(2 * np.pi * FREF * time + 0.4)
+
+
+def test_block_ripples_follow_the_envelope():
+    blocks = block_ripples(TRAIN, ripple_train(TRAIN, RIPPLE, 1.0, 26), FREF, 8 * PERIOD, 32, 8)
+    middles = np.array([12.0, 20.0, 28.0, 36.0])
+    assert blocks == pytest.approx(RIPPLE * (1 + np.exp(-middles / 26)), rel=0.01)
+
+
+def test_still_falling_ripple_has_not_settled():
+    # a tail of the loop's 26-cycle mode, as large as the ripple itself at the start
+    blocks = block_ripples(TRAIN, ripple_train(TRAIN, RIPPLE, 1.0, 26), FREF, 8 * PERIOD, 24, 8)
+    assert ripple_change(blocks, 8) == pytest.approx((np.exp(-20 / 26) - np.exp(-28 / 26)) / 8
+                                                      / (1 + np.exp(-28 / 26)), rel=0.05)
+    assert ripple_change(blocks, 8) > 2 * STEADY
+    assert not ripple_settled(blocks, 8, STEADY, FLOOR)
+
+
+def test_steady_ripple_and_a_small_tail_have_settled():
+    steady = block_ripples(TRAIN, ripple_train(TRAIN, RIPPLE, 0.0, 26), FREF, 8 * PERIOD, 24, 8)
+    assert ripple_change(steady, 8) < 0.1 * STEADY
+    assert ripple_settled(steady, 8, STEADY, FLOOR)
+    # 2 % of tail moves the ripple by about 0.05 % a cycle
+    small = block_ripples(TRAIN, ripple_train(TRAIN, RIPPLE, 0.02, 26), FREF, 8 * PERIOD, 24, 8)
+    assert ripple_settled(small, 8, STEADY, FLOOR)
+
+
+def test_ripple_change_of_known_blocks_either_way():
+    assert ripple_change([2.0e-6, 1.6e-6], 8) == pytest.approx(0.4 / 8 / 1.6)
+    assert ripple_change([1.6e-6, 2.0e-6], 8) == pytest.approx(0.4 / 8 / 2.0)
+    assert not ripple_settled([1.0e-6, 2.0e-6, 1.6e-6], 8, STEADY, FLOOR)
+    assert ripple_settled([1.01e-6, 1.00e-6, 0.98e-6], 8, STEADY, FLOOR)
+
+
+def test_swinging_ripple_needs_both_pairs_settled():
+    # blocks of the slow corner's spur run at cycles 8 to 39 (uV): the last pair moves by
+    # 0.33 % a cycle, the pair before by 0.57 %
+    swing = np.array([7.650, 7.996, 7.646, 7.447]) * 1e-6
+    assert ripple_change(swing, 8) == pytest.approx(0.199 / 8 / 7.447, rel=1e-3)
+    assert ripple_settled(swing, 8, STEADY, FLOOR, pairs=1)
+    assert not ripple_settled(swing, 8, STEADY, FLOOR)
+    assert not ripple_settled(swing[[0, 1, 3, 2]], 8, STEADY, FLOOR)
+    assert ripple_settled(np.r_[swing, 7.40e-6], 8, STEADY, FLOOR)
+
+
+def test_tiny_ripple_settles_on_the_floor_alone():
+    # 4 nV a block is 0.5 % a cycle of 0.1 uV, so only the floor passes it
+    assert ripple_change([0.104e-6, 0.100e-6], 8) > STEADY
+    assert ripple_settled([0.108e-6, 0.104e-6, 0.100e-6], 8, STEADY, FLOOR)
+    assert not ripple_settled([1.08e-6, 1.04e-6, 1.00e-6], 8, STEADY, FLOOR)
+    # the typical corner's blocks at cycles 40 to 55, which a 0.2 uV floor had passed
+    assert not ripple_settled([2.120e-6, 1.863e-6, 1.722e-6], 8, STEADY, FLOOR)
+
+
+@pytest.mark.parametrize("blocks", [[1e-6, 1e-6], [1e-6], [], [1e-6, 1e-6, np.nan], [1e-6, 1e-6, -1e-6],
+                                    [1e-6, 1e-6, 0.0], [[1e-6, 1e-6, 1e-6]]])
+def test_garbled_ripple_blocks_fail(blocks):
+    with pytest.raises(ValueError):
+        ripple_settled(blocks, 8, STEADY, FLOOR)
+
+
+def test_garbled_or_short_ripple_train_fails():
+    broken = ripple_train(TRAIN, RIPPLE, 1.0, 26)
+    broken[500] = np.nan
+    with pytest.raises(ValueError):
+        block_ripples(TRAIN, broken, FREF, 8 * PERIOD, 16, 8)
+    with pytest.raises(ValueError, match="not inside the record"):
+        block_ripples(TRAIN, ripple_train(TRAIN, RIPPLE, 1.0, 26), FREF, 8 * PERIOD, 40, 8)
+    with pytest.raises(ValueError, match="fewer than two blocks"):
+        block_ripples(TRAIN, ripple_train(TRAIN, RIPPLE, 1.0, 26), FREF, 8 * PERIOD, 12, 8)
+
+
+def test_slowest_mode_of_known_poles():
+    assert slowest_mode_cycles([0.5, np.exp(-1 / 26), 0.0]) == pytest.approx(26)
+    assert slowest_mode_cycles([np.exp(-1 / 9) * np.exp(0.3j), np.exp(-1 / 9) * np.exp(-0.3j), 0.7]) \
+        == pytest.approx(9)
+
+
+@pytest.mark.parametrize("poles", [[1.01, 0.5], [1.0], [], [np.nan, 0.5], [0.0, 0.0]])
+def test_slowest_mode_refuses_a_loop_that_does_not_settle(poles):
+    with pytest.raises(ValueError):
+        slowest_mode_cycles(poles)
+
+
+def test_cap_is_whole_blocks_of_the_tail():
+    assert tail_cap(26.4, 6, 8) == 160
+    assert tail_cap(21.0, 6, 8) == 128
+    assert tail_cap(1.0, 6, 8) == 16
+    assert tail_cap(1.0, 6, 8, 3) == 24
+    for constant in (0.0, -3.0, np.nan):
+        with pytest.raises(ValueError):
+            tail_cap(constant, 6, 8)
+
+
+def test_cap_follows_the_model_loop():
+    from model.loop import NOMINAL, sampled_open_loop
+    base = slowest_mode_cycles(sampled_open_loop(NOMINAL).closed_loop_poles())
+    larger = slowest_mode_cycles(sampled_open_loop(replace(NOMINAL, c1=2 * NOMINAL.c1)).closed_loop_poles())
+    assert 10 < base < 100
+    assert larger > 1.5 * base
 
 
 # deck pieces
