@@ -65,6 +65,17 @@ Hold switch nearly off with slow transistors, cold
    size settles in 0.54 us, and the c1 leakage with the hold off stays at
    0.22 nA at 125 C (operating point, fast and slow transistors).
 
+Start-up rows passed on a dead bias
+   The bias bench took its 10 % band around whatever current flowed at the
+   end of the run, and its second case started every node at vdd, where the
+   core comes up through its own devices. With the start-up injector removed
+   the bias stayed at 0.08 to 9.5 nA from 0 V, yet startup_us read only
+   1.016 us at slow, a narrow miss, and the second case passed there with
+   0.558 us. The band is now 20 % around the
+   started operating point's current at the same corner, and the second case
+   starts from the zero-current state with vdd up, so the same fault reads
+   the whole 2.9 us window in both cases at every corner.
+
 Charge pump
 -----------
 
@@ -111,6 +122,17 @@ Idle node moved with every detector pulse
    switches narrowed to 6 um (up) and 4 um (down) bring that to 3 to 5 %
    (spur bench, extracted pump). Without the capacitor the fast corner read
    1.177.
+
+Idle node left cp with one branch on
+   The one-stage idle follower carried a whole branch through its low-Vt
+   NMOS pair from a 1.5 Icp tail. With up on near cp = 0.5 V the tail fell to
+   4 to 56 mV and idle to about 20 mV, and elsewhere idle sat 70 to 170 mV off
+   cp, so the worst offset with one branch on read 468, 425 and 498 mV at
+   typical, slow and fast (pump bench, extracted pump). At fast and -40 C the
+   pair needs about 0.5 V of gate drive for the branch even at 1,000 um. A
+   two-stage follower, its pair at Icp/8 a side and a PMOS source against a
+   1.5 Icp sink with 1 pF of Miller compensation, holds idle within 4.5, 7.0
+   and 3.6 mV, and 3.0 mV at slow, -40 C, 1.71 V.
 
 Ring oscillator
 ---------------
@@ -317,6 +339,15 @@ Detector drive too slow for its own pulse
    driver that holds the reset pulse under 300 ps with slow transistors at
    -40 C, and equal input buffers on ref and div. With the pump change in
    the next note the row reads 1.062 to 1.085 (spur bench, extracted pump).
+
+Bypass upset the bias block in the divider bench
+   The divider bench first ran the ring and the bias block in the same deck
+   as the divider, powered down with bypass=1 after the top speed was taken.
+   Bypass applied to the first run too, and at fast the bias block read
+   15.8 uA where it settles at 10.2 uA, so the top speed read 2.325 GHz. The
+   ring now runs in a deck of its own without bypass, reads 10.16 uA and
+   2.164 GHz at fast, and the vco_top bench's ring on the real divider reads
+   2.161 GHz there. The split also halved the bench's CPU.
 
 Calibration logic
 -----------------

@@ -339,3 +339,96 @@ at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
        estimate of the DC devices beside the cycle estimate.
      - pending ``noise_gain_scaling``
 
+   * - 31
+     - The loop bench printed a static phase error from a run that had not
+       settled. At slow on b2e140e it read 73.51 ps while the 20-cycle means
+       were still rising from 61 to 76.4 ps, and an unsettled tail reads low,
+       so it could pass 80 ps.
+     - serious
+     - ``phase_error_ps`` is printed only when the settling run (or the
+       whole loop of ``make loop-full``) has met the 2 ps criterion, and the
+       reason goes to the log otherwise.
+     - ``static_phase_error`` row (loop bench); tests/test_pll_bench.py with
+       a synthetic unsettled tail and a settled one
+   * - 32
+     - With the start-up device disconnected the bias stays at 9.5 nA
+       (slow), 0.9 nA (typical) and 0.08 nA (fast), yet the start-up rows
+       passed, because the 10 % band was taken around the final current, and
+       the all-vdd start came up through the core devices.
+     - serious
+     - Start-up is judged until ibias stays within 20 % of the current of the
+       started operating point at the same corner, since ibias moves from
+       7.1 to 14.6 uA over the corners and crossings. A dead reference or a
+       bias that never arrives reads the whole 2.9 us window. The second case
+       starts from the zero-current state that power-down leaves, with vdd up.
+     - ``bias_startup`` and ``bias_startup_high`` rows (bias bench, every
+       corner); fault ``startup_injector_removed``, which fails both
+   * - 33
+     - Extracted pump at fast: with one branch on, idle sits 62 to 151 mV off
+       cp at code 127, and with up on at cp = 0.5 to 0.6 V idle falls to 20
+       to 40 mV, so each switching event dumps drain and idle charge into cp.
+     - serious
+     - A two-stage follower holds idle, because no width of the one-stage
+       pair can carry a whole branch at cp = 0.5 V at -40 C. The pair runs at
+       Icp/8 a side, and a PMOS source against a 1.5 Icp sink carries the
+       branch. Its tail reads 47 mV at fast, code 127, cp = 0.5 V, and feeds
+       only the pair. The pump is redrawn (runs/pump_layout.md).
+     - ``pump_idle_offset`` row (pump bench on the extracted pump, every
+       corner; also run at slow, -40 C, 1.71 V); ``signoff/sacpll_cp.toml``
+   * - 34
+     - ``make signoff`` needed build/extracted/sacpll_cp.merged.spice, which
+       only ``make layout-netlist`` wrote, so it failed on a clean clone.
+     - serious
+     - ``make signoff`` and every make target that simulates the pump depend
+       on the extracted netlist, which is drawn and extracted when missing
+       or older than its script. .ci/run calls only ``make test`` and ``make
+       signoff``.
+     - .ci/run on a clean clone (runs/ci.md)
+   * - 35
+     - Figures in the change note and this table were stale against the
+       README's sign-off run, some came from decks outside the repository, and
+       runs/loop_typical.md is cited but absent.
+     - moderate
+     - Not made yet. The change note is to be generated again from the
+       sign-off run's logs once the ring is redone.
+     - pending ``stale_records``
+   * - 36
+     - The divider was run only at p = 1001 and 0100 and averaged over
+       cycles, so p1 = 1 (N = 22, 23, 26, 27) and a +-1 alternation were never
+       seen, and nothing ran above the ring's top speed.
+     - moderate
+     - The divider bench measures the ring's top speed at the corner (band 7,
+       vctrl at vdd, on the bias block) and counts two cycles at each N from
+       20 to 27 after a settling gap, at that speed and at 1.2 times it, and
+       N = 27 at 0.2 GHz. Every counted cycle read exactly N at the three
+       corners, at fast, 125 C, 1.71 V and at slow, -40 C (runs/divider.md).
+     - ``div_count_top``, ``div_count_over`` and ``div_count_low`` rows
+       (divider bench, every corner)
+   * - 37
+     - The loop and spur benches picked the band by nearest log frequency at
+       vmid, not by the calibration rule.
+     - moderate
+     - Both benches count each band's ring at vmid as the logic would and
+       keep the band that ``calibration.band_search`` keeps, and fail where
+       calibration would set cal_error. The three corners keep bands 4, 5
+       and 2 as before, and mismatch seed 18 is a case where the two rules
+       differ.
+     - loop and spur benches; tests/test_pll_bench.py with a hand-worked
+       case where the rules differ
+   * - 38
+     - The spur bench stopped at 64 cycles with the ripple of mismatch seeds
+       5 and 18 still falling.
+     - moderate
+     - The cap is six of the model loop's slowest closed-loop time constants
+       at that corner (120 to 232 cycles), and the ripple is read once it
+       moves by under 0.35 % a cycle over two successive pairs of 8-cycle
+       blocks. Seeds 5 and 18 then settle.
+     - ``spur`` and ``dead_zone`` rows (spur bench); tests/test_spur.py on
+       synthetic ripple trains; runs/sweep_mismatch.md
+   * - 39
+     - Calibration sets cal_error at N = 20 with fast transistors, 125 C and
+       1.71 V, and the datasheet omitted it.
+     - moderate
+     - Not made yet. The band plan of the redone ring must reach 0.8 GHz
+       there, and until then the datasheet lists it under known limits.
+     - pending ``band_cal_error_hot``
