@@ -188,15 +188,15 @@ Results
 
 Each figure names its source (model, schematic or extracted layout) and the
 run that made it. The sign-off run is ``.ci/run`` on a clean clone of commit
-e513a60 (``runs/ci.md``). For ``signoff/sacpll.toml`` it ended SIGNOFF OPEN,
-with 40 of the 42 spec items met and the other two (jitter and band drift) on
+0ed71e4 (``runs/ci.md``). For ``signoff/sacpll.toml`` it ended SIGNOFF OPEN,
+with 42 of the 44 spec items met and the other two (jitter and band drift) on
 the pending list, and all three planted faults were caught. For
 ``signoff/sacpll_cp.toml`` it ended SIGNOFF PASS, with no DRC violation, an
-LVS match of 44 devices and 15 ports, 3,162 fF of extracted wiring, the pump
+LVS match of 47 devices and 15 ports, 3,510 fF of extracted wiring, the pump
 row met at the three corners and the layout fault caught.
 
 In every bench of ``signoff/sacpll.toml`` the pump is its extracted layout
-(Magic's extraction with each device's fingers joined again, 229 parasitic
+(Magic's extraction with each device's fingers joined again, 241 parasitic
 capacitors, ``build/extracted/sacpll_cp.merged.spice``). The extraction holds
 capacitance only, so the pump's DC currents are those of its schematic
 devices. Every other block is its schematic with estimated wire loads.
@@ -241,32 +241,32 @@ devices. Every other block is its schematic with estimated wire loads.
      - sign-off, pump bench
    * - The same, worst of 20 mismatch samples (%)
      - at most 3
-     - 1.42
+     - 1.12
      -
      -
      - extracted pump
      - sign-off, pump bench
    * - The same, worst of 100 mismatch seeds (%)
      - at most 3
-     - 1.42 (seed 7)
+     - 1.28 (seed 77)
      -
      -
      - extracted pump
      - mismatch sweep, pump bench
    * - Reference spur at 40 MHz (dBc)
      - at most -35 (stretch -40)
-     - -99.85
-     - -90.59
-     - -100.31
+     - -100.73
+     - -90.89
+     - -99.40
      - extracted pump, schematic detector, filter and bias, behavioural
        ring and divider
      - sign-off, spur bench
    * - Pump charge gain within +-10 ps of zero offset, over its gain
        across +-100 ps
      - 0.9 to 1.1
-     - 1.051
-     - 1.045
-     - 1.083
+     - 1.068
+     - 1.080
+     - 1.080
      - extracted pump, schematic detector
      - sign-off, spur bench (dead-zone run)
    * - Bandwidth after trim, N = 25 (MHz)
@@ -307,21 +307,21 @@ devices. Every other block is its schematic with estimated wire loads.
      - sign-off, loop bench (both runs)
    * - Static phase error before trim (ps)
      - at most 80
-     - 34.46
-     - 63.60
-     - 32.80
+     - 26.66
+     - 61.73
+     - 24.31
      - schematic, extracted pump, behavioural ring and divider
      - sign-off, loop bench (settling run)
    * - Model against transistors, phase step (%)
      - at most 20
+     - 5.78
      - 5.64
-     - 5.37
-     - 6.25
+     - 6.24
      - schematic, extracted pump, and model
      - sign-off, loop bench (settling run)
    * - Power in lock, buffer and 0.5 pF included (mW)
      - at most 20
-     - 4.63
+     - 4.66
      -
      -
      - schematic, extracted pump
@@ -390,20 +390,29 @@ devices. Every other block is its schematic with estimated wire loads.
      - 0.130
      - routed logic, OpenSTA
      - sign-off, flow bench
+   * - Pump idle node off cp with one branch on, cp 0.5 to 1.2 V, codes
+       16, 30, 127 (mV)
+     - at most 20
+     - 4.52
+     - 7.01
+     - 3.62
+     - extracted pump
+     - sign-off, pump bench
    * - Area of the drawn pump (um2)
      -
-     - 30,523
+     - 33,389
      -
      -
      - layout
      - sign-off of ``sacpll_cp``
 
 The settling run met its 2 ps drift criterion at every corner, at slow at
-the 6 us cap with 1.43 ps over the last microsecond (``runs/loop.md``).
-The whole loop on transistors at slow, with the extracted pump, settled at
+the 6 us cap with 1.78 ps over the last microsecond, and the loop bench
+prints no static phase error for a run that has not. The whole loop on
+transistors at slow, with the pump as drawn on commit e513a60, settled at
 6 us with 1.89 ps of drift and read 60.61 ps (``runs/loop_full.md``). Its
-typical and fast runs of this design were stopped before 6 us and gave no
-figures.
+typical and fast runs were stopped before 6 us and gave no figures, and it
+has not been run with the two-stage idle follower.
 
 The pump's own configuration, ``signoff/sacpll_cp.toml``, simulates Magic's
 extraction with one device a finger, and in the same sign-off run its pump
@@ -505,12 +514,16 @@ These rows and parts are unmet or incomplete, and stay on the pending list in
   together. The best of three recorded attempts (made with the first filter,
   79.1 ps there), attempt 3 with 1:1 starving mirrors and a degenerated floor
   mirror, reached 47.5 ps. It was not kept
-  because it moves the band-drift margin at fast from -0.014 to -0.043 V. The
-  analysis in ``runs/jitter_attempts.md`` puts 15 ps out of reach for this
-  current-starved stage, so the row stays printed as unmet with 47.5 ps as
-  its best attempt.
+  because it moves the band-drift margin at fast from -0.014 to -0.043 V. No
+  attempt moved the ring's DC devices off nfet_01v8, the kit's noisiest type,
+  so the row has not been shown out of reach, and the ring is to be redone
+  for noise (``doc/design_review.rst``).
 - The band-drift margin is -0.014 V at fast. N = 20 picks band 0 at -40 C and
   1.89 V and then locks at 0.486 V at 125 C and 1.71 V, below the pump's
   0.5 V (``runs/band_drift.md``). With fast transistors at 125 C and 1.71 V
   the lowest band also reads 0.804 GHz at 0.5 V, against 0.8 GHz
   (``runs/crossings.md``).
+- With fast transistors at 125 C and 1.71 V, calibration sets cal_error for
+  N = 20, because band 0 reads over 10 % fast there (``runs/crossings.md``).
+  The sequencer then stops with the PFD off and c1 held, so the loop does
+  not lock for N = 20 at that crossing.

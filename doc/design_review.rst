@@ -98,8 +98,8 @@ First review
      - moderate
      - The ring runs at 0.3 of its vmid frequency at 0 V; the divider's
        range runs from the ring's lowest to 1.2 times its highest frequency.
-     - vco bench; digital bench (div_ratio_lo at 0.2 GHz, div_ratio_hi at
-       2 GHz)
+     - vco bench; divider bench (``div_count_low`` at 0.2 GHz,
+       ``div_count_over`` at 1.2 times the ring's top speed)
    * - 12
      - The 4x stability margin written in natural frequency failed at every
        corner.

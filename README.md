@@ -34,14 +34,14 @@ reference.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit e513a60
-(`runs/ci.md`). `signoff run signoff/sacpll.toml` ended SIGNOFF OPEN (40 of
-42 spec items passed, and the two rows marked unmet are on the pending list in
+The figures below come from one `.ci/run` on a clean clone of commit 0ed71e4
+(`runs/ci.md`). `signoff run signoff/sacpll.toml` ended SIGNOFF OPEN (42 of
+44 spec items passed, and the two rows marked unmet are on the pending list in
 `signoff/pending`), and `signoff run signoff/sacpll_cp.toml` ended SIGNOFF
 PASS. The charge pump is drawn (`layout/sacpll_cp.py`) and extracted, and
 every bench of the models configuration simulates its extracted netlist
 (Magic, capacitance only, each device's fingers joined again by
-`layout/merge_fingers.py`, 229 capacitors and 3.16 pF in all). Every other
+`layout/merge_fingers.py`, 241 capacitors and 3.51 pF in all). Every other
 block is its schematic with estimated wire loads. The bench column names the
 run that made the figure, and the loop bench's two runs are described in
 `runs/loop.md`.
@@ -52,16 +52,16 @@ run that made the figure, and the loop bench's two runs are described in
 | Highest output frequency, all bands, vctrl 1.2 V (GHz) | at least 1.08 | 1.525 | 1.262 | 1.785 | vco | schematic |
 | Least overlap of adjacent bands (%) | at least 10 | 66.1 | 52.2 | 72.9 | vco | schematic |
 | Pump up/down mismatch, 0.5 to 1.2 V, codes 16, 30, 127 (%) | at most 3 | 0.122 | 0.401 | 0.146 | pump | extracted pump |
-| The same, worst of 20 mismatch samples (%) | at most 3 | 1.42 | | | pump | extracted pump |
-| Reference spur at 40 MHz (dBc) | at most -35 (stretch -40) | -99.9 | -90.6 | -100.3 | spur | extracted pump, schematic rest, behavioural ring and divider |
+| The same, worst of 20 mismatch samples (%) | at most 3 | 1.12 | | | pump | extracted pump |
+| Reference spur at 40 MHz (dBc) | at most -35 (stretch -40) | -100.7 | -90.9 | -99.4 | spur | extracted pump, schematic rest, behavioural ring and divider |
 | Bandwidth after trim, N = 25 (MHz) | 1.5 to 2.5 | 1.87 | 1.94 | 1.77 | model | model, fitted to extracted pump, schematic rest |
 | Peaking after trim, N = 25 (dB) | at most 1.5 | 1.04 | 0.84 | 1.33 | model | model, fitted to extracted pump, schematic rest |
 | Cold start, calibration and lock (us) | at most 15 | 13.2 | 13.2 | 13.2 | model | model, closed around the logic's arithmetic |
 | Integrated random jitter, 10 kHz to 20 MHz (ps rms) | at most 15 (stretch 10) | | 72.9 (unmet) | | model | model estimate from schematic ring ISF and .noise |
 | Closed loop locks, and counts N on transistors leading and lagging | locked | yes | yes | yes | loop (both runs) | extracted pump, schematic rest |
-| Static phase error, before trim (ps) | at most 80 | 34.46 | 63.60 | 32.80 | loop (settling run) | extracted pump, schematic rest, behavioural ring and divider |
-| Model against transistors, phase step (%) | at most 20 | 5.64 | 5.37 | 6.25 | loop (settling run) | extracted pump, schematic rest, and model |
-| Power in lock, buffer and 0.5 pF included (mW) | at most 20 | 4.63 | | | loop (transistor cycles) | extracted pump, schematic rest |
+| Static phase error, before trim (ps) | at most 80 | 26.66 | 61.73 | 24.31 | loop (settling run) | extracted pump, schematic rest, behavioural ring and divider |
+| Model against transistors, phase step (%) | at most 20 | 5.78 | 5.64 | 6.24 | loop (settling run) | extracted pump, schematic rest, and model |
+| Power in lock, buffer and 0.5 pF included (mW) | at most 20 | 4.66 | | | loop (transistor cycles) | extracted pump, schematic rest |
 | Output duty cycle, stretch (%) | 45 to 55 | 49.1 | 47.9 | 50.8 | loop (transistor cycles) | extracted pump, schematic rest |
 | Logic bench failures, and checks made | 0, at least 1 | 0 of 755 | | | logic | RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL in Icarus |
@@ -74,23 +74,27 @@ Rows of the project's own, from the reviews and the block budgets:
 |---|---|---|---|---|---|---|
 | Ring drift at fixed vctrl, 0.3 to 1.5 us after enable (ppm) | at most 50 | 14.5 | 3.5 | 15.3 | vco_drift | schematic |
 | Divider count at the ring's top speed, error from N | at most 0.01 | 0 | 0 | 0 | vco_top | schematic |
-| Divider ratio at 2.0 and 0.2 GHz, N = 25 | 24.99 to 25.01 | 25 | 25 | 25 | divider | schematic |
+| Divider count error in every counted cycle, N = 20 to 27, at the ring's top speed, at 1.2 times it, and N = 27 at 0.2 GHz | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider | schematic |
 | Band-drift margin, band picked at one temperature and supply extreme, lock at the other (V) | at least 0 | 0.128 | 0.051 | -0.014 (unmet) | model | model on schematic ring curves |
-| Detector and pump gain within +-10 ps over the gain across +-100 ps | 0.9 to 1.1 | 1.051 | 1.045 | 1.083 | spur | extracted pump, schematic detector |
+| Detector and pump gain within +-10 ps over the gain across +-100 ps | 0.9 to 1.1 | 1.068 | 1.080 | 1.080 | spur | extracted pump, schematic detector |
 | PFD reset pulse (ps) | 150 to 300 | 214.1 | 271.7 | 171.7 | digital | schematic, extracted pump as load |
 | PFD complementary output skew (ps) | at most 20 | 6.3 | 9.9 | 5.3 | digital | schematic, extracted pump as load |
 | Buffer rise and fall, 20 to 80 % (ps) | at most 100 | 63, 58 | 75, 76 | 53, 43 | digital | schematic |
 | Buffer duty cycle (%) | 45 to 55 | 51.5 | 51.5 | 51.3 | digital | schematic |
-| Bias start-up, from 0 V and from vdd (us) | at most 1 | 0.21, 0.12 | 0.21, 0.09 | 0.19, 0.10 | bias | schematic |
-| Hold current into and out of c1 (uA) | at least 250 | 1981, 1098 | 1491, 794 | 2786, 1657 | bias | schematic |
+| Bias start-up to within 20 % of the started current, from 0 V and from the zero-current state with vdd up (us) | at most 1 | 0.18, 0.10 | 0.19, 0.11 | 0.17, 0.09 | bias | schematic |
+| Hold current into and out of c1 (uA) | at least 250 | 1981, 1099 | 1491, 799 | 2786, 1655 | bias | schematic |
 | Hold slew of c1 to vmid, from 0 V and from vdd (us) | at most 1 | 0.40, 0.25 | 0.51, 0.22 | 0.32, 0.24 | bias | schematic |
+| Pump idle node off cp with one branch on, 0.5 to 1.2 V, codes 16, 30, 127 (mV) | at most 20 | 4.52 | 7.01 | 3.62 | pump | extracted pump |
 | Hold error, and the same at 125 C and 1.71 V (mV) | at most 5 | 1.73, 1.73 | 1.75, 1.75 | 1.91, 1.19 | bias | schematic |
 
 The drawn pump passes DRC in Magic's full rules and KLayout's deck and
-matches its schematic in LVS. It measures 318.3 by 95.9 um (30,523 um2), and
-extraction adds 6.7 fF to cp, 75.6 fF to pdrain, 29.2 fF to ndrain and
-167.6 fF to idle, most of idle's to vss along the track to its 2 pF capacitor
-(`runs/pump_layout.md`). Over 100 mismatch seeds on the extracted pump the
+matches its schematic in LVS. It measures 345.3 by 96.7 um (33,389 um2), and
+extraction adds 6.8 fF to cp, 75.8 fF to pdrain, 29.6 fF to ndrain and
+344.8 fF to idle, most of idle's to vss along its track and the rest to the
+idle follower's own output (`runs/pump_layout.md`). The follower is two-stage,
+a low-Vt NMOS pair at Icp/8 a side and a PMOS source against a 1.5 Icp sink,
+because a one-stage follower whose pair carries a whole branch cannot hold
+idle at cp = 0.5 V with fast transistors at -40 C (doc/design_failures.rst). Over 100 mismatch seeds on the extracted pump the
 worst up/down mismatch is 1.42 %, over 5 seeds the loop's static phase error
 reads 23.6 to 55.7 ps, and over 20 seeds the spur reads -118.0 to -90.7 dBc
 at the 18 that gave a figure (`make sweep-mismatch`, `runs/sweep_mismatch.md`).
@@ -105,10 +109,16 @@ phase error and the step agreement. Ten reference cycles with every block on
 transistors, started in lock with the reference leading and then lagging,
 count exactly 25 ring cycles in every cycle, correct in the right direction,
 and give power and duty cycle. The settling run meets its 2 ps criterion at
-every corner, at slow at the 6 us cap with 1.43 ps. The whole loop on
-transistors at slow (`make loop-full`'s run, `runs/loop_full.md`, extracted
-pump) settled at 6 us with 1.89 ps and read 60.61 ps; its typical and fast
-runs of this design were stopped early and gave no figures.
+every corner, at slow at the 6 us cap with 1.78 ps, and the bench prints no
+static phase error for a run that has not met it, since an unsettled tail
+reads low. The loop and spur benches take the band that the logic's band
+search keeps from each band's counts at vmid (bands 4, 5 and 2 at typical,
+slow and fast), and fail where calibration would set cal_error. The whole loop on
+transistors at slow (`make loop-full`'s run on commit e513a60,
+`runs/loop_full.md`, with the pump as drawn then) settled at 6 us with
+1.89 ps and read 60.61 ps. Its typical and fast runs of that design were
+stopped early and gave no figures, and it has not been run on the two-stage
+idle follower.
 
 The jitter is a model estimate: the ring's impulse sensitivity function from
 charge kicks in one transient, device noise from .noise at frozen points of
@@ -119,15 +129,21 @@ vctrl. Three attempts are recorded in `runs/jitter_attempts.md`, made with
 the first filter (79 ps there). The best, 1:1 starving mirrors with a
 degenerated floor mirror, reached 47.5 ps but moved the fast band-drift
 margin from -0.014 to -0.043 V, so the ring in `circuits/` is still that of
-attempt 0. The same record gives the analysis of why 15 ps is out of reach
-for this ring stage.
+attempt 0. No attempt changed the device type of the ring's DC devices,
+which are of the kit's noisiest type (nfet_01v8), so the row has not been
+shown out of reach, and the ring is to be redone for noise
+(doc/design_review.rst).
 
 The detector has equal input buffers on ref and div and drive stages wide
 enough to settle within its own shortest pulses, and the pump holds its idle
 node with a 2 pF capacitor, so the detector and pump's gain near zero offset
-is 4.5 to 8.3 % above their gain over +-100 ps (`runs/spur.md`, with both
-recorded attempts). The spur is at least 55 dB inside its limit at every
-corner.
+is 6.8 to 8.0 % above their gain over +-100 ps with the two-stage idle
+follower (4.5 to 8.3 % with the one-stage follower, `runs/spur.md`). The
+spur is at least 55 dB inside its limit at every corner. The spur bench reads
+the ripple once it moves by under 0.35 % a cycle over two successive pairs of
+8-cycle blocks, within a cap of six of the model loop's slowest closed-loop
+time constants (120 to 232 cycles), and read it at cycles 72 to 87 at typical
+and 48 to 63 at slow and fast.
 
 The loop filter is sized by `make design`. `python -m model.design` sets R1
 from the vco bench's band 4 at typical (446 MHz/V) for a 2.00 MHz bandwidth
@@ -171,9 +187,21 @@ scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Only a run who
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list in `signoff/pending`.
 
+Two commands set everything up and run it on a clean clone, and `.ci/run`
+calls exactly these two:
+
+```
+make test      # Python environment, RTL lint, pytest
+make signoff   # pump layout and extraction, then signoff run on every configuration
+```
+
+On the 8-core machine `make signoff` took 34 minutes in the run of commit
+0ed71e4, with the mismatch sweep running beside it, and the whole `.ci/run`
+36.5 minutes (`runs/ci.md`).
+
 | Command | What it does |
 |---|---|
-| `make signoff` | sets up the Python environment, then runs `signoff run` on every configuration in `signoff/` and prints the pending list |
+| `make signoff` | sets up the Python environment, draws and extracts the pump when its netlist is missing or older than its script, then runs `signoff run` on every configuration in `signoff/` and prints the pending list |
 | `make test` | sets up the Python environment, lints the RTL with Verilator and Yosys, then runs the pytest suite |
 | `make logic-bench`, `make reset-test` | the cocotb logic bench around the model, and the Icarus reset test |
 | `make ring-tables` | runs the vco bench at the three corners and writes the ring tables for the logic bench |

@@ -44,47 +44,39 @@ took 282 s of CPU at typical. Split in two, the same counts took 145 s.
 
 ## Results
 
-Commands, each with its own output folder:
+The runs below were made on 2026-12-21 through `signoff sim`, from the
+working tree just before commit 3a44ecd, whose bench files are the same,
+each with its own output folder:
 
 ```
-signoff sim signoff/sacpll.toml divider --corner typical --out build/work/divider/typ
-signoff sim signoff/sacpll.toml divider --corner slow --out build/work/divider/slow
-signoff sim signoff/sacpll.toml divider --corner fast --out build/work/divider/fast
-signoff sim signoff/sacpll.toml divider --corner fast --at temp=125 --at vdd=1.71 --out build/work/divider/fast_hot_low
-signoff sim signoff/sacpll.toml divider --corner slow --at temp=-40 --out build/work/divider/slow_cold
+signoff sim signoff/sacpll.toml divider --corner typical --out build/work/me/divcmd
+signoff sim signoff/sacpll.toml divider --corner slow --out build/work/me/divcmd_slow
+signoff sim signoff/sacpll.toml divider --corner fast --out build/work/me/divcmd_fast
+signoff sim signoff/sacpll.toml divider --corner fast --at temp=125 --at vdd=1.71 --out build/work/me/divcmd_fast_hot_low
+signoff sim signoff/sacpll.toml divider --corner slow --at temp=-40 --out build/work/me/divcmd_slow_cold
 ```
 
 | Figure | typical | slow | fast | fast, 125 C, 1.71 V | slow, -40 C |
 |---|---|---|---|---|---|
-| f_top_ghz, ring top speed | 1.730 | 1.367 | 2.325 | 1.841 | 1.428 |
-| ring_ibias_ua, over the same cycles | 9.96 | 10.45 | 15.84 | 14.54 | 7.13 |
-| f_in_over_ghz, 1.2 times the top speed | 2.076 | 1.640 | 2.790 | 2.210 | 1.714 |
+| f_top_ghz, ring top speed | 1.730 | 1.366 | 2.163 | 1.841 | 1.428 |
+| ring_ibias_ua, over the same cycles | 9.97 | 10.46 | 10.16 | 14.54 | 7.12 |
+| f_in_over_ghz, 1.2 times the top speed | 2.076 | 1.639 | 2.596 | 2.209 | 1.714 |
 | f_in_low_ghz | 0.200 | 0.200 | 0.200 | 0.200 | 0.200 |
 | cycles_top, cycles_over, cycles_low | 16, 16, 2 | 16, 16, 2 | 16, 16, 2 | 16, 16, 2 | 16, 16, 2 |
 | count_error_top, _over, _low | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| largest residue, top and over (input periods) | 0.0002, 0.0017 | 0.0001, 0.0002 | 0.0002, 0.0059 | 0.0003, 0.0018 | 0.0002, 0.0002 |
-| div_power_mw, top speed, N = 25 | 0.399 | 0.295 | 0.581 | 0.403 | 0.287 |
-| CPU (s) | 231 | 297 | 322 | 219 | 270 |
+| largest residue, top and over (input periods) | 0.0002, 0.0017 | 0.0002, 0.0002 | 0.0004, 0.0021 | 0.0001, 0.0015 | 0.0041, 0.0069 |
+| div_power_mw, top speed, N = 25 | 0.399 | 0.295 | 0.541 | 0.403 | 0.284 |
+| bench_cpu_s (ngspice, both decks) | 144 | 183 | 203 | 203 | 245 |
 
 Every counted cycle read exactly N, so every row is met at the three corners
-and both crossings. The slow and fast runs above were made before the rows
-were written. They were repeated with the rows in place (`--out
-build/work/divider/slow2` and `fast2`), which printed the same figures and
-judged all three rows met, in 286 s and 312 s of CPU. The CPU times are the user times of `signoff sim`, with
-two runs of this bench and up to four simulations of other benches on the
-eight cores at once, and the slow and fast runs read about a quarter more than
-the typical one partly for that reason.
+and both crossings. The vco_top bench, whose ring drives the real divider and
+clock buffer from a 10 uA stand-in for the bias block, read 2.161 GHz at fast
+in the same session (`--out build/work/me/vtop_fast`), against 2.163 GHz
+here. The CPU times were read with four to fourteen other simulations on the
+eight cores, so they compare only roughly with runs/ci.md.
 
-At fast the bias block has not settled when the top speed is taken. A scratch
-copy of run 1 lengthened to 60 ns gave 15.8 uA over ring cycles 8 to 18 and
-11.8 uA 30 to 48 ns after enable, where the bias bench gives 10.2 uA settled.
-The ring ran at 2.325 GHz over the first window and at 2.210 GHz over the
-second, so at fast the divider was run about 5 % above the ring's later top
-speed. At typical and slow the same probe put the two windows within 0.02 %.
-
-## Time
-
-The bench takes 220 to 320 s of CPU a corner in these runs, against about 90 s
-for the deck it replaces (`runs/ci.md`). Run 2 holds about 1,250 input cycles
-at 42 time points a cycle and takes most of it, run 3 about 10 %, run 1 a
-few seconds. The minutes of the bench were set to 20.
+The first form of the bench, with the ring and bias block in the same deck
+and `bypass=1`, also counted exactly N everywhere, but its bias block read
+15.8 uA at fast instead of 10.2 uA, and its top speed 2.325 GHz. That form
+was dropped (doc/design_failures.rst, "Bypass upset the bias block in the
+divider bench").

@@ -28,7 +28,7 @@ the ring edges between successive divided edges in every cycle.
 
 | Figure | Run | Meaning |
 |---|---|---|
-| `phase_error_ps` | settling | mean phase error of the last 20 cycles, as a magnitude |
+| `phase_error_ps` | settling | mean phase error of the last 20 cycles, as a magnitude, printed only once the run has met the 2 ps settling criterion (an unsettled tail approaches from below and would read low) |
 | `step_error_pct` | settling | largest model error over the first 3 us, as a share of the first error |
 | `power_mw`, `duty_pct` | transistor cycles | supply power and output duty cycle over cycles 3 to 10, mean of the two runs |
 | `locked` | both | settling run locked, every cycle counted exactly 25 ring edges, and both corrections right |
@@ -51,6 +51,7 @@ edge times. Every part is fitted in the same bench run, at the same corner.
 
 | Part | Taken from |
 |---|---|
+| band | each band's ring counted at vmid over the logic's 16-cycle band window, as the logic's counter would read it, and the band that `calibration.band_search` keeps at N = 25; the bench fails where calibration would set cal_error (the spur bench picks its band the same way) |
 | f(vctrl) | the chosen band's ten points from 0.45 to 1.35 V, measured with the divider's input buffer, the clock buffer and 0.5 pF as the ring's load, joined by a monotone cubic (PCHIP) and tabulated every 10 mV |
 | level of f(vctrl) | the whole loop's ring at the lock point, from its eighth rising edge to the first divided edge with the reference held low; the curve is scaled to it (by -0.05 to 0 % here) |
 | divider delay | the same start-up deck, traced from a ring edge through clk0, clk1, div4 and clk3 to the div edge that it causes |

@@ -20,8 +20,17 @@ is placed at the dead zone's zero-charge offset ahead of the first divided
 edge, so that the loop starts close to its static phase error.
 
 The first 8 cycles are skipped. The run then goes on in blocks of 8 cycles
-until two successive blocks read a ripple within 3 % or 0.2 uV of each other,
-and the figure is read over those two blocks (16 cycles). vctrl is resampled
+until the ripple moves by under 0.35 % a cycle (or 5 nV a block) over two
+successive pairs of blocks, and the figure is read over the last two blocks
+(16 cycles). The second pair is needed because at slow the ripple swings
+(7.650, 7.996, 7.646, 7.447 uV over four blocks), and one pair passed at
+cycle 39. The run must settle within a cap of six of the model loop's
+slowest closed-loop time constants at that corner, from the pump current,
+filter and ring gain the bench has just measured, rounded up to whole
+blocks (120 cycles at fast, 168 at typical and 232 at slow), or the bench
+fails. Up to commit d0fffdb the criterion was two blocks within 3 % or
+0.2 uV under a 64-cycle cap, and mismatch seeds 5 and 18 stopped on that
+cap with the ripple still falling (`runs/sweep_mismatch.md`). vctrl is resampled
 at 512 points a cycle and fitted by least squares with a cubic drift and the
 first eight harmonics of 40 MHz. V1 is the fundamental's amplitude and
 
