@@ -417,11 +417,10 @@ has not been run with the two-stage idle follower.
 The pump's own configuration, ``signoff/sacpll_cp.toml``, simulates Magic's
 extraction with one device a finger, and in the same sign-off run its pump
 row read 0.122, 0.400 and 0.149 %. The 100 seeds come from the mismatch sweep
-(``runs/sweep_mismatch.md``, median 0.46 %), whose seeds 1 to 20 are the
-sign-off run's samples. Over the sweep's
-5 loop seeds the static phase error reads 23.6 to 55.7 ps, and over 18 of its
-20 spur seeds the spur reads -118.0 to -90.7 dBc. The other two spur seeds
-stopped on the spur bench's 64-cycle cap with the ripple still falling.
+of commit 3a44ecd (``runs/sweep_mismatch.md``, median 0.45 %), whose seeds 1
+to 20 are the sign-off run's samples. Over the sweep's 5 loop seeds the
+static phase error reads 9.9 to 53.5 ps, and over its 20 spur seeds the spur
+reads -123.5 to -89.8 dBc and the dead-zone ratio 1.056 to 1.089.
 
 The flow times the routed logic at the kit's hd libraries nearest to the
 project's corners, ss at 1.60 V and 100 C for slow and ff at 1.95 V and

@@ -411,8 +411,8 @@ at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
      - Both benches count each band's ring at vmid as the logic would and
        keep the band that ``calibration.band_search`` keeps, and fail where
        calibration would set cal_error. The three corners keep bands 4, 5
-       and 2 as before, and mismatch seed 18 is a case where the two rules
-       differ.
+       and 2 as before, and seed 18 of the mismatch sweep of e513a60 is a
+       case where the two rules differ.
      - loop and spur benches; tests/test_pll_bench.py with a hand-worked
        case where the rules differ
    * - 38
@@ -422,7 +422,9 @@ at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
      - The cap is six of the model loop's slowest closed-loop time constants
        at that corner (120 to 232 cycles), and the ripple is read once it
        moves by under 0.35 % a cycle over two successive pairs of 8-cycle
-       blocks. Seeds 5 and 18 then settle.
+       blocks. Seeds 5 and 18 of the sweep of e513a60, run again on that
+       pump, then settle, and all 20 spur seeds of the sweep of 3a44ecd give a
+       figure.
      - ``spur`` and ``dead_zone`` rows (spur bench); tests/test_spur.py on
        synthetic ripple trains; runs/sweep_mismatch.md
    * - 39

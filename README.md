@@ -94,12 +94,22 @@ extraction adds 6.8 fF to cp, 75.8 fF to pdrain, 29.6 fF to ndrain and
 idle follower's own output (`runs/pump_layout.md`). The follower is two-stage,
 a low-Vt NMOS pair at Icp/8 a side and a PMOS source against a 1.5 Icp sink,
 because a one-stage follower whose pair carries a whole branch cannot hold
-idle at cp = 0.5 V with fast transistors at -40 C (doc/design_failures.rst). Over 100 mismatch seeds on the extracted pump the
-worst up/down mismatch is 1.42 %, over 5 seeds the loop's static phase error
-reads 23.6 to 55.7 ps, and over 20 seeds the spur reads -118.0 to -90.7 dBc
-at the 18 that gave a figure (`make sweep-mismatch`, `runs/sweep_mismatch.md`).
-Two spur seeds stopped on the spur bench's 64-cycle cap with the ripple still
-falling, and that cap is on the pending list.
+idle at cp = 0.5 V with fast transistors at -40 C (doc/design_failures.rst).
+
+The mismatch sweep of commit 3a44ecd (`make sweep-mismatch`,
+`runs/sweep_mismatch.md`) gives a worst up/down mismatch of 1.28 % over 100
+seeds on the extracted pump, a static phase error of 9.9 to 53.5 ps over 5
+loop seeds, and a spur of -123.5 to -89.8 dBc with a dead-zone ratio of 1.056
+to 1.089 over 20 spur seeds, every seed of which gave a figure.
+
+The divider bench measures the ring's top speed at each corner (band 7,
+vctrl at vdd, on the bias block) in a deck of its own, then counts two
+divided cycles at every N from 20 to 27 at that speed and at 1.2 times it,
+and N = 27 at 0.2 GHz. Every counted cycle reads exactly N at the three
+corners and at the two crossings it was run at (`runs/divider.md`). The bias
+bench judges start-up on the absolute current, within 20 % of the started
+operating point's current, from 0 V and from the zero-current state with vdd
+up, and the start-up injector's removal is the planted fault that it catches.
 
 The loop bench takes the specification's two-run form, because the whole
 loop on transistors takes over an hour of CPU a corner. The settling run
@@ -195,9 +205,10 @@ make test      # Python environment, RTL lint, pytest
 make signoff   # pump layout and extraction, then signoff run on every configuration
 ```
 
-On the 8-core machine `make signoff` took 34 minutes in the run of commit
-0ed71e4, with the mismatch sweep running beside it, and the whole `.ci/run`
-36.5 minutes (`runs/ci.md`).
+On the 8-core machine with nothing else running, `make signoff` took about
+23 minutes in the run of commit d562bd8, and the whole `.ci/run` 24 minutes
+(`runs/ci.md`). With the mismatch sweep beside it, the run of 0ed71e4 took
+36.5 minutes.
 
 | Command | What it does |
 |---|---|

@@ -172,3 +172,60 @@ pytest passed 364 tests, `signoff/sacpll.toml` ended SIGNOFF OPEN (spec 40 of
 42 in 1886 s, jitter and band drift pending; the three faults caught in
 533 s), and `signoff/sacpll_cp.toml` ended SIGNOFF PASS.
 
+
+## Runs on commits 0ed71e4 and d562bd8: bench repairs, idle follower, divider
+
+`.ci/run` ran on a clean clone of commit 0ed71e4 on 2026-12-21 from 15:24
+UTC, with an empty HOME and CI=true, on the 8-core machine, beside the
+mismatch sweep of 3a44ecd (six jobs, load 6 to 14). `.ci/run` now calls only
+`make test` and `make signoff`, and `make signoff` draws and extracts the pump
+itself. It exited 0 after 2193 s (36 min 33 s): pytest passed 406 tests,
+`signoff/sacpll.toml` ended SIGNOFF OPEN (spec 42 of 44 items passed in
+1392 s, the two failures, jitter and band drift, on the pending list; the
+three faults, lock_difference_cleared, c1_units_short and
+startup_injector_removed, were caught in 550 s), and `signoff/sacpll_cp.toml`
+ended SIGNOFF PASS (drc, lvs, pex, the pump row and the layout fault). The
+README's and the datasheet's figures are this run's.
+
+A second `.ci/run`, on a clean clone of commit d562bd8 (records only since
+0ed71e4), ran from 16:25 UTC on a quiet machine. It exited 0 after 1438 s
+(24 min) with the same verdicts and a values.csv identical to the first run's
+for both configurations: spec 42 of 44 in 853 s, the three faults in 397 s,
+and `signoff/sacpll_cp.toml` in about 140 s. `make signoff` took about
+23 minutes of it.
+
+CPU was sampled in this second run every 2 s from /proc, summing each
+process's user and system time by its SIGNOFF_DIR, or by its working folder
+where it had none. A process that lived under 2 s is missed, so the pump's and
+the bias bench's short runs read low. Python's own time in the command
+benches and OpenROAD's in the flow are included.
+
+| Bench | typical (s) | slow (s) | fast (s) | sum (s) | limit a run (min) |
+|---|---|---|---|---|---|
+| vco | 90 | 68 | 108 | 266 | 30 |
+| vco_drift | 117 | 107 | 130 | 354 | 30 |
+| vco_top | 74 | 71 | 86 | 231 | 30 |
+| pump, three corners and 20 samples | 2 | 4 | 4 | 67 | 30 |
+| bias, with the 125 C and 1.71 V run of each corner | 5 | 5 | 7 | 17 | 30 |
+| digital | 30 | 27 | 32 | 89 | 15 |
+| divider, both decks | 151 | 152 | 172 | 475 | 20 |
+| loop | 483 | 493 | 509 | 1485 | 70 |
+| model (jitter at slow) | 228 | 261 | 208 | 697 | 35 |
+| spur | 413 | 327 | 340 | 1080 | 40 |
+| logic (one run) | 124 | | | 124 | 20 |
+| reset (one run) | under 2 | | | under 2 | 30 |
+| flow (one run) | 499 | | | 499 | 65 |
+| `signoff/sacpll_cp.toml`: pump, DRC, extraction and LVS | | | | 230 | 30 |
+| fault c1_units_short, model bench at three corners | | | | 609 | 35 |
+| fault startup_injector_removed, bias bench at three corners | | | | 8 | 30 |
+| fault lock_difference_cleared, logic bench | | | | 116 | 20 |
+| layout fault replica_switch_width, LVS | | | | 6 | 30 |
+
+The benches took 5,614 s of CPU (94 minutes), and 6,353 s (106 minutes) with
+the faults, against the 90-minute budget, so `bench_cpu` stays on the
+pending list. Against the quiet run of 29dddf6 (99 and 114 minutes, every
+core busy) the divider bench takes 235 s more over the three corners, because
+it now counts every divided cycle at sixteen ratio and speed settings where
+it averaged two ratios before, and the spur bench 406 s more, because it now
+runs on until the ripple has settled (cycles 72 to 87 at typical, against 56
+before). Every bench's limit is at least three times its longest run here.

@@ -13,6 +13,87 @@ spur part twenty. Every seed is a make target of its own, so that
 `SWEEP_JOBS` seeds of both benches run at once, and each writes its exit code
 and CPU time to `status` beside its figures and log.
 
+## Sweep of commit 3a44ecd
+
+`make -o .venv/stamp sweep-mismatch SWEEP_JOBS=6` ran in a clean worktree of
+commit 3a44ecd (the two-stage idle follower and the redrawn pump, the spur
+bench's cap from the loop's tail with its settled criterion, and the band
+from calibration's band search in the loop and spur benches) on 2026-12-21.
+The pump part ran from 15:23 to 15:26 UTC. The seeds part stopped at once,
+because the sub-make wanted to rebuild the virtual environment that
+`-o .venv/stamp` had left alone, and was started again as `make -o
+.venv/stamp sweep-mismatch-seeds SWEEP_JOBS=6` after the stamp was touched.
+It ran from 15:29 to 16:26 UTC, beside a sign-off run for most of that time,
+at a load of 6 to 10 on 8 cores, and exited 0. The loop seeds took 4073 s
+and the spur seeds 10305 s of CPU (each seed's `status`). The pump is
+Magic's extraction with the fingers joined (241 parasitic capacitors,
+3.51 pF). The nominal spur run that gives every seed its header and cells
+read -100.73 dBc and a dead-zone ratio of 1.068 at typical, band 4, with the
+ripple read at cycles 72 to 87, as the sign-off run of 0ed71e4 did.
+
+| Part | Seeds | Least | Median | Largest | Limit | Nominal |
+|---|---|---|---|---|---|---|
+| Pump mismatch (%) | 100 | 0.105 | 0.453 | 1.277 (seed 77) | at most 3 | 0.122 |
+| Static phase error (ps) | 5 | 9.93 | 32.74 | 53.49 (seed 5) | at most 80 | 26.66 |
+| Spur (dBc) | 20 | -123.47 | -97.62 | -89.79 (seed 11) | at most -35 | -100.73 |
+| Dead-zone gain ratio | 20 | 1.0556 | 1.0699 | 1.0889 (seed 19) | 0.9 to 1.1 | 1.068 |
+
+The pump's 100 seeds have a mean of 0.485 % and a standard deviation of
+0.291 %, six seeds read over 1 %, and seeds 1 to 20 are the sign-off row's
+samples (1.12 % at most, seed 6). The loop's seeds:
+
+| Seed | Band | vctrl at lock (V) | Kvco (MHz/V) | Ring off its curve (%) | Static phase error (ps) | Settled at (us) | Drift, last 1 us (ps) | Step error (%) | Locked, 25 ring cycles in all 20 | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 4 | 0.767 | 454 | -0.031 | 9.93 | 5.0 | 1.59 | 5.51 | yes | 4.636 | 827 |
+| 2 | 3 | 0.896 | 433 | -0.025 | 32.74 | 5.0 | 1.72 | 5.38 | yes | 4.816 | 809 |
+| 3 | 4 | 0.760 | 457 | -0.042 | 31.97 | 5.0 | 1.60 | 5.68 | yes | 4.648 | 842 |
+| 4 | 4 | 0.738 | 446 | -0.035 | 33.51 | 5.0 | 1.23 | 5.97 | yes | 4.648 | 791 |
+| 5 | 3 | 0.922 | 421 | -0.039 | 53.49 | 5.0 | 1.12 | 5.88 | yes | 4.814 | 804 |
+
+Every loop seed locked, counted exactly 25 ring cycles in every divided cycle
+of its transistor runs and settled by 5 us. The spur's seeds:
+
+| Seed | Band | vctrl at lock (V) | Kvco (MHz/V) | Ring off its curve (%) | Spur (dBc) | Read at cycles | Dead-zone gain ratio | Phase error in the spur run (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 4 | 0.7670 | 454.0 | -0.031 | -96.89 | 64 to 79 | 1.0694 | -10.39 | 578 |
+| 2 | 3 | 0.8965 | 433.0 | -0.025 | -99.53 | 72 to 87 | 1.0633 | -33.64 | 541 |
+| 3 | 4 | 0.7601 | 457.1 | -0.042 | -99.27 | 80 to 95 | 1.0662 | -32.55 | 574 |
+| 4 | 4 | 0.7379 | 445.7 | -0.035 | -97.07 | 56 to 71 | 1.0809 | -34.78 | 453 |
+| 5 | 3 | 0.9219 | 421.3 | -0.039 | -94.85 | 72 to 87 | 1.0736 | -55.65 | 523 |
+| 6 | 4 | 0.7526 | 466.1 | -0.039 | -97.18 | 64 to 79 | 1.0556 | -27.01 | 509 |
+| 7 | 4 | 0.9221 | 455.4 | -0.026 | -93.49 | 72 to 87 | 1.0597 | -41.15 | 536 |
+| 8 | 4 | 0.8328 | 462.0 | -0.021 | -100.80 | 16 to 31 | 1.0631 | -46.78 | 332 |
+| 9 | 4 | 0.7491 | 450.3 | -0.039 | -100.71 | 72 to 87 | 1.0596 | -28.14 | 575 |
+| 10 | 4 | 0.8041 | 454.7 | -0.029 | -115.80 | 96 to 111 | 1.0566 | -22.95 | 658 |
+| 11 | 3 | 0.9426 | 424.6 | -0.040 | -89.79 | 64 to 79 | 1.0631 | -30.93 | 556 |
+| 12 | 4 | 0.8368 | 455.1 | -0.026 | -123.47 | 112 to 127 | 1.0656 | -13.23 | 693 |
+| 13 | 4 | 0.7961 | 458.1 | -0.037 | -100.12 | 48 to 63 | 1.0816 | -39.45 | 434 |
+| 14 | 3 | 0.9254 | 421.6 | -0.040 | -94.26 | 72 to 87 | 1.0713 | -49.76 | 523 |
+| 15 | 3 | 0.9199 | 431.3 | -0.037 | -93.34 | 64 to 79 | 1.0725 | -58.17 | 480 |
+| 16 | 4 | 0.8623 | 465.4 | -0.032 | -99.65 | 48 to 63 | 1.0765 | -29.57 | 389 |
+| 17 | 4 | 0.7289 | 461.8 | -0.036 | -93.52 | 64 to 79 | 1.0728 | -23.11 | 492 |
+| 18 | 4 | 0.9256 | 455.3 | -0.030 | -91.65 | 64 to 79 | 1.0734 | -69.88 | 471 |
+| 19 | 3 | 0.8842 | 431.3 | -0.038 | -98.05 | 56 to 71 | 1.0889 | -36.89 | 462 |
+| 20 | 4 | 0.7521 | 445.7 | -0.034 | -99.48 | 80 to 95 | 1.0755 | -34.31 | 526 |
+
+Every spur seed gave a figure this time, at least 54 dB inside the -35 dBc
+limit, and every dead-zone ratio is inside 0.9 to 1.1. Note that seed k here
+is not the chip of seed k in the sweep of e513a60: the redrawn pump has more
+devices, and every device drawn after it (the filter, ring, buffer and
+divider) takes other values from the same seed. Seeds 5 and 18 of that sweep,
+which had stopped on the earlier 64-cycle cap, were therefore run again with
+the new spur bench on a copy of the pump as drawn on e513a60
+(`make -o .venv/stamp SWEEP_MISMATCH=... seed5/status seed18/status`, with a
+nominal folder whose cells include that copy). Seed 5 repeated the earlier
+record's falling blocks exactly (3.365 and 3.133 uV at cycles 48 to 63), so
+it was the same chip, and went on to settle at cycle 87 at -96.16 dBc
+(band 3). Seed 18 read -95.52 dBc, settled at cycle 87, in band 4, where its
+vmid frequencies (951.23 and 1054.08 MHz) count 95 and 105 against a target
+of 100 and the band search keeps band 4, while nearest-log frequency would
+have picked band 3 as the earlier record most likely did. They took 407 and
+404 s of CPU. Loop and spur seed k of this sweep lock in the same band at
+the same vctrl and ring gain.
+
 ## Sweep of commit e513a60
 
 `make -o .venv/stamp sweep-mismatch SWEEP_JOBS=3` ran in a clean worktree of
