@@ -262,7 +262,8 @@ def test_band_needs_every_band_measured(freqs):
 
 
 def test_band_of_a_mismatch_seed_where_the_rules_part():
-    # vmid frequencies (MHz) of the ring at mismatch seed 18, typical: 951.23 MHz counts 95,
+    # vmid frequencies (MHz) of the ring at seed 18 of the mismatch sweep of e513a60, typical
+    # (the pump as drawn then): 951.23 MHz counts 95,
     # 1054.08 counts 105, and 95 x 105 < 100 x 100 keeps band 4, while band 3 is nearer 1 GHz
     freqs = np.array([711.27, 791.67, 869.44, 951.23, 1054.08, 1170.97, 1264.22, 1353.16]) * 1e6
     assert int(np.argmin(np.abs(np.log(freqs / 1e9)))) == 3
