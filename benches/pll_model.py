@@ -28,7 +28,7 @@ SLOWEST_PERIOD = 2.9e-9
 BAND_STEP = 1.12
 SPARE = 1.3
 RING_STEP = 20e-12
-EXTREMES = (("cold", -40.0, 1.89), ("hot", 125.0, 1.71))
+EXTREMES = (("cold_low", -40.0, 1.71), ("cold_high", -40.0, 1.89), ("hot_low", 125.0, 1.71), ("hot_high", 125.0, 1.89))
 
 PUMP_CODES = (10, 16, 30, 64, 127)
 PUMP_SWEEP = 0.05
@@ -423,7 +423,7 @@ class Calibration:
 
 
 def corner_blocks(corner, deck, sim, lap, recorded=None):
-    """Filter, hold levels, start-up and the ring's bands at the corner and both extremes.
+    """Filter, hold levels, start-up and the ring's bands at the corner and the four extremes.
 
     With recorded, a model bench run folder of the same corner, the ring curves
     are read from that run rather than simulated again; the rest is simulated.
@@ -439,7 +439,7 @@ def corner_blocks(corner, deck, sim, lap, recorded=None):
     extremes = []
     for condition in EXTREMES:
         if same_condition(corner, condition):
-            # The slow corner is the hot extreme and the fast corner the cold one.
+            # The slow corner sits at the hot, low extreme and the fast corner at the cold, high one.
             _, ladder = bias_point(corner, deck, sim, f"bias_ring_{condition[0]}")
             extremes.append(band_plan.BandCurves(here.curves, ladder, condition[0]))
             continue

@@ -68,9 +68,8 @@ def header_temperature(header):
 
 
 def drift_case(extremes, n):
-    """Worst lock case at N with the band picked at one extreme and used at the other."""
-    first, second = extremes
-    return band_plan.worst([band_plan.lock_case(first, second, n), band_plan.lock_case(second, first, n)])
+    """Worst lock case at N with the band picked at one extreme and used at another."""
+    return band_plan.worst(band_plan.drift_cases(*extremes, divides=[n]))
 
 
 def n_row(corner_name, cal, blocks):
@@ -113,7 +112,7 @@ def misses(row):
 def sweep_n(run_folder, out, divides):
     """The model bench's calibration and loop at each N, on one model bench run's blocks.
 
-    The ring curves at the corner and at both extremes are read from the run's
+    The ring curves at the corner and at the four extremes are read from the run's
     data files. The short block runs (filter, hold levels, bias points and
     start-up) are simulated again from the run's header and cells, and each N
     gets its own refined band points and pump currents, as the bench does at

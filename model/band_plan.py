@@ -140,7 +140,13 @@ def corner_cases(curves, divides=calibration.DIVIDE_RANGE):
     return [lock_case(curves, curves, n) for n in divides]
 
 
-def drift_cases(first, second, divides=calibration.DIVIDE_RANGE):
-    """Picked at each extreme and used at the other, for every N."""
-    return ([lock_case(first, second, n) for n in divides]
-            + [lock_case(second, first, n) for n in divides])
+def drift_cases(*extremes, divides=calibration.DIVIDE_RANGE):
+    """Picked at each extreme and used at every other, for every N."""
+    if len(extremes) < 2:
+        raise ValueError(f"band drift needs at least two extremes, got {len(extremes)}")
+    labels = [curves.label for curves in extremes]
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"extremes need distinct labels, got {labels}")
+    return [lock_case(picked, used, n)
+            for picked in extremes for used in extremes if used is not picked
+            for n in divides]

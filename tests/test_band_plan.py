@@ -96,7 +96,7 @@ def test_corner_cases_cover_every_divide():
 def test_drift_picks_at_one_extreme_and_locks_at_the_other():
     cold = bands(1.0, label="cold")
     hot = bands(0.9, label="hot")
-    cases = drift_cases(cold, hot, [25])
+    cases = drift_cases(cold, hot, divides=[25])
     picked_cold, picked_hot = cases
     assert (picked_cold.picked_at, picked_cold.used_at, picked_cold.band) == ("cold", "hot", 4)
     assert picked_cold.vlock == pytest.approx(0.8 + (1 / 0.9 - 1) / 0.45, abs=1e-4)
@@ -105,6 +105,28 @@ def test_drift_picks_at_one_extreme_and_locks_at_the_other():
     assert worst(cases) is picked_hot
     assert worst(cases[::-1]) is picked_hot
     assert worst(cases).margin == pytest.approx(0.8 + (1 / 1.12 - 1) / 0.45 - 0.5, abs=1e-4)
+
+
+def test_drift_pairs_every_extreme_with_every_other():
+    extremes = [bands(scale, label=label)
+                for scale, label in ((1.0, "cold_low"), (1.03, "cold_high"), (0.9, "hot_low"), (0.95, "hot_high"))]
+    cases = drift_cases(*extremes, divides=[24, 25])
+    assert len(cases) == 4 * 3 * 2
+    pairs = {(case.picked_at, case.used_at) for case in cases}
+    assert len(pairs) == 12 and all(picked != used for picked, used in pairs)
+    # Worst: the fastest and the slowest extreme, 14 % apart; here picked slow and used fast
+    expected = worst(cases)
+    assert (expected.picked_at, expected.used_at) == ("hot_low", "cold_high")
+    assert expected.vlock == pytest.approx(0.8 + (24 * 40e6 / (1.03e9 * 1.12) - 1) / 0.45, abs=1e-4)
+    assert worst(cases[::-1]).margin == expected.margin
+    assert expected.margin < worst(drift_cases(extremes[0], extremes[3], divides=[24, 25])).margin
+
+
+def test_drift_needs_two_distinct_extremes():
+    with pytest.raises(ValueError):
+        drift_cases(bands(label="cold"), divides=[25])
+    with pytest.raises(ValueError):
+        drift_cases(bands(label="cold"), bands(0.9, label="cold"), divides=[25])
 
 
 def test_worst_needs_cases():
