@@ -33,6 +33,15 @@ design: $(VENV)/stamp $(PUMP_NETLIST)
 plots: $(VENV)/stamp
 	$(PYTHON) -m model.plots
 
+# Records of the finished sign-off run in build/signoff, after make signoff (CI does not run this):
+# runs/signoff_values.md, the datasheet's results, limits, supply and area, the change note and the lock plot
+.PHONY: records
+records: $(VENV)/stamp
+	$(PYTHON) -m model.signoff_record
+	$(PYTHON) -m model.change_note --rst doc/change_note.rst --plot doc/change_note_loops.png
+	$(PYTHON) -m model.plots --run build/signoff/sacpll/spec/loop/typical \
+	  --made-by "signoff run signoff/sacpll.toml, commit $$(git rev-parse --short HEAD)"
+
 # Whole loop on transistors from a 3 ns phase error, three corners side by side.
 # The loop bench runs first for each corner's header and cells. The whole loop
 # runs even when a row of that bench fails, since its figures are wanted then too.

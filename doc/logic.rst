@@ -51,9 +51,10 @@ Acquisition        hold off, N applied, PFD    up to 320      up to 8 us
 
 From reset release to the first cycle of acquisition this is 398 cycles
 (9.95 us), or 425 cycles when the band search needs its fourth count, and
-``calibration.sequence_cycles`` gives the same figure. In the logic bench the
-loop then locked 13.2 to 14.0 us after power-up (ring tables of all three
-corners, N = 20 to 27), against the specification's 15 us.
+``calibration.sequence_cycles`` gives the same figure. In the logic bench of
+the sign-off run of commit 0db937d the loop then locked 13.2 to 14.0 us after
+power-up (ring tables of all three corners, N = 20 to 27), against the
+specification's 15 us.
 
 The start-up wait comes from the bias bench: the bias starts within 1 us, and
 the class-AB hold slews the 63.8 pF of c1 to vmid at 250 uA or more, which
@@ -106,12 +107,13 @@ set when a count is saturated, when H - M or M - L is zero or negative, or when
 the code falls outside 16 to 127. The sequencer then stops as for a band error.
 
 At 64 cycles the side difference can be off by two counts, one on each of its
-counts. That is 7 % of the 28 counts it holds at typical and 14 % of the 14 at
-the slow corner, where the ring's gain is only about 200 MHz/V. The logic bench pushes the three gain counts of the largest band
-offset at each corner by one count in the worst pattern: bandwidth stayed
-within 1.79 to 2.09 MHz and peaking at or under 1.07 dB, which is also the
-range over all the bench's calibrations. Codes at the fast corner came out at
-21 to 24, above the floor of 16.
+counts. That is 7 % of the 29 and 30 counts it holds at typical and 8 % of
+the 25 and 26 at slow, where the ring's gain is lowest (model bench of the
+sign-off run of commit 0db937d). The logic bench pushes the three gain counts
+of the largest band offset at each corner by one count in the worst pattern.
+In the same run, bandwidth stayed within 1.79 to 2.09 MHz and peaking at or
+under 1.07 dB, which is also the range over all the bench's calibrations, and
+codes at the fast corner came out at 21 to 24, above the floor of 16.
 
 Lock and loss of lock
 ---------------------
@@ -124,7 +126,7 @@ locked is set once it has stayed inside for 128 cycles. Once locked, the sum is
 never cleared: a difference of two clears locked and sets lost_lock (sticky).
 A constant 1 % frequency error therefore takes 100 to 300 cycles to reach two,
 depending on where in the -1..1 range the sum sat (203 cycles in the logic
-bench). With auto_recal the sequencer then starts again from start-up,
+bench of the same run). With auto_recal the sequencer then starts again from start-up,
 otherwise it goes back to acquisition.
 
 The sum stays inside -1..1 only while the divided phase moves by less than two
@@ -160,9 +162,10 @@ recovers if the divided clock has stopped.
 
 Note that three divided edges must not fit in half a reference period, or a
 fast divided clock would trip the watchdog between reference edges. At N = 16
-this holds for a ring below 2.56 GHz, against its top of 2.31 GHz at fast.
+this holds for a ring below 2.56 GHz, against its top of 2.16 GHz at fast
+(band 7 at vdd, ring tables of commit fb169a4).
 
-In the logic bench, with the reference stopped low for 2 us in lock, ``en``
+In the logic bench of the same run, with the reference stopped low for 2 us in lock, ``en``
 fell 59 ns after the first missing reference edge, the filter's charge did not
 move during the gap, and the loop relocked 3.3 us after the reference
 returned.
@@ -171,20 +174,22 @@ div4 counter
 ------------
 
 The counter has to work at the highest div4 rate it sees while counting. c1
-is then held within vmid +- dV, so from the ring tables (schematic) the worst
-is band 7 at vmid + dV:
+is then held within vmid +- dV, so the worst is band 7 at vmid + dV. The
+table takes vmid + dV from the model bench of the sign-off run of commit
+0db937d (1.006, 1.006 and 1.024 V) and the frequency from the ring tables of
+commit fb169a4 (schematic):
 
 =========  ==============  ============  ==============
 Corner     Ring frequency  div4 rate     div4 period
 =========  ==============  ============  ==============
-typical    1.56 GHz        389 MHz       2.57 ns
-slow       1.17 GHz        294 MHz       3.41 ns
-fast       1.81 GHz        452 MHz       2.21 ns
+typical    1.42 GHz        356 MHz       2.81 ns
+slow       1.20 GHz        300 MHz       3.33 ns
+fast       1.65 GHz        412 MHz       2.43 ns
 =========  ==============  ============  ==============
 
-The ring's top (band 7 at vdd) is 2.31 GHz at fast, a div4 rate of 576 MHz,
-and the plan's earlier figure was 2.42 GHz (605 MHz). The flow should
-constrain div4 at 605 MHz, 1.65 ns, to cover both.
+The ring's top (band 7 at vdd) is 2.16 GHz at fast in the same tables, a
+div4 rate of 540 MHz, and the plan's earlier figure was 2.42 GHz (605 MHz).
+The flow constrains div4 at 605 MHz, 1.65 ns, to cover both.
 
 Only two flops run at the div4 rate: the window synchroniser's second stage
 and the first toggle stage. A second and a third toggle stage, each clocked
@@ -275,9 +280,12 @@ Verification
 ``benches/logic/`` around a behavioural loop: the ring tables of each corner
 (``tests/cases/ring_*.csv``, schematic), the pump at code x 1.25 uA scaled by
 the pump bench's current at code 30 (1.022, 1.031 and 1.021 at typical, slow
-and fast), the filter from ``circuits/sacpll_lf.spice`` at the kit's typical
-values at every corner, the hold slewing at 250 uA after a 1 us bias start,
-and a tri-state PFD with an immediate reset. The filter is advanced exactly
+and fast, typed into ``benches/logic/plant.py`` on commit 141c9af, with the
+pump of that time), the filter from ``circuits/sacpll_lf.spice`` at the kit's
+typical values at every corner, the hold slewing at 250 uA after a 1 us bias start,
+and a tri-state PFD with an immediate reset. The model bench of the sign-off
+run of commit 0db937d reads 1.024, 1.082 and 1.041 on the extracted pump,
+so the plant's slow pump is 5 % weaker than the drawn one. The filter is advanced exactly
 between edges, and ref_clk, div and div4 are driven with their edge times at
 1 ps resolution. Every case compares the counts the RTL read with the ring
 (within one count) and the mirror's band, code and cal_error with the RTL's

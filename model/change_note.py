@@ -1,7 +1,9 @@
 """Figures of the change note: Gardner's loop against ours, one departure at a time."""
 
 import argparse
+import json
 import math
+import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -9,6 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy import linalg, optimize
 
+from model import signoff_record
 from model.continuous import continuous_bandwidth_and_peaking
 from model.gardner import GardnerLoop
 from model.loop import (LoopParams, bandwidth_and_peaking, closed_loop, network_matrices, sampled_open_loop,
@@ -21,22 +24,8 @@ N = 25
 PEAKING_LIMIT_DB = 1.5
 BANDWIDTH_LIMITS = (1.5e6, 2.5e6)
 
-# Model bench at each corner, extracted pump and schematic blocks, typed in from
-# signoff sim signoff/sacpll.toml model --corner typical,slow,fast on the working
-# tree of commit 050e5a1 with the 36-unit filter of circuits/sacpll_lf.spice.
-BENCH_FIGURES = {
-    "typical": dict(icp_up_ua=35.853, icp_down_ua=35.881, icp_up_code30_ua=38.389, icp_down_code30_ua=38.418,
-                    trim_code=28, kvco_lock_mhz_v=457.3, r1_kohm=12.4633, c1_pf=63.7673, c2_pf=1.0626,
-                    r3_kohm=5.9992, c3_pf=0.9999),
-    "slow": dict(icp_up_ua=44.573, icp_down_ua=44.601, icp_up_code30_ua=40.586, icp_down_code30_ua=40.614,
-                 trim_code=33, kvco_lock_mhz_v=312.8, r1_kohm=14.8728, c1_pf=71.5550, c2_pf=1.1946,
-                 r3_kohm=7.1465, c3_pf=1.1244),
-    "fast": dict(icp_up_ua=33.866, icp_down_ua=33.902, icp_up_code30_ua=39.030, icp_down_code30_ua=39.067,
-                 trim_code=26, kvco_lock_mhz_v=550.6, r1_kohm=10.4484, c1_pf=56.3912, c2_pf=0.9379,
-                 r3_kohm=5.0365, c3_pf=0.8824),
-}
-
-FIGURE_NAMES = ("icp_up_ua", "icp_down_ua", "icp_up_code30_ua", "icp_down_code30_ua", "trim_code",
+CORNERS = ("typical", "slow", "fast")
+FIGURE_NAMES = ("band", "icp_up_ua", "icp_down_ua", "icp_up_code30_ua", "icp_down_code30_ua", "trim_code",
                 "kvco_lock_mhz_v", "r1_kohm", "c1_pf", "c2_pf", "r3_kohm", "c3_pf")
 
 
@@ -305,30 +294,278 @@ class LogArgumentError(ValueError):
 
 
 def logged_figures(items):
-    """The typed-in figures with each CORNER=PATH model bench log read in its corner's place, and the corners read."""
-    figures = dict(BENCH_FIGURES)
-    logged = []
+    """Each CORNER=PATH model bench log read, and the corners read."""
+    figures = {}
     for item in items:
         corner, _, path = item.partition("=")
         if not path:
             raise LogArgumentError(f"--log takes CORNER=PATH, not {item}")
         figures[corner] = read_bench_figures(path)
-        logged.append(corner)
-    return figures, logged
+    return figures, list(figures)
+
+
+def run_figures(run_folder):
+    """Each corner's loop figures from the model bench logs of a sign-off run folder."""
+    return {corner: read_bench_figures(Path(run_folder) / "spec" / "model" / corner / "command.log")
+            for corner in CORNERS}
+
+
+# Figures of the document
+
+def run_values(run_folder):
+    """The run's spec values by (row, corner)."""
+    return {(entry["row"], entry["where"]): entry["value"]
+            for entry in signoff_record.read_values(Path(run_folder) / "spec" / "values.csv")}
+
+
+def value(values, row, corner):
+    if (row, corner) not in values:
+        raise ValueError(f"the run's values.csv has no {row} at {corner}")
+    return values[(row, corner)]
+
+
+def logic_bench_range(path):
+    """Calibrations of the logic bench (checks.jsonl), with their bandwidth range (MHz) and worst peaking (dB)."""
+    bandwidths, peakings = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        record = json.loads(line)
+        words = record["detail"].split()
+        try:
+            if record["check"].startswith("bandwidth") and words[1:2] == ["MHz"]:
+                bandwidths.append(float(words[0]))
+            elif record["check"].startswith("peaking") and words[1:2] == ["dB"]:
+                peakings.append(float(words[0]))
+        except ValueError:
+            raise ValueError(f"{path} line {number}: cannot read {record['detail']!r}") from None
+    if not bandwidths or len(bandwidths) != len(peakings):
+        raise ValueError(f"{path}: {len(bandwidths)} bandwidth and {len(peakings)} peaking checks")
+    return len(bandwidths), min(bandwidths), max(bandwidths), max(peakings)
+
+
+def gain_to_peaking_below(loop, limit_db=PEAKING_LIMIT_DB):
+    """Highest loop-gain factor under 1 at which peaking reaches limit_db, or None above 0.2."""
+    factors = np.geomspace(1.0, 0.2, 200)
+    over = [peaking_db(scaled(loop, factor)) > limit_db for factor in factors]
+    if over[0]:
+        raise ValueError(f"peaking is over {limit_db} dB at the design's own gain")
+    if not any(over):
+        return None
+    j = over.index(True)
+    return math.exp(optimize.brentq(lambda x: peaking_db(scaled(loop, math.exp(x))) - limit_db,
+                                    math.log(factors[j]), math.log(factors[j - 1]), xtol=1e-6))
+
+
+def note_figures(corners, values, loop_logs, logic):
+    """Every figure that the change note's text takes from the run, by substitution name."""
+    loops = {corner: corner_loops(figures) for corner, figures in corners.items()}
+    ours = {corner: loop["with C2 and R3-C3"] for corner, loop in loops.items()}
+    typical = loops["typical"]
+    gardner, shunt, sacpll = (typical[name] for name in ("Gardner, R1-C1", "with C2", "with C2 and R3-C3"))
+    g, c, o = (loop_figures(loop) for loop in (gardner, shunt, sacpll))
+    t = corners["typical"]
+    held = corner_loops(t, NOMINAL_CODE)["with C2 and R3-C3"]
+    tau_p = sacpll.r1 * sacpll.c1 * sacpll.c2 / (sacpll.c1 + sacpll.c2)
+    r3_pole = 1.0 / (2 * math.pi * sacpll.r3 * sacpll.c3)
+    margins = {corner: stability_margin(loop) for corner, loop in ours.items()}
+    gains = {corner: (gain_for_bandwidth(loop, BANDWIDTH_LIMITS[0]), gain_for_bandwidth(loop, BANDWIDTH_LIMITS[1]))
+             for corner, loop in ours.items()}
+    trimmed = {corner: bandwidth_and_peaking(loop) for corner, loop in ours.items()}
+    peaking_up = {corner: gain_to_peaking(loop) for corner, loop in ours.items()}
+    peaking_down = {corner: gain_to_peaking_below(loop) for corner, loop in ours.items()}
+    up_corner = min((corner for corner in peaking_up if peaking_up[corner]), key=lambda corner: peaking_up[corner])
+    down_corner = max((corner for corner in peaking_down if peaking_down[corner]),
+                      key=lambda corner: peaking_down[corner])
+    overlap = value(values, "pfd_reset", "typical") * 1e-12
+    mismatch = value(values, "pump_mismatch", "typical") / 100
+    worst_sample = max(v for (row, _), v in values.items() if row == "pump_mismatch_samples")
+    icp30 = held.icp
+    vco_low, vco_high = value(values, "vco_low", "typical"), value(values, "vco_high", "typical")
+    one_curve = (vco_high - vco_low) * 1e3 / 0.7
+    calibrations, logic_low, logic_high, logic_peaking = logic
+    held_n = {n: bandwidth_and_peaking(replace(sacpll, n=n)) for n in (20, 27)}
+    spe = {corner: value(values, "static_phase_error", corner) for corner in CORNERS}
+
+    def percent(share, sign=""):
+        return f"{share * 100:{sign}.0f} %"
+
+    def each(function, digits):
+        return ", ".join(f"{function(corner):.{digits}f}" for corner in CORNERS)
+
+    return {
+        "kti_typical": f"{gardner.gain * gardner.period:.3f}",
+        "kti_limit": f"{gardner.stability_limit() * gardner.period:.2f}",
+        "gardner_margin": f"{g['gain_margin']:.1f}",
+        "gardner_limit_crossover": f"{g['limit_crossover_over_fref']:.3f}",
+        "gardner_crossover": f"{g['crossover_over_fref']:.3f}",
+        "kick_volts": f"{sacpll.icp * sacpll.r1:.2f}",
+        "kick_mhz": f"{sacpll.icp * sacpll.r1 * sacpll.kvco / 1e6:.0f}",
+        "c1_over_c2": f"{sacpll.c1 / sacpll.c2:.0f}",
+        "c2_pf": f"{sacpll.c2 * 1e12:.2f}",
+        "cp_step_mv": f"{1e-15 / sacpll.c2 * 1e3:.2f}",
+        "tau_p_ns": f"{tau_p * 1e9:.1f}",
+        "shunt_kick": f"{c['kick_share']:.2f}",
+        "shunt_pole": f"{math.exp(-sacpll.period / (shunt.r1 * shunt.c1 * shunt.c2 / (shunt.c1 + shunt.c2))):.2f}",
+        "gardner_peaking": f"{g['peaking_db']:.2f}",
+        "shunt_peaking": f"{c['peaking_db']:.2f}",
+        "shunt_margin": f"{c['gain_margin']:.1f}",
+        "gardner_continuous_error": percent(1 - g['continuous_bandwidth_mhz'] / g['bandwidth_mhz']),
+        "gardner_continuous": f"{g['continuous_bandwidth_mhz']:.2f} against {g['bandwidth_mhz']:.2f} MHz",
+        "shunt_continuous_error": percent(1 - c['continuous_bandwidth_mhz'] / c['bandwidth_mhz']),
+        "shunt_continuous": f"{c['continuous_bandwidth_mhz']:.2f} against {c['bandwidth_mhz']:.2f} MHz",
+        "r3_kohm": f"{sacpll.r3 / 1e3:.1f}",
+        "c3_pf": f"{sacpll.c3 * 1e12:.2f}",
+        "r3_pole_mhz": f"{r3_pole / 1e6:.0f}",
+        "r3_ripple_db": f"{10 * math.log10(1 + (FREF / r3_pole) ** 2):.1f}",
+        "ring_cin_ff": f"{min(loop_logs[c]['ring_cin_ff'] for c in CORNERS):.0f} to "
+                       f"{max(loop_logs[c]['ring_cin_ff'] for c in CORNERS):.0f}",
+        "ours_poles": " and ".join(f"{pole:.2f}" if pole >= 1e-3 else "one under 0.001"
+                                   for pole in reversed(o["filter_poles_z"])),
+        "ours_kick": f"{o['kick_share']:.2f}",
+        "ours_margin": f"{o['gain_margin']:.1f}",
+        "r1c1_us": each(lambda corner: ours[corner].r1 * ours[corner].c1 * 1e6, 2),
+        "settling_drift_slow": f"{loop_logs['slow']['settling_drift_ps']:.2f}",
+        "spur_typical": f"{value(values, 'spur', 'typical'):.1f}",
+        "least_margin": f"{math.floor(min(margins.values())):.0f}",
+        "typical_gain_range": f"{percent(gains['typical'][0] - 1, '+')} to {percent(gains['typical'][1] - 1, '+')}",
+        "corner_gain_range": f"{percent(max(low for low, _ in gains.values()) - 1, '+')} to "
+                             f"{percent(min(high for _, high in gains.values()) - 1, '+')}",
+        "peaking_down_corner": down_corner,
+        "peaking_down_gain": f"{peaking_down[down_corner]:.2f}",
+        "bandwidth_down_gain": f"{gains[down_corner][0]:.2f}",
+        "peaking_up_corner": up_corner,
+        "peaking_up_gain": f"{peaking_up[up_corner]:.1f}",
+        "ps_per_fc_typical": f"{-static_error_from_charge(ours['typical'], 1e-15) * 1e12:.1f}",
+        "icp_typical": f"{sacpll.icp * 1e6:.1f}",
+        "ps_per_fc_slow": f"{-static_error_from_charge(ours['slow'], 1e-15) * 1e12:.1f}",
+        "mismatch": each(lambda corner: value(values, "pump_mismatch", corner), 3),
+        "mismatch_worst_sample": f"{worst_sample:.2f}",
+        "reset_overlap_ps": f"{overlap * 1e12:.0f}",
+        "mismatch_charge_fc": f"{mismatch * icp30 * overlap * 1e15:.3f}",
+        "mismatch_error_ps": f"{mismatch * overlap * 1e12:.2f}",
+        "worst_sample_error_ps": f"{worst_sample / 100 * overlap * 1e12:.1f}",
+        "icp_code30": f"{icp30 * 1e6:.1f}",
+        "static_phase_error": ", ".join(f"{spe[corner]:.1f}" for corner in CORNERS),
+        "static_error_room": f"{80 - spe['slow']:.0f}",
+        "vco_high_slow": f"{value(values, 'vco_high', 'slow'):.2f}",
+        "vco_low_fast": f"{value(values, 'vco_low', 'fast'):.2f}",
+        "vco_range_typical": f"{vco_low:.2f} to {vco_high:.2f}",
+        "one_curve_gain": f"{one_curve / 1e3:.2f}",
+        "one_curve_ratio": f"{one_curve / t['kvco_lock_mhz_v']:.1f}",
+        "kti_corners": each(lambda corner: loops[corner]["Gardner, R1-C1"].gain * sacpll.period, 3),
+        "trimmed_bandwidth_range": f"{min(b for b, _ in trimmed.values()) / 1e6:.2f} to "
+                                   f"{max(b for b, _ in trimmed.values()) / 1e6:.2f}",
+        "trimmed_peaking_range": f"{min(p for _, p in trimmed.values()):.2f} to "
+                                 f"{max(p for _, p in trimmed.values()):.2f}",
+        "held_n20": f"{held_n[20][0] / 1e6:.2f}",
+        "held_n27": f"{held_n[27][0] / 1e6:.2f}",
+        "trimmed_typical": f"{trimmed['typical'][0] / 1e6:.2f}",
+        "logic_calibrations": f"{calibrations}",
+        "logic_bandwidth": f"{logic_low:.2f} to {logic_high:.2f}",
+        "logic_peaking": f"{logic_peaking:.2f}",
+        "band_drift_typical": f"{value(values, 'band_drift', 'typical'):.3f}",
+        "band_drift_slow": f"{value(values, 'band_drift', 'slow'):.3f}",
+        "band_drift_fast": f"{value(values, 'band_drift', 'fast'):.3f}",
+    }
+
+
+def note_tables(corners):
+    """The change note's tables of loop parameters and closed loops, as reStructuredText."""
+    table = signoff_record.rst_table
+    rows = []
+    for corner, f in corners.items():
+        icp = 0.5 * (f["icp_up_ua"] + f["icp_down_ua"])
+        rows.append([corner, f"{f['band']:.0f}", f"{f['trim_code']:.0f}", f"{icp:.2f}", f"{f['kvco_lock_mhz_v']:.1f}",
+                     f"{f['r1_kohm']:.2f}", f"{f['c1_pf']:.2f}", f"{f['c2_pf']:.3f}", f"{f['r3_kohm']:.2f}",
+                     f"{f['c3_pf']:.3f}"])
+    parameters = table(["Corner", "Band", "Code", "Icp (uA)", "Kvco (MHz/V)", "R1 (kOhm)", "C1 (pF)", "C2 (pF)",
+                        "R3 (kOhm)", "C3 (pF)"], rows)
+
+    rows = []
+    for name, loop in corner_loops(corners["typical"]).items():
+        f = loop_figures(loop)
+        label = f"{name} (sacpll)" if name == "with C2 and R3-C3" else name
+        rows.append([label, f"{f['bandwidth_mhz']:.3f}", f"{f['peaking_db']:.2f}",
+                     f"{f['continuous_bandwidth_mhz']:.3f}, {f['continuous_peaking_db']:.2f}",
+                     f"{f['gain_margin']:.1f}, at {f['limit_at_fref'] * FREF / 1e6:.0f} MHz",
+                     f"{f['gain_to_peaking_limit']:.1f}" if f["gain_to_peaking_limit"] else "none",
+                     f"{f['kick_share']:.2f}"])
+    typical = table(["Loop", "Bandwidth (MHz)", "Peaking (dB)", "Continuous form (MHz, dB)",
+                     "Stability limit (times the loop gain)", "Gain for 1.5 dB peaking", "Kick within its cycle"],
+                    rows, f"Closed loop at typical after trim, N = {N} (model)")
+
+    rows = []
+    for corner in CORNERS[1:]:
+        loops = corner_loops(corners[corner])
+        f = loop_figures(loops["with C2 and R3-C3"])
+        rows.append([corner, f"{f['bandwidth_mhz']:.3f}", f"{f['peaking_db']:.2f}",
+                     f"{f['gain_margin']:.1f}, at {f['limit_at_fref'] * FREF / 1e6:.0f} MHz",
+                     f"{f['gain_to_peaking_limit']:.1f}" if f["gain_to_peaking_limit"] else "none",
+                     f"{stability_margin(loops['Gardner, R1-C1']):.1f}"])
+    others = table(["Corner", "Bandwidth (MHz)", "Peaking (dB)", "Stability limit", "Gain for 1.5 dB peaking",
+                    "Gardner's loop, same parts: limit"], rows,
+                   f"sacpll at the other corners after trim, N = {N} (model)")
+
+    rows = []
+    for corner, f in corners.items():
+        held = bandwidth_and_peaking(corner_loops(f, NOMINAL_CODE)["with C2 and R3-C3"])
+        trimmed = bandwidth_and_peaking(corner_loops(f)["with C2 and R3-C3"])
+        rows.append([corner, f"{f['kvco_lock_mhz_v']:.1f}", f"{held[0] / 1e6:.3f}, {held[1]:.2f}",
+                     f"{f['trim_code']:.0f}", f"{trimmed[0] / 1e6:.3f}, {trimmed[1]:.2f}"])
+    trim = table(["Corner", "Kvco (MHz/V)", f"Code {NOMINAL_CODE}: bandwidth (MHz), peaking (dB)", "Trimmed code",
+                  "Trimmed: bandwidth (MHz), peaking (dB)"], rows,
+                 f"Bandwidth at N = {N} with the pump at code {NOMINAL_CODE} and after trim (model)")
+    return {"loop parameters": parameters, "typical": typical, "other corners": others, "trim": trim}
+
+
+def note_text(text, corners, values, loop_logs, logic, label):
+    """The change note with its tables and figures made again from the run."""
+    script = "python -m model.change_note"
+    blocks = note_tables(corners)
+    blocks["loop parameters"] = (f"From the model bench logs of {label}.\n\n" + blocks["loop parameters"])
+    figures = note_figures(corners, values, loop_logs, logic)
+    blocks["figures"] = "\n".join(f".. |{name}| replace:: {text}" for name, text in figures.items())
+    for key, body in blocks.items():
+        text = signoff_record.replace_block(text, key, body, script)
+    used = set(re.findall(r"\|(\w+)\|", text))
+    unknown = sorted(used - set(figures))
+    if unknown:
+        raise ValueError(f"the change note uses figures that the run does not give: {', '.join(unknown)}")
+    return text
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model.change_note", description=__doc__)
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/sacpll"),
+                        help="the sign-off run folder of signoff/sacpll.toml, whose model bench logs give the loops")
     parser.add_argument("--log", action="append", default=[], metavar="CORNER=PATH",
-                        help="a model bench log (command.log) to read in place of the typed-in figures")
+                        help="print the figures of these model bench logs (command.log) instead of the run's")
+    parser.add_argument("--logic", type=Path, default=Path("build/logic/checks.jsonl"),
+                        help="the logic bench's checks of the same run")
+    parser.add_argument("--tree", type=Path, default=Path("."), help="the checkout that was signed off")
+    parser.add_argument("--commit", help="the run's commit, when the tree is not its checkout")
+    parser.add_argument("--rst", type=Path, help="make this change note's tables and figures again from the run")
     parser.add_argument("--plot", type=Path, help="write the typical corner's figure here")
     args = parser.parse_args(argv)
+    if args.log and args.rst:
+        parser.error("--rst takes the run's own logs, not --log")
 
     try:
-        corners, _ = logged_figures(args.log)
+        if args.log:
+            corners, _ = logged_figures(args.log)
+            label = "the model bench logs " + ", ".join(args.log)
+        else:
+            corners = run_figures(args.run)
+            label = signoff_record.run_label(signoff_record.read_run(args.run),
+                                             signoff_record.tree_commit(args.tree, args.commit))
+        if args.rst:
+            loop_logs = {corner: signoff_record.bench_figures(
+                args.run / "spec" / "loop" / corner / "command.log", ["ring_cin_ff", "settling_drift_ps"])
+                for corner in CORNERS}
+            note = note_text(args.rst.read_text(), corners, run_values(args.run), loop_logs,
+                             logic_bench_range(args.logic), label)
     except LogArgumentError as error:
         parser.error(str(error))
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, KeyError) as error:
         print(f"model.change_note: {error}", file=sys.stderr)
         return 2
 
@@ -336,8 +573,10 @@ def main(argv=None):
         text, loops = corner_report(corner, figures)
         print(text)
         if args.plot and corner == "typical":
-            plot(loops, args.plot, "Gardner's loop and ours at typical, N = 25 (model, model bench block figures)\n"
-                                   f"run: python -m model.change_note --plot {args.plot}")
+            plot(loops, args.plot, f"Gardner's loop and ours at typical, N = {N} (model)\nfrom {label}")
+    if args.rst:
+        args.rst.write_text(note)
+        print(f"wrote {args.rst} from {label}")
     return 0
 
 

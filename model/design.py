@@ -376,10 +376,7 @@ def corners_main(logs, parser):
     except (OSError, ValueError) as error:
         print(f"model.design: {error}", file=sys.stderr)
         return 2
-    typed = [corner for corner in figures if corner not in logged]
-    source = " and ".join(part for part in (f"model bench logs ({', '.join(logged)})" if logged else "",
-                                            f"typed-in model bench figures ({', '.join(typed)})" if typed else "")
-                          if part)
+    source = f"model bench logs ({', '.join(logged)})"
     try:
         corners = corner_loops(figures)
         if SETTLE_CORNER not in corners:
@@ -401,7 +398,7 @@ def main(argv=None):
     source.add_argument("--corners", action="store_true",
                         help="size C1, C2 and R3 for every corner after trim and the slow settling run, R1 held")
     parser.add_argument("--log", action="append", default=[], metavar="CORNER=PATH",
-                        help="with --corners, a model bench log to read in place of the typed-in figures")
+                        help="with --corners, the model bench log of one corner; every corner needs one")
     parser.add_argument("--corner", default="typical", help="corner to read from a values.csv")
     parser.add_argument("--n", type=int, default=25)
     parser.add_argument("--fref-mhz", type=float, default=40.0)

@@ -1,7 +1,9 @@
 """Change note figures: departures from Gardner's loop, one at a time."""
 
 import math
+import shutil
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +11,11 @@ from model import change_note
 from model.gardner import GardnerLoop
 from model.loop import LoopParams, bandwidth_and_peaking, stability_margin
 
-TYPICAL = change_note.BENCH_FIGURES["typical"]
+CASES = Path(__file__).parent / "cases"
+RUN = CASES / "signoff_run" / "sacpll"
+LOGIC = RUN / "logic_checks.jsonl"
+NOTE = Path(__file__).resolve().parent.parent / "doc" / "change_note.rst"
+TYPICAL = change_note.run_figures(RUN)["typical"]
 
 # tau2 = 1 us and K = 1e8 / sqrt(101) 1/s put the continuous crossover at exactly 1e7 rad/s
 CROSSING = GardnerLoop(icp=1e8 / math.sqrt(101.0) / 1e13, kvco=1e9, n=1, fref=40e6, r=10e3, c=100e-12)
@@ -114,7 +120,7 @@ def test_bench_log_is_read(tmp_path):
     (LOG.replace("c2_pf = 1.0626\n", ""), "no c2_pf"),
     (LOG.replace("457.3", "457.3x"), "not a number"),
     (LOG + "r1_kohm = 12.5\n", "twice"),
-    ("", "no icp_up_ua"),
+    ("", "no band, icp_up_ua"),
 ])
 def test_bad_bench_log_fails(tmp_path, text, message):
     path = tmp_path / "command.log"
@@ -127,6 +133,7 @@ def test_missing_log_fails(tmp_path):
     with pytest.raises(OSError):
         change_note.read_bench_figures(tmp_path / "none.log")
     assert change_note.main(["--log", f"typical={tmp_path / 'none.log'}"]) == 2
+    assert change_note.main(["--run", str(tmp_path)]) == 2
 
 
 def test_gain_for_bandwidth_lands_on_it():
@@ -138,3 +145,94 @@ def test_gain_for_bandwidth_lands_on_it():
     assert low < 1.0 < high
     assert bandwidth_and_peaking(change_note.scaled(ours, high))[0] == pytest.approx(2.5e6, rel=1e-6)
     assert bandwidth_and_peaking(change_note.scaled(ours, low))[0] == pytest.approx(1.5e6, rel=1e-6)
+
+
+# Figures from a sign-off run
+
+@pytest.fixture
+def run_copy(tmp_path):
+    shutil.copytree(RUN, tmp_path / "sacpll")
+    return tmp_path / "sacpll"
+
+
+def test_run_gives_each_corner_its_own_log():
+    corners = change_note.run_figures(RUN)
+    assert list(corners) == ["typical", "slow", "fast"]
+    assert [corners[c]["kvco_lock_mhz_v"] for c in corners] == [457.3, 312.8, 550.6]
+    assert [corners[c]["band"] for c in corners] == [4, 5, 2]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("c2_pf = 1.1946\n", "", "slow/command.log has no c2_pf"),
+    ("c2_pf = 1.1946", "c2_pf = 1.19x6", "c2_pf is not a number"),
+    ("c2_pf = 1.1946", "c2_pf = 1.1946 pF", "c2_pf has 2 values"),
+])
+def test_missing_or_garbled_run_figure_fails(run_copy, old, new, message):
+    log = run_copy / "spec" / "model" / "slow" / "command.log"
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        change_note.run_figures(run_copy)
+
+
+def note_inputs(run):
+    loop_logs = {corner: change_note.signoff_record.bench_figures(
+        run / "spec" / "loop" / corner / "command.log", ["ring_cin_ff", "settling_drift_ps"])
+        for corner in change_note.CORNERS}
+    return (change_note.run_figures(run), change_note.run_values(run), loop_logs,
+            change_note.logic_bench_range(LOGIC))
+
+
+def test_note_figures_of_a_known_run():
+    figures = change_note.note_figures(*note_inputs(RUN))
+    assert figures["mismatch"] == "0.122, 0.401, 0.146"
+    assert figures["static_phase_error"] == "26.7, 61.7, 24.3"
+    assert figures["mismatch_worst_sample"] == "1.12"
+    assert figures["ps_per_fc_typical"] == "27.9"
+    assert figures["mismatch_error_ps"] == "0.26"
+    assert figures["r1c1_us"] == "0.79, 1.06, 0.59"
+    assert figures["band_drift_fast"] == "-0.014"
+    assert figures["ring_cin_ff"] == "33 to 35"
+    assert figures["settling_drift_slow"] == "1.78"
+    assert (figures["logic_calibrations"], figures["logic_bandwidth"], figures["logic_peaking"]) == \
+        ("3", "1.79 to 2.09", "1.07")
+    assert figures["vco_high_slow"] == "1.26" and figures["vco_low_fast"] == "0.63"
+
+
+def test_logic_range_refuses_a_garbled_detail(tmp_path):
+    path = tmp_path / "checks.jsonl"
+    path.write_text(LOGIC.read_text().replace("1.788 MHz", "l.788 MHz"))
+    with pytest.raises(ValueError, match="line 4"):
+        change_note.logic_bench_range(path)
+    path.write_text("")
+    with pytest.raises(ValueError, match="0 bandwidth"):
+        change_note.logic_bench_range(path)
+
+
+def test_change_note_is_made_again_from_the_run():
+    note = change_note.note_text(NOTE.read_text(), *note_inputs(RUN), "the run of commit abc1234")
+    assert "From the model bench logs of the run of commit abc1234." in note
+    assert ".. |mismatch| replace:: 0.122, 0.401, 0.146" in note
+    assert "   * - slow\n     - 5\n     - 33\n     - 44.59\n     - 312.8" in note
+    assert change_note.note_text(note, *note_inputs(RUN), "the run of commit abc1234") == note
+
+
+def test_change_note_with_an_unknown_figure_fails():
+    text = NOTE.read_text() + "\nA figure |no_such_figure| here.\n"
+    with pytest.raises(ValueError, match="no_such_figure"):
+        change_note.note_text(text, *note_inputs(RUN), "the run")
+
+
+def test_missing_value_row_fails(run_copy):
+    values = run_copy / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True)
+                              if not line.startswith("pfd_reset,typical")))
+    with pytest.raises(ValueError, match="no pfd_reset at typical"):
+        change_note.note_figures(*note_inputs(run_copy))
+
+
+def test_main_writes_the_note(tmp_path):
+    note = tmp_path / "change_note.rst"
+    note.write_text(NOTE.read_text())
+    assert change_note.main(["--run", str(RUN), "--logic", str(LOGIC), "--commit", "abc1234",
+                             "--rst", str(note)]) == 0
+    assert "commit abc1234" in note.read_text()

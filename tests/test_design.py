@@ -9,7 +9,7 @@ import pytest
 
 from benches.logic.plant import filter_values
 from model import design
-from model.change_note import BENCH_FIGURES
+from model.change_note import run_figures
 from model.loop import LoopParams, bandwidth_and_peaking, simulate_step, stability_margin
 
 CASES = Path(__file__).parent / "cases"
@@ -86,7 +86,7 @@ def test_script_refuses_unusable_figures(name, capsys):
 
 # Corner sizing
 
-FIGURES = BENCH_FIGURES
+FIGURES = run_figures(CASES / "signoff_run" / "sacpll")
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -200,7 +200,9 @@ def test_drawn_filter_is_the_sized_one(sized):
 
 
 def test_script_prints_the_corner_design(capsys):
-    assert design.main(["--corners"]) == 0
+    logs = [f"--log={corner}={CASES / 'signoff_run' / 'sacpll' / 'spec' / 'model' / corner / 'command.log'}"
+            for corner in ("typical", "slow", "fast")]
+    assert design.main(["--corners"] + logs) == 0
     text = capsys.readouterr().out
     assert "picked" in text
     assert f"bound {design.SETTLE_BOUND * 1e12:g} ps" in text

@@ -1,0 +1,1 @@
+include = "signoff/sacpll_cp.limits.toml"

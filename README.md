@@ -44,7 +44,11 @@ every bench of the models configuration simulates its extracted netlist
 `layout/merge_fingers.py`, 241 capacitors and 3.51 pF in all). Every other
 block is its schematic with estimated wire loads. The bench column names the
 run that made the figure, and the loop bench's two runs are described in
-`runs/loop.md`.
+`runs/loop.md`. The last sign-off run, of commit 0db937d, gave the same
+figures, since only records changed after 0ed71e4. Its values table, every
+row at every corner with its limit and verdict, is `runs/signoff_values.md`,
+which `make records` writes from `build/signoff` together with the
+datasheet's results and the change note's figures.
 
 | Row | Limit | Typical | Slow | Fast | Bench (run) | Source |
 |---|---|---|---|---|---|---|
@@ -179,14 +183,14 @@ integrates it is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ![Layout of the charge pump](doc/layout_sacpll_cp.png)
 
-The lock transient is drawn by `make plots` from the loop bench's typical
-settling run of the sign-off run above (drawn with `--run` pointing at that
-run's folder). The tuning curves are drawn by
-`make plots-tuning` from the ring tables that `make ring-tables` writes from
-the vco bench, and the phase noise by `make plots-noise` from the model
-bench's slow run (`runs/jitter_attempts.md`, final run); both come from
-`signoff sim` runs on the same ring before that sign-off run. The layout is
-drawn by `make plots-layout`.
+The lock transient is drawn by `make records` from the loop bench's typical
+settling run of the sign-off run of commit 0db937d. The tuning curves are
+drawn by `make plots-tuning` from the ring tables that `make ring-tables`
+writes from the vco bench, and the phase noise by `make plots-noise` from
+the model bench's slow run (`runs/jitter_attempts.md`, final run). Both come
+from `signoff sim` runs on commit fb169a4, with the same ring as the sign-off
+run, and the phase noise with the first filter and the pump's schematic. The
+layout is drawn by `make plots-layout` from the pump of commit 3a44ecd.
 
 ## Set-up and use
 
@@ -222,7 +226,7 @@ On the 8-core machine with nothing else running, `make signoff` took about
 | `make flow` | the calibration logic through the stock OpenROAD flow on sky130hd, with OpenSTA at the slow and fast corners |
 | `make sweep-n`, `make sweep-mismatch` | calibration and the model over N = 20 to 27 at three corners, and the pump, loop and spur over mismatch seeds (outside CI) |
 | `make plots`, `make plots-tuning`, `make plots-noise`, `make plots-layout` | the four plots above |
-| `python -m model.change_note --plot doc/change_note_loops.png` | prints the change note's figures and draws its plot |
+| `make records` | after `make signoff`, writes `runs/signoff_values.md`, the datasheet's results, known limits, supply current and area, the change note's tables, figures and plot, and the lock transient, all from the run in `build/signoff` (outside CI) |
 
 While designing, one bench at one corner is run as
 `signoff sim signoff/sacpll.toml BENCH --corner typical`.

@@ -7,7 +7,9 @@ was run by `benches/loop_swaps.sh` on the header and cells of a
 filter (sacpll_lf) is the kit-device netlist in every stage. These cells
 carried an earlier revision of the detector's output stage (sacpll_pfd); the
 stages were not run again after that revision. The whole transistor loop on
-the committed cells is in `loop_typical.md`.
+those cells was recorded in `loop_typical.md`, which commit 95d4520 removed
+when the loop bench took its two-run form (`loop.md`). The whole loop on
+transistors is now `make loop-full`, recorded in `loop_full.md`.
 
 Figures are from the schematic. Behavioural blocks draw no supply current, so
 power covers the transistor blocks only.

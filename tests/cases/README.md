@@ -23,3 +23,10 @@ the count, a letter in a number, the hold line removed).
 
 `cp_extracted.spice` is written by hand in the form of Magic's flat
 capacitance extraction of the pump, cut down to a few devices.
+
+`signoff_run/` is a sign-off run folder cut down by hand to a few rows, in the
+form that signoff and the benches write: `report.json`, `spec/values.csv`
+and the model, loop and flow bench logs of `sacpll`, the pump rows of
+`sacpll_cp`, the logic bench's checks, and a tree with the two configurations
+and a pending list. Its model bench logs carry the loop figures of the
+working tree of commit 050e5a1.
