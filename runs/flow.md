@@ -89,16 +89,23 @@ sky130hd, so the corners scale it by the kit's spread of about 11 %.
 
 ## Results
 
-| Figure | Value |
-|---|---|
-| route_violations | 0 |
-| setup_slack_slow_ns | 0.261 |
-| hold_slack_slow_ns | 0.303 |
-| setup_slack_fast_ns | 1.238 |
-| hold_slack_fast_ns | 0.066 |
-| Standard cells, taps and fillers left out | 2487 |
-| Design area, taps included (um2) | 24367 |
-| Core utilization | 47 % |
+| Figure | Run above (b2e140e) | Sign-off run of 0db937d |
+|---|---|---|
+| route_violations | 0 | 0 |
+| setup_slack_slow_ns | 0.261 | 0.261 |
+| hold_slack_slow_ns | 0.303 | 0.549 |
+| setup_slack_fast_ns | 1.238 | 1.238 |
+| hold_slack_fast_ns | 0.066 | 0.130 |
+| Standard cells, taps and fillers left out | 2487 | not printed |
+| Design area, taps included (um2) | 24367 | 24315 |
+| Core utilization | 47 % | not printed |
+
+The second column is the flow bench of the sign-off run of commit 0db937d
+(`.ci/run` on a clean clone, 2026-12-21). Its hold slacks differ from the
+first run's. The RTL and the flow script were both committed, with further
+changes, in 29dddf6 after the first run, and which change moved the hold
+slacks was not traced. `runs/signoff_values.md` holds the figures of the
+latest sign-off run.
 
 Every flow row was met. The worst setup path at the slow corner is the first
 toggle stage at 605 MHz, and the worst hold path at both corners is an APB
