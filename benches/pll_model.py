@@ -367,8 +367,10 @@ def jitter(corner, deck, sim, loop, band, vlock, code):
     except ImportError as error:
         raise SimulationError(f"the noise estimate (benches/pll_noise.py) cannot be imported: {error}")
     figures = jitter_figures(corner, deck, sim, loop, band, vlock, code)
-    if "jitter_ps" not in figures:
-        raise SimulationError("the noise estimate returned no jitter_ps")
+    needed = ("jitter_ps", "jitter_ring_ps", "jitter_ring_switched_ps", "jitter_ring_dc_ps", "ring_dc_isf_ratio")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise SimulationError(f"the noise estimate returned no {', '.join(missing)}")
     return figures
 
 

@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from model.loop import sampled_open_loop
+from model.spice import statements
 
 # Best figure of merit reported for ring oscillators. A higher one means a mistake in
 # the estimate, not a good ring.
@@ -270,6 +271,129 @@ def figure_of_merit(l_dbc, f0, offset, power):
         raise ValueError(f"ring FoM {fom:.1f} dB beats the {RING_FOM_LIMIT:.0f} dB known for rings; "
                          "the noise estimate is wrong")
     return fom
+
+
+# Ring devices that carry DC only
+
+# A net within this share of the supply from a rail is a logic level, not a bias.
+RAIL_SHARE = 0.05
+
+
+def cell_devices(cell_text, instance, nets):
+    """Devices of a subcircuit placed as instance, each as path -> (nets, model).
+
+    nets are what the instance's pins are wired to; the cell's own nodes become
+    instance.node and ground stays 0.
+    """
+    lines = statements(cell_text)
+    if not lines or lines[0].split()[0].lower() != ".subckt" or lines[-1].split()[0].lower() != ".ends":
+        raise ValueError(f"{instance}: not one .subckt block")
+    pins = lines[0].split()[2:]
+    if len(pins) != len(nets):
+        raise ValueError(f"{instance}: {len(nets)} nets for {len(pins)} pins")
+    wired = dict(zip(pins, nets))
+    place = lambda node: "0" if node == "0" else wired.get(node, f"{instance}.{node}")
+    devices = {}
+    for line in lines[1:-1]:
+        words = line.split()
+        kind = words[0][0].lower()
+        positional = [word for word in words if "=" not in word]
+        if kind == "x":
+            if len(positional) < 3:
+                raise ValueError(f"{instance}: unreadable instance {line}")
+            nodes, model = positional[1:-1], positional[-1]
+        elif kind in "rcl":
+            if len(positional) < 3:
+                raise ValueError(f"{instance}: unreadable device {line}")
+            nodes, model = positional[1:3], kind
+        elif kind == "m":
+            if len(positional) < 6:
+                raise ValueError(f"{instance}: unreadable transistor {line}")
+            nodes, model = positional[1:5], positional[5]
+        else:
+            raise ValueError(f"{instance}: a {words[0]} device is not expected in a ring cell")
+        devices[f"{instance}.{words[0].lower()}"] = (tuple(place(node) for node in nodes), model.lower())
+    return devices
+
+
+def gate_net(device):
+    nets, model = device
+    return nets[1] if "fet" in model and len(nets) == 4 else None
+
+
+def classify_devices(devices, swings, limit):
+    """Split devices into those whose every terminal swings at most limit (DC) and the rest (switched).
+
+    swings maps every net but ground to its peak-to-peak swing over the oscillating cycle.
+    """
+    limit = _positive(limit, "swing limit")
+    dc, switched = [], []
+    for path, (nets, _) in sorted(devices.items()):
+        values = []
+        for net in nets:
+            if net == "0":
+                values.append(0.0)
+            elif net not in swings:
+                raise ValueError(f"no swing for {net} of {path}")
+            else:
+                values.append(float(swings[net]))
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise ValueError(f"{path} has a swing that is negative or not finite")
+        (dc if max(values) <= limit else switched).append(path)
+    if not dc or not switched:
+        raise ValueError(f"{len(dc)} DC and {len(switched)} switched devices; a ring has both")
+    return dc, switched
+
+
+def sensitivity_nets(devices, switched, swings, means, vdd, limit, exclude=()):
+    """DC nets that drive a gate of a switched device, logic levels and the excluded nets left out."""
+    limit = _positive(limit, "swing limit")
+    vdd = _positive(vdd, "vdd")
+    found = set()
+    for path in switched:
+        net = gate_net(devices[path])
+        if net is None or net == "0" or net in exclude:
+            continue
+        if net not in swings or net not in means:
+            raise ValueError(f"no swing or mean for {net}")
+        if swings[net] > limit:
+            continue
+        if min(means[net], vdd - means[net]) < RAIL_SHARE * vdd:
+            continue
+        found.add(net)
+    return sorted(found)
+
+
+def offset_sensitivity(high, low, offset):
+    """Frequency change per volt from two runs at +offset and -offset on one net."""
+    offset = _positive(offset, "offset")
+    high = _positive(high, "frequency at +offset")
+    low = _positive(low, "frequency at -offset")
+    return (high - low) / (2 * offset)
+
+
+def gain_scaled(psd, kvco, kvco_isf):
+    """A ring PSD taken to the ring's measured gain: times (kvco / kvco_isf)^2."""
+    psd = _vector(psd, "PSD")
+    if np.any(psd < 0):
+        raise ValueError("a PSD is negative")
+    return psd * (_positive(kvco, "kvco") / _positive(kvco_isf, "frozen-cycle kvco")) ** 2
+
+
+def shift_of_nets(stopped, running, nets):
+    """Largest |stopped - running| over nets, and the net where it lies."""
+    if not nets:
+        raise ValueError("no nets to compare")
+    worst, where = -1.0, None
+    for net in nets:
+        if net not in stopped or net not in running:
+            raise ValueError(f"{net} lacks a stopped or a running level")
+        shift = abs(float(stopped[net]) - float(running[net]))
+        if not math.isfinite(shift):
+            raise ValueError(f"{net} has a level that is not finite")
+        if shift > worst:
+            worst, where = shift, net
+    return worst, where
 
 
 # Other sources

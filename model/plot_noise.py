@@ -2,6 +2,8 @@
 
 import argparse
 import csv
+import math
+import re
 from pathlib import Path
 
 import matplotlib
@@ -12,8 +14,10 @@ import numpy as np
 
 RUN = Path("build/signoff/sacpll.sim.model/spec/model/slow")
 CSV_NAME = "phase_noise.csv"
-LABELS = {"ring_free": "ring, free running", "ring": "ring", "pump": "pump",
-          "filter": "filter", "divider": "divider", "total": "total"}
+LABELS = {"ring_free": "ring, free running", "ring": "ring", "ring_switched": "ring, switched devices (ISF)",
+          "ring_dc": "ring, DC devices (stationary)", "pump": "pump", "filter": "filter", "divider": "divider",
+          "total": "total"}
+JITTER_LINE = re.compile(r"^#\s*jitter_ps\s*=\s*(\S+)\s*$")
 
 
 def read_phase_noise(path):
@@ -33,8 +37,34 @@ def read_phase_noise(path):
     return {name: table[:, index] for index, name in enumerate(header)}
 
 
+def read_jitter(path):
+    """The integrated jitter (ps) that the bench wrote at the head of its phase noise table."""
+    with open(path) as handle:
+        found = [JITTER_LINE.match(line.strip()) for line in handle if line.startswith("#")]
+    values = [match.group(1) for match in found if match]
+    if len(values) != 1:
+        raise ValueError(f"{path} carries {len(values)} jitter lines, not one")
+    try:
+        jitter = float(values[0])
+    except ValueError:
+        raise ValueError(f"{path}: jitter {values[0]!r} is not a number") from None
+    if not math.isfinite(jitter) or jitter <= 0:
+        raise ValueError(f"{path}: jitter {jitter} is not a positive number")
+    return jitter
+
+
+def run_label(folder):
+    """The run folder, with the command that filled it when signoff recorded one."""
+    command = Path(folder) / "command.log.cmd"
+    if command.is_file():
+        words = command.read_text().strip()
+        if words:
+            return f"{folder}: {words.split('-c ', 1)[-1]}"
+    return str(folder)
+
+
 def phase_noise_plot(table, output, title):
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.2, 4.8), dpi=100)
     offsets = table["offset_hz"]
     for name, values in table.items():
         if name == "offset_hz":
@@ -47,7 +77,7 @@ def phase_noise_plot(table, output, title):
     axes.set_ylim(max(np.min(table["total"]) - 50, -180), max(np.max(table["ring_free"]), np.max(table["total"])) + 5)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -55,15 +85,14 @@ def phase_noise_plot(table, output, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=Path, default=RUN)
+    parser.add_argument("--run", type=Path, default=RUN, help="a model bench run folder at the slow corner")
     parser.add_argument("--output", type=Path, default=Path("doc/phase_noise_slow.png"))
-    parser.add_argument("--made-by", default="signoff sim signoff/sacpll.toml model --corner slow",
-                        help="the command whose run folder is plotted, for the title")
     args = parser.parse_args(argv)
     table = read_phase_noise(args.run / CSV_NAME)
+    jitter = read_jitter(args.run / CSV_NAME)
     phase_noise_plot(table, args.output,
                      "Phase noise by source at the slow corner (model estimate, schematic)\n"
-                     f"run: {args.made_by}")
+                     f"{jitter:.1f} ps rms from 10 kHz to 20 MHz\nrun: {run_label(args.run)}")
     return 0
 
 

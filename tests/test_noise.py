@@ -6,7 +6,7 @@ import pytest
 
 from model import noise
 from model.loop import NOMINAL, impedance
-from model.plot_noise import read_phase_noise
+from model.plot_noise import read_jitter, read_phase_noise, run_label
 
 F0 = 1e9
 
@@ -271,6 +271,24 @@ def test_phase_noise_table_reads():
 def test_garbled_phase_noise_table_raises(name):
     with pytest.raises((ValueError, OSError)):
         read_phase_noise(CASES / name)
+
+
+def test_jitter_and_run_for_the_title(tmp_path):
+    table = tmp_path / "phase_noise.csv"
+    body = (CASES / "phase_noise_good.csv").read_text()
+    table.write_text("# jitter_ps = 12.345\n" + body)
+    assert read_jitter(table) == pytest.approx(12.345)
+    assert run_label(tmp_path) == str(tmp_path)
+    (tmp_path / "command.log.cmd").write_text("cd /x && bash -e -o pipefail -c '.venv/bin/python -m benches.pll_bench model'\n")
+    assert run_label(tmp_path).endswith("'.venv/bin/python -m benches.pll_bench model'")
+
+
+@pytest.mark.parametrize("head", ["", "# jitter_ps = x1\n", "# jitter_ps = -3\n", "# jitter_ps = 1\n# jitter_ps = 2\n"])
+def test_missing_or_garbled_jitter_line_raises(tmp_path, head):
+    table = tmp_path / "phase_noise.csv"
+    table.write_text(head + (CASES / "phase_noise_good.csv").read_text())
+    with pytest.raises(ValueError):
+        read_jitter(table)
 
 
 # kick plan of the ISF run
