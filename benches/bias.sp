@@ -42,6 +42,8 @@ iforce 0 cp pwl(0 0 5u 0 5.05u 60u 6.5u 60u 6.55u -60u 8u -60u)
 + v(xdut.nh)=0 v(xdut.pline)={vhigh} v(xdut.vbp)={vhigh} v(xdut.vbn)=0
 + v(xdut.nmid)=0 v(xdut.tail)=0 v(xdut.mir)={vhigh} v(xdut.gp)={vhigh}
 + v(xdut.gn)=0 v(xdut.bout)={vhigh} v(xdut.zc)={vhigh}
++ v(xdut.pgate)={vhigh} v(xdut.pr1)={vhigh} v(xdut.pr2)={vhigh} v(xdut.pr3)={vhigh}
++ v(xdut.pr4)={vhigh} v(xdut.pr5)={vhigh} v(xdut.tmr)=0 v(xdut.byp)={vhigh} v(xdut.bypb)=0
 
 * Steers the reference operating point to the started state. Only the
 * operating point reads it, because both runs start with uic.

@@ -3,15 +3,44 @@
 .subckt sacpll_bias vdd vss pd hold_en c1 ibias_cp ibias_vco
 
 * beta multiplier
-xmp1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt for headroom at 1.71 V, long for matching
-xmp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as xmp1
+xmp1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; lvt for headroom at 1.71 V, W/L of 2 as before at four times the area for flicker
+xmp2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as xmp1
 xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; unit, near weak inversion at 10 uA
 xmn2 pbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; four units
-xrs nsrc vss vss sky130_fd_pr__res_high_po w=1 l=18.4 ; about 6.2 kOhm for 10 uA
+xrs nsrc vss vss sky130_fd_pr__res_high_po w=1 l=18.3 ; about 6.2 kOhm for 10 uA, 18.3 um gives back the 0.5 % that the longer pfets took
+
+* gate line filter
+* The outputs see pbias through a low-pass at 2.6 to 3.5 kHz, so the beta multiplier's noise
+* reaches ibias only below it. The bypass shorts the resistor until the timer runs out,
+* so the start-up does not wait on the filter, and pd closes it again, so pgate follows
+* pbias to vdd in power-down.
+xrf1 pbias pr1 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; six units, about 9 MOhm in all
+xrf2 pr1 pr2 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; same as xrf1
+xrf3 pr2 pr3 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; same as xrf1
+xrf4 pr3 pr4 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; same as xrf1
+xrf5 pr4 pr5 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; same as xrf1
+xrf6 pr5 pgate vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; same as xrf1
+xcf vdd pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=20 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; about 5 pF, inverted at every corner, more slows the start-up through the bypass
+xmbn pbias byp pgate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, so opening moves ibias by under 0.1 %
+xmbp pbias bypb pgate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls pgate down from vdd, where xmbn is weak
+
+* bypass timer
+* tmr charges from 0 V once pd is low, and the bypass opens as tmr crosses the first
+* inverter, 2.0 us (fast) to 5.1 us (slow) after power-up. The core has settled within
+* 0.1 % by then, and only that residue is left to the filter.
+xmpt1 tm1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; three long devices in series, about 0.2 uA into xct
+xmpt2 tm2 pd tm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as xmpt1
+xmpt3 tmr pd tm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as xmpt1
+xct tmr vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF, linear so tmr does not jump through a depletion region
+xmtr tmr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xtin byp tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, little crossover current while tmr ramps
+xtip byp tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, little crossover current while tmr ramps
+xtbn bypb byp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+xtbp bypb byp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; minimum
 
 * bias outputs
-xmpc ibias_cp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with xmp2
-xmpv ibias_vco pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 with xmp2
+xmpc ibias_cp pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 with xmp2, its own noise is most of what is left above 100 kHz
+xmpv ibias_vco pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1 with xmp2, its own noise is most of what is left above 100 kHz
 
 * start-up
 * su sits high while nbias is dead, and xmsi then pulls pbias down until the loop carries current.

@@ -76,6 +76,20 @@ Start-up rows passed on a dead bias
    starts from the zero-current state with vdd up, so the same fault reads
    the whole 2.9 us window in both cases at every corner.
 
+Beta multiplier noise reached the ring's floor
+   The beta multiplier drove the output mirrors' gates directly. Its core is
+   nfet_01v8 near weak inversion with only 63 to 79 mV across xrs, and its
+   loop amplifies its own flicker and white noise, so ibias carried
+   -124.8 dB re A^2/Hz at 100 kHz at slow into the ring's floor and the pump.
+   The outputs now take pbias through a 9 MOhm, 5 pF low-pass (about 3 kHz)
+   that a timed bypass shorts for 2 to 5 us after power-up or pd, so the
+   start-up rows stay under 1 us. ibias noise fell to -139.6 dB at 100 kHz,
+   and the model bench at slow on the ring of a22323e moved from 51.66 to
+   47.77 ps (runs/jitter_attempts.md, Bias block). A first filter on
+   res_xhigh_po read as quiet only because the kit models that resistor's
+   body as a voltage-dependent resistor, which ngspice gives no noise, so
+   the filter uses res_high_po.
+
 Charge pump
 -----------
 
