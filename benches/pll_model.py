@@ -290,7 +290,7 @@ def startup_time(corner, deck, sim, c1_start):
     lines = deck.preamble("start-up and hold slew", ["sacpll_bias", "sacpll_cp", "sacpll_lf"])
     lines[lines.index("vdd vdd 0 {vdd}")] = "vdd vdd 0 pwl(0 0 100n {vdd})"
     lines += ["xbias vdd 0 low high c1 ibias_cp ibias_vco sacpll_bias",
-              "xlvc ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "xlvc ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "vup up 0 0", "vdn dn 0 0",
               *trim_lines(calibration.NOMINAL_CODE),
               "xcp vdd 0 up vdd dn vdd t6 t5 t4 t3 t2 t1 t0 ibias_cp cp sacpll_cp",
@@ -320,9 +320,27 @@ def refined_points(corner, deck, sim, band, volts, windows, bias_current, name="
 
 
 def quadratic_gain(volts, freqs, at):
-    """Slope at a point of the parabola through the three points nearest to it."""
-    order = np.argsort(np.abs(np.asarray(volts) - at))[:3]
-    coefficients = np.polyfit(np.asarray(volts)[order], np.asarray(freqs)[order], 2)
+    """Slope at a point of the parabola through the nearest point and the nearest on each side.
+
+    Two points a few mV apart on one side (the held level next to a refined point)
+    turned a 0.1 % reading error into a slope 25 % low, so the three bracket the
+    point where they can.
+    """
+    volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+    nearest = int(np.argmin(np.abs(volts - at)))
+    below = np.flatnonzero(volts < volts[nearest])
+    above = np.flatnonzero(volts > volts[nearest])
+    order = [nearest]
+    if below.size:
+        order.append(int(below[np.argmax(volts[below])]))
+    if above.size:
+        order.append(int(above[np.argmin(volts[above])]))
+    for i in np.argsort(np.abs(volts - at)):
+        if len(order) == 3:
+            break
+        if int(i) not in order:
+            order.append(int(i))
+    coefficients = np.polyfit(volts[order], freqs[order], 2)
     return float(np.polyval(np.polyder(coefficients), at))
 
 

@@ -42,6 +42,11 @@ SENSITIVITY_CYCLES = 16
 SENSITIVITY_STEPS = 50
 # The stationary output read as one node and as the weighted node spectra must agree.
 SUM_CHECK = 0.02
+DEVICE_RAW = "stationary_devices.raw"
+# The ring's noise sources of their own: the bias block as a whole, and the floor's
+# devices by name, so a renamed floor device fails the bench rather than dropping out.
+BIAS_INSTANCE = "xbias"
+FLOOR_DEVICES = ("xnib", "xrfl", "xnfloor", "xpvgs", "xnvgs", "xnvgf", "xrvgs")
 
 # Divider edge path: two input inverters and three stages in each of the four cells.
 # We take every stage in the path to be as noisy as the last one.
@@ -363,8 +368,9 @@ def stationary_noise(corner, deck, sim, band, vlock, dc_nets, nets, sensitivitie
     pairs = [(k, l) for k in range(len(nets)) for l in range(k + 1, len(nets))]
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"echo level{i} = $&v({net})" for i, net in enumerate(dc_nets)]
-    lines += [f"noise v({previous}) vctrl {NOISE_SWEEP}", "setplot noise1",
-              "echo frequency = $&frequency", "echo weighted = $&onoise_spectrum", "destroy all"]
+    lines += [f"noise v({previous}) vctrl {NOISE_SWEEP} 1", "setplot noise1",
+              "echo frequency = $&frequency", "echo weighted = $&onoise_spectrum",
+              "set filetype=ascii", f"write {DEVICE_RAW} all", "destroy all"]
     outputs = [(f"node{k}", f"v({nets[k]})") for k in range(len(nets))]
     outputs += [(f"pair{k}_{l}", f"v({nets[k]},{nets[l]})") for k, l in pairs]
     for name, output in outputs:
@@ -380,7 +386,8 @@ def stationary_noise(corner, deck, sim, band, vlock, dc_nets, nets, sensitivitie
     differences = {(k, l): spectrum(sim, output, f"pair{k}_{l}", points) for k, l in pairs}
     matrix = noise.cross_spectra(single, differences)
     levels = {net: sim.figure(output, f"level{i}") for i, net in enumerate(dc_nets)}
-    return frequencies, weighted, matrix, levels
+    devices = noise.device_spectra(noise.read_ascii_raw(sim.folder / DEVICE_RAW))
+    return frequencies, weighted, matrix, levels, devices
 
 
 def frozen_lines(deck, title, band, vlock, cells, corner):
@@ -614,7 +621,7 @@ def jitter_figures(corner, deck, sim, loop, band, vlock, code):
     # sensitivities and the stationary noise of the stopped ring
     sensitivities = gate_sensitivities(corner, deck, sim, loop, band, vlock, devices, switched, gate_lines)
     note("sensitivities " + " ".join(f"{net} {k / 1e9:+.3f} GHz/V" for net, k in zip(gate_lines, sensitivities)))
-    dc_frequencies, dc_weighted, gate_matrix, stopped = stationary_noise(
+    dc_frequencies, dc_weighted, gate_matrix, stopped, dc_devices = stationary_noise(
         corner, deck, sim, band, vlock, dc_nets, gate_lines, sensitivities)
     shift, where = noise.shift_of_nets(stopped, means, dc_nets)
     if shift > SHIFT_LIMIT:
@@ -681,6 +688,17 @@ def jitter_figures(corner, deck, sim, loop, band, vlock, code):
     per_point = np.array([noise.weighted_psd(gate_matrix, rate) for rate in rates])
     dc_bound = noise.ring_in_loop(isf_part(per_point, dc_frequencies), error)
 
+    # the bias block and the floor as sources of their own
+    device_frequencies, device_psd = dc_devices
+    groups = noise.source_groups(device_psd, BIAS_INSTANCE, [f"xvco.{name}" for name in FLOOR_DEVICES])
+    group_parts = {name: noise.ring_in_loop(noise.vctrl_in_loop(noise.log_interp(offsets, device_frequencies, psd),
+                                                                1.0, offsets, np.ones(offsets.size)), error)
+                   for name, psd in groups.items()}
+    at = int(np.argmin(np.abs(device_frequencies - 1e5)))
+    leaders = sorted(device_psd, key=lambda key: -device_psd[key][at])[:8]
+    note("DC devices' share of the stopped ring's noise at 100 kHz: "
+         + " ".join(f"{key} {100 * device_psd[key][at] / sum(device_psd.values())[at]:.1f} %" for key in leaders))
+
     ring_pn = noise.dbc(noise.log_interp([PN_OFFSET], offsets, ring_free))
     pn_1mhz = float(ring_pn[0])
     fom = noise.figure_of_merit(pn_1mhz, 1.0 / ring["period"], PN_OFFSET, ring["power"])
@@ -714,6 +732,8 @@ def jitter_figures(corner, deck, sim, loop, band, vlock, code):
                "jitter_pump_ps": jitter["pump"],
                "jitter_filter_ps": jitter["filter"],
                "jitter_div_ps": jitter["divider"],
+               "jitter_ring_bias_ps": ps(group_parts["bias"]),
+               "jitter_ring_floor_ps": ps(group_parts["floor"]),
                "ring_dc_isf_ps": ring_dc_isf_ps,
                "ring_dc_isf_bound_ps": ps(dc_bound),
                "ring_dc_isf_ratio": ring_dc_isf_ps / jitter["ring_dc"],

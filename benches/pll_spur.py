@@ -80,7 +80,7 @@ def metered(top_text):
 
 def detector_top():
     """The top level without ring, divider and clock buffer, div left to a bench source."""
-    return metered(without_ring(["xnib ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 "
+    return metered(without_ring(["xnib ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 "
                                  "ad=0.58 as=0.58 pd=4.58 ps=4.58",
                                  "rdiv4 div4 vss 1k",
                                  "rclk_out clk_out vss 1k"]))

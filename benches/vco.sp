@@ -60,7 +60,9 @@ while band < 8
   let b2 = floor(band/4)
   let b1 = floor(band/2) - 2*b2
   let b0 = band - 2*floor(band/2)
-  let tpb = 2.7e-9/(1.1^band)
+  * Band 0 at 0.3 V runs at 0.34 GHz with fast transistors at -40 C, 1.89 V and
+  * resistors high, so the longest period taken is 3.3 ns.
+  let tpb = 3.3e-9/(1.1^band)
   let tstep = tpb/100
   alterparam bit2 = $&b2
   alterparam bit1 = $&b1

@@ -41,7 +41,9 @@ while run < 2
   alterparam bit1 = $&b1
   alterparam bit0 = $&b0
   reset
-  tran 20p 1.5003u 0 20p
+  * A 20 ps step scattered the reading by up to 54 ppm at fast between rings of equal drift,
+  * and 10 ps read 2.6 ppm on the same ring.
+  tran 10p 1.5003u 0 10p
 
   * 100 periods from 0.3 us after en, and the 100 that end at 1.5 us after en
   let ta = 0

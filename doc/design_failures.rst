@@ -234,6 +234,26 @@ Degenerated starving devices sped the ring up
    attempt was withdrawn, and degeneration was tried only on devices that
    carry DC alone (the floor mirror of attempt 3).
 
+Ring bias chain set the jitter
+   The starving mirrors used nfet_01v8 diodes at a quarter of the starving
+   devices' area, and the floor copied ibias 5.7 times through a diode near
+   weak inversion, so their flicker and channel noise gave about 50 ps at
+   slow (runs/jitter_attempts.md). The DC nfets are now nfet_01v8_lvt, the
+   starving mirrors are 1:1 at the starving devices' length, xnib and
+   xnfloor are long, and the floor's gate goes through a 3 MHz low-pass. The
+   model bench at slow reads 12.5 ps with the bias block's filter.
+
+Floor from vdd moved the bands with temperature and supply
+   A floor of 5 times ibias plus (vdd - Vgs) / R made the fast ring 14 to
+   15 % faster at 125 C, the slow ring 11 % faster at 1.89 V and -40 C, and
+   the V-to-I curve at slow and -40 C was flat below 0.5 V, so a band
+   picked at one extreme locked outside the pump's range at another. The
+   floor now takes nothing from vdd: a copy of ibias, which rises with
+   temperature, plus a gate-source voltage over a resistor, which falls with
+   it. The V-to-I resistor is n-diffusion, whose rise with temperature
+   cancels most of xnv2i's falling threshold. The slow corner still misses
+   the band-drift row (runs/band_drift.md).
+
 Loop bench
 ----------
 

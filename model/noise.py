@@ -1,6 +1,8 @@
 """Phase noise and random jitter of the loop, a model estimate from simulated sensitivities and device noise."""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -494,3 +496,75 @@ def rms_jitter(frequencies, l_linear, f0, f_low=1e4, f_high=2e7):
 
 def dbc(l_linear):
     return 10 * np.log10(np.maximum(np.asarray(l_linear, dtype=float), 1e-300))
+
+
+# Per-device noise of a .noise run
+
+_DEVICE_TOTALS = (re.compile(r"onoise\.m\.(?P<path>.+)\.msky130_fd_pr__\w+"),
+                  re.compile(r"onoise_r\.(?P<path>.+)\.r(?:body|head|tail|end)"),
+                  re.compile(r"onoise_d\.(?P<path>.+)\.dsky130_fd_pr__(?!\w*_(?:1overf|id|rs)$)\w+"))
+
+
+def read_ascii_raw(path):
+    """Vectors of an ngspice ascii raw file, real parts, by name."""
+    lines = Path(path).read_text().splitlines()
+    names, count, start = [], None, None
+    for index, line in enumerate(lines):
+        if line.startswith("No. Points:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            position = index + 1
+            while position < len(lines) and not lines[position].startswith("Values:"):
+                words = lines[position].split()
+                if len(words) >= 2:
+                    names.append(words[1])
+                position += 1
+        elif line.startswith("Values:"):
+            start = index + 1
+            break
+    if count is None or start is None or not names:
+        raise ValueError(f"{path}: not an ascii raw file with values")
+    words = " ".join(lines[start:]).split()
+    step = len(names) + 1
+    if len(words) != count * step:
+        raise ValueError(f"{path}: {len(words)} values for {count} points of {len(names)} vectors")
+    table = np.array([[float(word.split(",")[0]) for word in words[i * step + 1:(i + 1) * step]]
+                      for i in range(count)])
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: a value is not finite")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def device_spectra(vectors):
+    """Frequencies, and the output noise PSD of each device (instance path, two levels deep)."""
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise ValueError("the noise vectors hold no frequency or onoise_spectrum")
+    devices = {}
+    for name, density in vectors.items():
+        for pattern in _DEVICE_TOTALS:
+            found = pattern.fullmatch(name)
+            if found:
+                key = ".".join(found.group("path").split(".")[:2])
+                devices[key] = devices.get(key, 0.0) + np.asarray(density) ** 2
+                break
+    if not devices:
+        raise ValueError("no per-device noise vectors; the noise run needs its summary points")
+    total = np.asarray(vectors["onoise_spectrum"]) ** 2
+    summed = sum(devices.values())
+    if np.max(np.abs(summed / total - 1)) > 0.05:
+        raise ValueError(f"the devices' noise sums to {np.max(summed / total):.3f} of the output's at most")
+    return np.asarray(vectors["frequency"]), devices
+
+
+def source_groups(devices, instance, named):
+    """PSD of the devices under one instance, of a named set, and of the rest."""
+    missing = [name for name in named if name not in devices]
+    if missing:
+        raise ValueError(f"no noise from {', '.join(missing)}")
+    bias = [key for key in devices if key.split(".")[0] == instance]
+    if not bias:
+        raise ValueError(f"no noise from any device of {instance}")
+    rest = [key for key in devices if key not in bias and key not in named]
+    return {"bias": sum(devices[key] for key in bias),
+            "floor": sum(devices[key] for key in named),
+            "rest": sum(devices[key] for key in rest)}

@@ -167,3 +167,64 @@ def test_shift_of_nets_finds_the_worst_in_either_order():
         noise.shift_of_nets({"a": math.nan, "b": 1.1}, running, ["a", "b"])
     with pytest.raises(ValueError):
         noise.shift_of_nets({}, {}, [])
+
+
+# Per-device noise and the ring's own sources
+
+def write_raw(path, names, rows):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{i}\t{name}\tunknown" for i, name in enumerate(names)]
+    lines.append("Values:")
+    for i, row in enumerate(rows):
+        lines.append(f" {i}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+NAMES = ["frequency", "onoise_spectrum",
+         "onoise.m.xbias.xmpv.msky130_fd_pr__pfet_01v8_lvt",
+         "onoise.m.xbias.xmpv.msky130_fd_pr__pfet_01v8_lvt.1overf",
+         "onoise.m.xvco.xnib.msky130_fd_pr__nfet_01v8_lvt",
+         "onoise_r.xvco.xrfl.rbody", "onoise_r.xvco.xrfl.rbody_thermal", "onoise_r.xvco.xrfl.rhead",
+         "onoise_d.xvco.xrv2i.xd0.dsky130_fd_pr__diode_pw2nd_05v5",
+         "onoise_d.xvco.xrv2i.xd0.dsky130_fd_pr__diode_pw2nd_05v5_1overf"]
+
+
+def test_device_spectra_sum_totals_and_skip_their_parts(tmp_path):
+    # densities 3, 4, 1 + 1 and 5 (V/rtHz x 1e-9): output 2.5e-17 + ... = 9 + 16 + 2 + 25 = 52
+    rows = [[f, math.sqrt(52) * 1e-9, 3e-9, 2.9e-9, 4e-9, 1e-9, 0.9e-9, 1e-9, 5e-9, 4e-9] for f in (1e3, 1e5)]
+    write_raw(tmp_path / "n.raw", NAMES, rows)
+    frequencies, devices = noise.device_spectra(noise.read_ascii_raw(tmp_path / "n.raw"))
+    assert list(frequencies) == [1e3, 1e5]
+    assert devices["xbias.xmpv"][1] == pytest.approx(9e-18)
+    assert devices["xvco.xnib"][1] == pytest.approx(16e-18)
+    assert devices["xvco.xrfl"][1] == pytest.approx(2e-18)
+    assert devices["xvco.xrv2i"][1] == pytest.approx(25e-18)
+    groups = noise.source_groups(devices, "xbias", ["xvco.xnib", "xvco.xrfl"])
+    assert groups["bias"][0] == pytest.approx(9e-18)
+    assert groups["floor"][0] == pytest.approx(18e-18)
+    assert groups["rest"][0] == pytest.approx(25e-18)
+
+
+def test_device_spectra_refuse_a_sum_off_the_output(tmp_path):
+    rows = [[f, 2 * math.sqrt(52) * 1e-9, 3e-9, 2.9e-9, 4e-9, 1e-9, 0.9e-9, 1e-9, 5e-9, 4e-9] for f in (1e3, 1e5)]
+    write_raw(tmp_path / "n.raw", NAMES, rows)
+    with pytest.raises(ValueError):
+        noise.device_spectra(noise.read_ascii_raw(tmp_path / "n.raw"))
+
+
+def test_source_groups_need_every_named_device():
+    devices = {"xbias.xmpv": np.ones(2), "xvco.xnib": np.ones(2)}
+    with pytest.raises(ValueError):
+        noise.source_groups(devices, "xbias", ["xvco.xnib", "xvco.xnfloor"])
+    with pytest.raises(ValueError):
+        noise.source_groups({"xvco.xnib": np.ones(2)}, "xbias", ["xvco.xnib"])
+
+
+def test_read_ascii_raw_refuses_a_short_file(tmp_path):
+    write_raw(tmp_path / "n.raw", NAMES, [[1e3] + [1e-9] * 9])
+    text = (tmp_path / "n.raw").read_text().splitlines()
+    (tmp_path / "cut.raw").write_text("\n".join(text[:-3]) + "\n")
+    with pytest.raises(ValueError):
+        noise.read_ascii_raw(tmp_path / "cut.raw")

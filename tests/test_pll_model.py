@@ -61,6 +61,18 @@ def test_quadratic_gain_of_a_parabola():
     assert pll_model.quadratic_gain(volts, freqs, 0.9) == pytest.approx(460e6, rel=1e-6)
 
 
+def test_quadratic_gain_brackets_the_point():
+    # a 0.1 % error on a point 7 mV from its neighbour on the same side
+    volts = [0.6826, 0.8376, 0.8445, 0.8776, 0.9176, 1.0058]
+    freqs = [1e9 + 600e6 * (v - 0.8776) for v in volts]
+    freqs[1] += 1e6
+    assert pll_model.quadratic_gain(volts, freqs, 0.8776) == pytest.approx(600e6, rel=0.01)
+    # sorted or not, the same three points
+    order = [3, 0, 5, 1, 4, 2]
+    assert pll_model.quadratic_gain([volts[i] for i in order], [freqs[i] for i in order], 0.8776) == \
+        pytest.approx(600e6, rel=0.01)
+
+
 def test_merged_curve_takes_the_finer_points_in_their_span():
     grid = Curve.of([0.3, 0.5, 0.7, 0.9, 1.1, 1.3], [0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9])
     merged = pll_model.merged_curve(grid, [0.65, 0.8, 0.95], [0.876e9, 0.95e9, 1.026e9])

@@ -8,7 +8,7 @@
 cin vctrl vss {ring_cin}
 
 * bias load, a copy of the ring's input diode
-xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * divided clock
 * d_osc integrates f(vctrl) / N and ignores its own delays, so a buffer carries

@@ -25,8 +25,10 @@ TRIM_STEP = 1.25e-6
 HOLD_CURRENT = 250e-6
 BIAS_START = 1.0e-6
 
-# Pump current at code 30 from the pump bench (icp30_ua, schematic) against 30 x 1.25 uA
-PUMP_SCALE = {"typical": 38.33 / 37.5, "slow": 38.66 / 37.5, "fast": 38.30 / 37.5}
+# Pump current at code 30, the mean of up and down, against 30 x 1.25 uA: model bench
+# (icp_up_code30_ua, icp_down_code30_ua, extracted pump on the bias block) at each corner,
+# signoff sim signoff/sacpll.toml model on the ring and bias block of this commit
+PUMP_SCALE = {"typical": 38.363 / 37.5, "slow": 40.619 / 37.5, "fast": 38.991 / 37.5}
 CORNERS = ("typical", "slow", "fast")
 
 
