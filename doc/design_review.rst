@@ -307,8 +307,9 @@ Review of the built IP
 This review read the netlists, benches and bench scripts at d0fffdb, after
 every part of the specification had landed, made an estimate of the ring's
 noise with decks of its own, and recomputed the loop's bandwidth and peaking
-at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
-``signoff/pending`` until the ring is redone for noise.
+at slow. The ring's findings (29, 30, 35 and 39) were answered by redoing
+the ring and its bias for noise, the noise estimate and the records; what is
+still open keeps its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -326,18 +327,30 @@ at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
        more flicker per um2 than the kit's other types, and the recorded
        attempts never changed the type, so "out of reach" was not shown.
      - serious
-     - Not made yet. The ring's DC devices move to a quiet type at large area,
-       with the floor and the bias block as sources of their own.
-     - pending ``sacpll:spec:jitter``
+     - The ring's DC nfets are nfet_01v8_lvt, the starving mirrors are 1:1 at
+       the starving devices' length, xnib and xnfloor are long with a 3 MHz
+       low-pass on the floor's gate, and the bias block's outputs take pbias
+       through a 3 kHz filter with a timed start-up bypass. The model bench
+       at slow reads 12.5 ps: DC devices 10.6 (floor 6.7, bias block 3.3),
+       switched devices 6.2, pump 1.3, filter 1.9 (runs/jitter_attempts.md,
+       attempt 7, and the bias block's section). The 10 ps stretch is not
+       met.
+     - ``jitter`` row (model bench, slow); pending ``jitter_stretch``
    * - 30
      - The noise estimate range-checks the frozen cycle's gain (0.7 to 1.4 of
        the ring's curve) and never scales by it, and averages flicker in
        amplitude over the cycle, so at slow the ring's part reads 1.14 to
        1.32 times high.
      - serious
-     - Not made yet. Scale to the measured gain, and print a stationary
-       estimate of the DC devices beside the cycle estimate.
-     - pending ``noise_gain_scaling``
+     - The ISF part is scaled by the square of the ring's gain over the
+       frozen cycle's (1.29 at slow). The DC devices come from .noise of the
+       stopped ring at the lock point, through one output that sums the
+       starving gate lines weighted by sensitivities measured from +-2 mV
+       offsets, so their correlation is kept; the bench fails when a DC node
+       sits over 3 mV from its oscillating mean. The ISF path's own figure
+       for the DC devices, and its amplitude bound, are printed beside it.
+     - ``ring_dc_agreement`` row (model bench, slow, 0.714 to 1.4: 1.014);
+       tests/test_noise_stationary.py
 
    * - 31
      - The loop bench printed a static phase error from a run that had not
@@ -389,9 +402,16 @@ at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
        README's sign-off run, some came from decks outside the repository, and
        runs/loop_typical.md is cited but absent.
      - moderate
-     - Not made yet. The change note is to be generated again from the
-       sign-off run's logs once the ring is redone.
-     - pending ``stale_records``
+     - ``make records``, after ``make signoff``, writes runs/signoff_values.md
+       (every row and corner of both configurations with its figure, limit
+       and verdict, and the run's commit and date), the datasheet's results,
+       known limits, supply current and area, and the change note's tables
+       and figures, all from the run's logs, and fails when a figure is
+       missing or garbled. runs/loop_swaps.md cites runs/loop.md and
+       runs/loop_full.md. Figures that still come from decks outside the
+       repository are marked with their commit.
+     - tests/test_signoff_record.py, tests/test_change_note.py;
+       runs/signoff_values.md
    * - 36
      - The divider was run only at p = 1001 and 0100 and averaged over
        cycles, so p1 = 1 (N = 22, 23, 26, 27) and a +-1 alternation were never
@@ -431,6 +451,66 @@ at slow. The ring's findings (29, 30, 35 and 39) stand open with their keys in
      - Calibration sets cal_error at N = 20 with fast transistors, 125 C and
        1.71 V, and the datasheet omitted it.
      - moderate
-     - Not made yet. The band plan of the redone ring must reach 0.8 GHz
-       there, and until then the datasheet lists it under known limits.
-     - pending ``band_cal_error_hot``
+     - The datasheet's known limits are made from signoff/pending by ``make
+       records`` and list it. The redone ring still reads band 0 about 14 %
+       above 0.8 GHz at vmid with fast transistors at 125 C, so N = 20 sets
+       cal_error there (runs/band_drift.md, attempt 6).
+     - model bench's band_cal_error_cases at fast; pending
+       ``band_cal_error_hot``
+
+The revised plan, read again
+----------------------------
+
+One more review read the revised plan and the next orders before the ring
+was redone. Its findings changed the plan as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - A diode that keeps the starving devices' length cannot gain area
+       unless they grow, and at twice W and L the ring fell into a
+       small-swing mode; the device type alone left 16 to 19 ps, and 1:1
+       mirrors took the ring over its 2 mW.
+     - serious
+     - The diodes gain area through the mirror ratio (1:1) at the starving
+       devices' length, and the ring's budget is 3 mW. It takes 2.72 mW at
+       typical and 3.45 mW at fast in band 4.
+     - vco bench; runs/jitter_attempts.md, attempts 4 to 7
+   * - 41
+     - Nobody owned the floor's noise: the floor copies ibias five times into
+       psum.
+     - serious
+     - The bias block is filtered at its outputs, the floor's gate has a
+       low-pass, and the model bench prints the bias block's and the floor's
+       parts of the jitter (3.3 and 6.7 ps at slow).
+     - model bench (jitter_ring_bias_ps, jitter_ring_floor_ps)
+   * - 42
+     - The band-drift row accepted 0 V and paired only two extremes.
+     - serious
+     - The row asks 0.1 V with the band picked at any of the four extremes
+       and used at any other. The redone floor takes nothing from vdd, and
+       the V-to-I resistor is n-diffusion. Typical and fast read +0.105 and
+       +0.092 V, slow +0.065 V.
+     - ``band_drift`` row (model bench); pending
+       ``sacpll:spec:band_drift``
+   * - 43
+     - A window on vctrl needs comparators on the filter node, a new block,
+       and a band step in lock is an outage of the clock.
+     - moderate
+     - Struck from the plan; the logic still only counts.
+     - none needed
+   * - 44
+     - The order was larger than a working session.
+     - moderate
+     - The work was split: bench repairs, the follower and the mismatch
+       sweep first, then the ring, band plan, noise estimate, design, sweeps
+       and records. The whole-transistor loop of the drawn ring waits for
+       the ring's layout.
+     - none needed

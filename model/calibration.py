@@ -37,7 +37,7 @@ TIMING = Timing(startup_cycles=80, band_window=16, recount_window=64, gain_windo
 
 # Trim target
 #
-# The loop was sized by model.design for the ring's band 4 at typical with the
+# The loop was sized by model.design for the ring's band 3 at typical with the
 # nominal pump step, so its loop product Icp Kvco R1 at N = 25 is
 #     DESIGN_PRODUCT = NOMINAL_CODE x TRIM_STEP x DESIGN_KVCO x DESIGN_R1.
 # The gain measurement runs the pump at GAIN_CODE into R1 with c1 held, which
@@ -51,8 +51,8 @@ TIMING = Timing(startup_cycles=80, band_window=16, recount_window=64, gain_windo
 # The pump step and the resistor cancel in s and P(c) alike, so neither needs to
 # be known on chip.
 TRIM_STEP = 1.25e-6
-DESIGN_KVCO = 446e6
-DESIGN_R1 = 12.46e3
+DESIGN_KVCO = 614.4e6
+DESIGN_R1 = 9.045e3
 DESIGN_N = 25
 DESIGN_PRODUCT = NOMINAL_CODE * TRIM_STEP * DESIGN_KVCO * DESIGN_R1
 GAIN_TARGET = DESIGN_PRODUCT * GAIN_CODE * TIMING.gain_window / (DESIGN_N * 4 * FREF)

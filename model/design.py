@@ -10,6 +10,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy import optimize
 
+from model import calibration
 from model.change_note import LogArgumentError, logged_figures
 from model.kit import GRID, MimArray, high_po_length, high_po_resistance, mim_array
 from model.loop import LoopParams, bandwidth_and_peaking, impedance, is_stable, stability_margin, z_step_response
@@ -152,6 +153,21 @@ def corner_loops(figures):
                                  0.5e-6 * (f["icp_up_code30_ua"] + f["icp_down_code30_ua"]),
                                  f["r1_kohm"] / typical["r1_kohm"], f["c1_pf"] / typical["c1_pf"])
     return loops
+
+
+def retarget(figures, r1):
+    """Corner figures with the typical R1 moved to r1.
+
+    The trim holds Icp R1 at its target, so the trimmed currents scale by the
+    inverse of R1 and the loop after trim stays as the logs measured it. The
+    untrimmed currents at code 30 do not move.
+    """
+    scale = figures["typical"]["r1_kohm"] * 1e3 / r1
+    moved = {}
+    for name, corner in figures.items():
+        moved[name] = dict(corner, icp_up_ua=corner["icp_up_ua"] * scale, icp_down_ua=corner["icp_down_ua"] * scale,
+                           r1_kohm=corner["r1_kohm"] / scale)
+    return moved
 
 
 def settling_drift(params, stop=SETTLE_STOP):
@@ -376,12 +392,12 @@ def corners_main(logs, parser):
     except (OSError, ValueError) as error:
         print(f"model.design: {error}", file=sys.stderr)
         return 2
-    source = f"model bench logs ({', '.join(logged)})"
+    source = f"model bench logs ({', '.join(logged)}), R1 at the trim's {calibration.DESIGN_R1 / 1e3:g} kOhm"
     try:
-        corners = corner_loops(figures)
+        corners = corner_loops(retarget(figures, calibration.DESIGN_R1))
         if SETTLE_CORNER not in corners:
             raise ValueError(f"the corner figures have no {SETTLE_CORNER} corner")
-        candidates, picked = size_for_corners(corners, figures["typical"]["r1_kohm"] * 1e3)
+        candidates, picked = size_for_corners(corners, calibration.DESIGN_R1)
     except ValueError as error:
         print(f"model.design: {error}", file=sys.stderr)
         return 2

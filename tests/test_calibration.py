@@ -111,13 +111,13 @@ def test_nearer_by_ratio_in_both_orders():
 # Trim
 
 def test_gain_target_from_the_design():
-    product = NOMINAL_CODE * 1.25e-6 * 446e6 * 12.46e3
+    product = NOMINAL_CODE * 1.25e-6 * 614.4e6 * 9.045e3
     assert GAIN_TARGET == pytest.approx(product * 10 * 64 / (25 * 4 * 40e6))
     assert GAIN_TARGET == pytest.approx(33.343, rel=1e-4)
 
 
 def test_design_slope_gives_nominal_code():
-    # 446 MHz/V over dV = 10 x 1.25 uA x 12.46 kOhm reads 27.8 counts in 64 cycles
+    # 614.4 MHz/V over dV = 10 x 1.25 uA x 9.045 kOhm reads 27.8 counts in 64 cycles
     assert trim_code(372, 400, 428, 25) == calibration.TrimResult(30, False)
 
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches.logic.plant import filter_values
-from model import design
+from model import calibration, design
 from model.change_note import run_figures
 from model.loop import LoopParams, bandwidth_and_peaking, simulate_step, stability_margin
 
@@ -192,8 +192,22 @@ def test_candidate_order_does_not_change_the_pick(sized, corners):
     assert again.params == picked.params
 
 
-def test_drawn_filter_is_the_sized_one(sized):
-    _, picked = sized
+def test_retarget_keeps_the_trimmed_loop():
+    moved = design.retarget(FIGURES, 9.0e3)
+    scale = FIGURES["typical"]["r1_kohm"] * 1e3 / 9.0e3
+    assert moved["typical"]["r1_kohm"] == pytest.approx(9.0)
+    assert moved["slow"]["r1_kohm"] == pytest.approx(FIGURES["slow"]["r1_kohm"] / scale)
+    assert moved["fast"]["icp_up_ua"] == pytest.approx(FIGURES["fast"]["icp_up_ua"] * scale)
+    assert moved["fast"]["icp_up_code30_ua"] == FIGURES["fast"]["icp_up_code30_ua"]
+    for corner in ("typical", "slow", "fast"):
+        assert (moved[corner]["icp_down_ua"] * moved[corner]["r1_kohm"]
+                == pytest.approx(FIGURES[corner]["icp_down_ua"] * FIGURES[corner]["r1_kohm"]))
+
+
+def test_drawn_filter_is_the_sized_one():
+    # sized from the model bench run of the present ring, with R1 at the trim's
+    figures = design.retarget(run_figures(CASES / "design_run" / "sacpll"), calibration.DESIGN_R1)
+    _, picked = design.size_for_corners(design.corner_loops(figures), calibration.DESIGN_R1)
     drawn = filter_values(ROOT / "circuits" / "sacpll_lf.spice")
     for name in ("r1", "c1", "c2", "r3", "c3"):
         assert drawn[name] == pytest.approx(getattr(picked.params, name), rel=2e-3), name

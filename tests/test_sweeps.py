@@ -293,7 +293,7 @@ def test_calibrate_keeps_the_loop_product_in_step_with_n(monkeypatch):
     for n, cal in results.items():
         assert cal.n == n and cal.loop.n == n and cal.failures == []
         assert blocks.here.curves[cal.band].frequency(cal.vlock) == pytest.approx(n * 40e6, rel=1e-6)
-        assert cal.kvco == pytest.approx(446e6, rel=1e-3)
+        assert cal.kvco == pytest.approx(pll_model.calibration.DESIGN_KVCO, rel=1e-3)
         assert 1.8e6 < cal.bandwidth < 2.2e6
         assert cal.lock_time == pytest.approx(cal.before + cal.acquired)
     assert results[20].band < results[25].band
