@@ -169,6 +169,35 @@ down to 0.8 GHz at 0.5 V (0.804 GHz). The low bands at ff run 15 to 28 %
 faster hot, which is also what fails the band-drift row at fast. It stays on
 the pending list (`vco_crossing_ff_hot`).
 
+## Ring, redone for noise and band drift
+
+The ring of commit 5f046e7 (the low-noise bias chain with the floor that
+takes nothing from vdd, runs/jitter_attempts.md attempt 7) was run at the
+four crossings on 2026-12-21, through the scratch configuration above
+(`build/work/blocks/crossings.toml`), whose two passives corners now reach
+the vco and model benches directly: `signoff sim build/work/blocks/crossings.toml
+vco|model --corner slow --at temp=-40`, `--corner fast --at temp=125 --at
+vdd=1.71`, `--corner slow_rc_low` and `--corner fast_rc_high`, with `--out
+build/work/me/cross/BENCH_CROSSING`. The model bench ran on the loop filter
+before the present one (R1 12.46 kOhm); its band choices, cal_error and band
+drift depend on the ring alone, while its trim codes and loop figures do not
+apply to the present filter.
+
+| Crossing | vco_low (GHz, max 0.8) | vco_high (GHz, min 1.08) | overlap (%, min 10) | N = 20 to 27 at the crossing | band-drift cases with cal_error | band_drift_margin_v |
+|---|---|---|---|---|---|---|
+| slow, cold | 0.406 | 1.437 | 64.7 | no cal_error | 0 of 96 | +0.064 |
+| fast, hot, low supply | 0.752 | 1.687 | 75.2 | N = 20 sets cal_error | 6 of 96 | +0.091 |
+| slow, low passives | 0.711 | 1.462 | 63.8 | no cal_error | 3 of 96 | -0.072 |
+| fast, high passives | 0.358 | 1.599 | 74.6 | no cal_error | 0 of 96 | +0.179 |
+
+vco_low now comes under 0.8 GHz at every crossing, so `vco_crossing_ff_hot`
+is off the pending list. With fast transistors at 125 C and 1.71 V, band 0
+still reads about 14 % above 0.8 GHz at vmid, so calibration sets cal_error
+for N = 20 there (`band_cal_error_hot`). The first vco run at fast with high
+passives found band 0 at 0.3 V at 0.34 GHz, slower than the bench's longest
+window assumed, and failed its measure; the bench now takes 3.3 ns as the
+longest period, and the figures above are from the run after that change.
+
 ## Against the budgets
 
 Every block budget that is a row of `signoff/sacpll.toml` is met at every
