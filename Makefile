@@ -41,6 +41,8 @@ records: $(VENV)/stamp
 	$(PYTHON) -m model.change_note --rst doc/change_note.rst --plot doc/change_note_loops.png
 	$(PYTHON) -m model.plots --run build/signoff/sacpll/spec/loop/typical \
 	  --made-by "signoff run signoff/sacpll.toml, commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m model.plot_noise --run build/signoff/sacpll/spec/model/slow \
+	  --made-by "slow model bench of the signoff run of signoff/sacpll.toml, commit $$(git rev-parse --short HEAD)"
 
 # Whole loop on transistors from a 3 ns phase error, three corners side by side.
 # The loop bench runs first for each corner's header and cells. The whole loop

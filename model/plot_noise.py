@@ -87,12 +87,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=RUN, help="a model bench run folder at the slow corner")
     parser.add_argument("--output", type=Path, default=Path("doc/phase_noise_slow.png"))
+    parser.add_argument("--made-by", help="the run named in the title, in place of the folder")
     args = parser.parse_args(argv)
     table = read_phase_noise(args.run / CSV_NAME)
     jitter = read_jitter(args.run / CSV_NAME)
     phase_noise_plot(table, args.output,
                      "Phase noise by source at the slow corner (model estimate, schematic)\n"
-                     f"{jitter:.1f} ps rms from 10 kHz to 20 MHz\nrun: {run_label(args.run)}")
+                     f"{jitter:.1f} ps rms from 10 kHz to 20 MHz\nrun: {args.made_by or run_label(args.run)}")
     return 0
 
 
