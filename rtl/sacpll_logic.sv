@@ -116,6 +116,8 @@ module sacpll_logic #(
   // lock detector
   logic [2:0]  div_gray, div_gray_sync, div_binary, div_binary_last, div_delta;
   logic signed [3:0] accumulated, accumulated_next;
+  logic signed [3:0] accumulated_low, accumulated_high;
+  logic              span_wide;
   logic [6:0]  stable;
   logic        slip_fast;
 
@@ -243,6 +245,8 @@ module sacpll_logic #(
   assign div_binary = gray_to_binary(div_gray_sync);
   assign div_delta  = div_binary - div_binary_last;
   assign accumulated_next = accumulated + $signed({1'b0, div_delta}) - 4'sd1;
+  assign span_wide = ((accumulated_next > accumulated_high) ? accumulated_next : accumulated_high)
+                   - ((accumulated_next < accumulated_low) ? accumulated_next : accumulated_low) > 4'sd1;
 
   // Outputs
   assign pd       = ctrl_pd;
@@ -331,6 +335,8 @@ module sacpll_logic #(
       counter_window     <= 1'b0;
       div_binary_last    <= '0;
       accumulated        <= '0;
+      accumulated_low    <= '0;
+      accumulated_high   <= '0;
       stable             <= '0;
       slip_fast          <= 1'b0;
       locked_q           <= 1'b0;
@@ -396,6 +402,8 @@ module sacpll_logic #(
               timer       <= '0;
               phase       <= P_SETTLE;
               accumulated <= '0;
+              accumulated_low <= '0;
+              accumulated_high <= '0;
               stable      <= '0;
               if (retried) begin
                 if (ctrl_override_trim) state <= S_ACQUIRE;
@@ -499,6 +507,8 @@ module sacpll_logic #(
                 end else if (ctrl_override_trim) begin
                   state       <= S_ACQUIRE;
                   accumulated <= '0;
+                  accumulated_low <= '0;
+                  accumulated_high <= '0;
                   stable      <= '0;
                 end else begin
                   state <= S_RECOUNT;
@@ -521,26 +531,36 @@ module sacpll_logic #(
               end
               timer       <= '0;
               accumulated <= '0;
+              accumulated_low <= '0;
+              accumulated_high <= '0;
               stable      <= '0;
             end
           end
 
-          // Lock needs the count difference inside -1..1 for LOCK_CYCLES cycles in a
-          // row, so the phase may drift by under two cycles in that time and a
-          // frequency error above 2 / 128 (1.6 %) is never taken as lock.
+          // Lock needs the count difference inside -1..1, and within one count of
+          // every value it took, for LOCK_CYCLES cycles in a row, so the phase may
+          // drift by under two cycles in that time and a frequency error above
+          // 2 / 128 (1.6 %) is never taken as lock. The window alone let nearly
+          // three cycles through when the difference started at +1.
           S_ACQUIRE: begin
             timer <= timer + 9'd1;
             if (lost_sync) begin
               accumulated <= '0;
+              accumulated_low <= '0;
+              accumulated_high <= '0;
               stable      <= '0;
               timer       <= '0;
-            end else if (accumulated_next > 4'sd1 || accumulated_next < -4'sd1) begin
-              accumulated <= '0;
-              stable      <= '0;
-              slip_fast   <= (accumulated_next > 4'sd1);
+            end else if (accumulated_next > 4'sd1 || accumulated_next < -4'sd1 || span_wide) begin
+              accumulated      <= '0;
+              accumulated_low  <= '0;
+              accumulated_high <= '0;
+              stable           <= '0;
+              slip_fast        <= (accumulated_next > accumulated_high);
             end else begin
-              accumulated <= accumulated_next;
-              stable      <= stable + 7'd1;
+              accumulated      <= accumulated_next;
+              accumulated_low  <= (accumulated_next < accumulated_low) ? accumulated_next : accumulated_low;
+              accumulated_high <= (accumulated_next > accumulated_high) ? accumulated_next : accumulated_high;
+              stable           <= stable + 7'd1;
               if (stable == 7'(LOCK_CYCLES - 1)) begin
                 locked_q <= 1'b1;
                 state    <= S_LOCKED;
@@ -568,12 +588,16 @@ module sacpll_logic #(
               locked_q    <= 1'b0;
               state       <= S_ACQUIRE;
               accumulated <= '0;
+              accumulated_low <= '0;
+              accumulated_high <= '0;
               stable      <= '0;
               timer       <= '0;
             end else if (accumulated_next > 4'sd1 || accumulated_next < -4'sd1) begin
               locked_q    <= 1'b0;
               lost_lock   <= 1'b1;
               accumulated <= '0;
+              accumulated_low <= '0;
+              accumulated_high <= '0;
               stable      <= '0;
               timer       <= '0;
               phase       <= P_SETTLE;
