@@ -319,28 +319,21 @@ def refined_points(corner, deck, sim, band, volts, windows, bias_current, name="
     return rows[0], drift
 
 
-def quadratic_gain(volts, freqs, at):
-    """Slope at a point of the parabola through the nearest point and the nearest on each side.
+def quadratic_gain(volts, freqs, at, span=0.25):
+    """Slope at a point of the least-squares parabola through the points within span of it.
 
-    Two points a few mV apart on one side (the held level next to a refined point)
-    turned a 0.1 % reading error into a slope 25 % low, so the three bracket the
-    point where they can.
+    The refined points can sit under 1 mV apart (a gain level next to the lock
+    guess), and a parabola through such a pair and one more point turned a 0.1 %
+    reading error into a slope 40 % high, so every point near the lock point
+    takes part.
     """
     volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
-    nearest = int(np.argmin(np.abs(volts - at)))
-    below = np.flatnonzero(volts < volts[nearest])
-    above = np.flatnonzero(volts > volts[nearest])
-    order = [nearest]
-    if below.size:
-        order.append(int(below[np.argmax(volts[below])]))
-    if above.size:
-        order.append(int(above[np.argmin(volts[above])]))
-    for i in np.argsort(np.abs(volts - at)):
-        if len(order) == 3:
-            break
-        if int(i) not in order:
-            order.append(int(i))
-    coefficients = np.polyfit(volts[order], freqs[order], 2)
+    near = np.flatnonzero(np.abs(volts - at) <= span)
+    if near.size < 3:
+        near = np.argsort(np.abs(volts - at))[:3]
+    if np.ptp(volts[near]) < 0.02:
+        raise SimulationError(f"the points near {at:.3f} V span under 20 mV, too little for a slope")
+    coefficients = np.polyfit(volts[near], freqs[near], 2)
     return float(np.polyval(np.polyder(coefficients), at))
 
 

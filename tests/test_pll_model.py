@@ -61,16 +61,21 @@ def test_quadratic_gain_of_a_parabola():
     assert pll_model.quadratic_gain(volts, freqs, 0.9) == pytest.approx(460e6, rel=1e-6)
 
 
-def test_quadratic_gain_brackets_the_point():
-    # a 0.1 % error on a point 7 mV from its neighbour on the same side
-    volts = [0.6826, 0.8376, 0.8445, 0.8776, 0.9176, 1.0058]
-    freqs = [1e9 + 600e6 * (v - 0.8776) for v in volts]
-    freqs[1] += 1e6
-    assert pll_model.quadratic_gain(volts, freqs, 0.8776) == pytest.approx(600e6, rel=0.01)
-    # sorted or not, the same three points
+def test_quadratic_gain_takes_every_point_near_the_lock():
+    # the refined points of fast, N = 23: a gain level 0.7 mV from the lock guess,
+    # and a 0.1 % reading error on it
+    volts = [0.7454, 0.7854, 0.7861, 0.8254, 0.8864, 0.9863]
+    freqs = [0.92e9 + 800e6 * (v - 0.7848) + 300e6 * (v - 0.7848) ** 2 for v in volts]
+    freqs[2] += 0.9e6
+    assert pll_model.quadratic_gain(volts, freqs, 0.7848) == pytest.approx(800e6, rel=0.05)
     order = [3, 0, 5, 1, 4, 2]
-    assert pll_model.quadratic_gain([volts[i] for i in order], [freqs[i] for i in order], 0.8776) == \
-        pytest.approx(600e6, rel=0.01)
+    assert pll_model.quadratic_gain([volts[i] for i in order], [freqs[i] for i in order], 0.7848) == \
+        pytest.approx(pll_model.quadratic_gain(volts, freqs, 0.7848), rel=1e-9)
+
+
+def test_quadratic_gain_refuses_points_all_in_one_place():
+    with pytest.raises(pll_model.SimulationError):
+        pll_model.quadratic_gain([0.800, 0.801, 0.805], [1.0e9, 1.001e9, 1.004e9], 0.8)
 
 
 def test_merged_curve_takes_the_finer_points_in_their_span():
