@@ -21,6 +21,8 @@ BANDWIDTH_MHZ = (1.5, 2.5)
 PEAKING_DB = 1.5
 LOCK_TIME_US = 15.0
 MARGIN_V = 0.0
+# the band_drift row of signoff/sacpll.toml
+DRIFT_MARGIN_V = 0.1
 SEED_LIMITS = {"phase_error_ps": 80.0, "spur_dbc": -35.0, "pump_mismatch_samples": 3.0}
 
 N_COLUMNS = ("corner", "n", "band", "band_cal_error", "trim_code", "trim_cal_error", "vctrl_lock_v",
@@ -104,7 +106,7 @@ def misses(row):
         found.append(f"lock time {number('lock_time_us'):.2f} us")
     if number("lock_margin_v") < MARGIN_V:
         found.append(f"lock point {number('lock_margin_v'):+.3f} V outside 0.5 to 1.2 V")
-    if number("band_drift_margin_v") < MARGIN_V:
+    if number("band_drift_margin_v") < DRIFT_MARGIN_V:
         found.append(f"band drift {number('band_drift_margin_v'):+.3f} V")
     return found
 

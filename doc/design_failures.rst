@@ -386,6 +386,14 @@ Bypass upset the bias block in the divider bench
 Calibration logic
 -----------------
 
+Lock detector passed a 2 % error
+   In acquisition the count difference was only held inside -1..1. With the
+   redone ring the sum reached +1 in the first cycles of acquisition (a
+   trace of the logic bench's case), and a ring forced 2 % slow then drifted
+   from +1 to -1 in 128 cycles, so the case locked. The sum
+   must now also stay within one count of the lowest and highest value it
+   took, which holds the resolution at 2 / 128 = 1.6 %.
+
 Lock detector passed a 3 % frequency error
    The acquisition lock detector set locked once the divided-minus-reference
    count had stayed within one for 64 reference cycles, which a steady error
@@ -465,6 +473,14 @@ Ring bias flicker sets the jitter
 
 Model bench
 -----------
+
+Ring gain from two points under 1 mV apart
+   The model bench fitted a parabola through the three refined points nearest
+   the lock point. At fast, N = 23, the gain level sat 0.7 mV from the lock
+   guess, so a 0.1 % reading error gave 1148 MHz/V where the curve has about
+   800, and the trimmed bandwidth read 2.76 MHz. The gain is now the slope of
+   a least-squares parabola through every refined point within 0.25 V of the
+   lock point.
 
 Ring curve windows had not settled
    With 2 ns of settling after each vctrl step, the ring's period still

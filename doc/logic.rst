@@ -121,17 +121,21 @@ Lock and loss of lock
 A 3-bit Gray counter in the divided clock counts div edges, and the reference
 domain reads it through a two-flop synchroniser, so each reference cycle gives
 the number of divided edges (0, 1 or 2). Their difference from one edge a cycle
-accumulates. In acquisition the sum is cleared whenever it leaves -1..1, and
-locked is set once it has stayed inside for 128 cycles. Once locked, the sum is
+accumulates. In acquisition the sum is cleared whenever it leaves -1..1 or
+moves more than one count from the lowest or highest value it took since it
+was last cleared, and locked is set once it has stayed inside for 128 cycles. Once locked, the sum is
 never cleared: a difference of two clears locked and sets lost_lock (sticky).
 A constant 1 % frequency error therefore takes 100 to 300 cycles to reach two,
 depending on where in the -1..1 range the sum sat (203 cycles in the logic
 bench of the same run). With auto_recal the sequencer then starts again from start-up,
 otherwise it goes back to acquisition.
 
-The sum stays inside -1..1 only while the divided phase moves by less than two
-cycles against the reference, so the detector's resolution is 2 / 128 = 1.6 %
-of frequency. A steady error above that is never taken as lock, while the
+The sum keeps within one count of its own extremes only while the divided
+phase moves by less than two cycles against the reference, so the detector's
+resolution is 2 / 128 = 1.6 % of frequency. The -1..1 window alone is not
+enough: a sum that reaches +1 in the first cycles of acquisition may fall to
+-1 over nearly three cycles of drift, and a ring forced 2 % slow locked that
+way in the logic bench. A steady error above that is never taken as lock, while the
 locked loop's own wander (under 1 ns, 0.04 of a cycle) sits far inside it.
 For example, a ring held 3 % slow with c1 at the rail drifts 3.8 cycles in 128
 and never locks, whereas over 64 cycles it drifts only 1.9 and could pass.

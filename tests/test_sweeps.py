@@ -79,6 +79,9 @@ def test_misses_name_each_limit():
     assert sweeps.misses({**GOOD, "bandwidth_mhz": "2.6"})[0].startswith("bandwidth")
     assert sweeps.misses({**GOOD, "lock_time_us": ""}) == ["no lock time"]
     assert sweeps.misses({**GOOD, "bandwidth_mhz": "2.5", "peaking_db": "1.5", "lock_time_us": "15"}) == []
+    # band drift is held to the row's 0.1 V, the lock point to the window itself
+    assert sweeps.misses({**GOOD, "band_drift_margin_v": "0.099"})[0].startswith("band drift")
+    assert sweeps.misses({**GOOD, "band_drift_margin_v": "0.1", "lock_margin_v": "0.0"}) == []
 
 
 def test_rows_round_trip_and_refuse_garbled_files(tmp_path):

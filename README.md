@@ -134,19 +134,32 @@ transistors at slow (`make loop-full`'s run on commit e513a60,
 stopped early and gave no figures, and it has not been run on the two-stage
 idle follower.
 
-The jitter is a model estimate: the ring's impulse sensitivity function from
-charge kicks in one transient, device noise from .noise at frozen points of
-the cycle, and the pump, filter and divider from their own .noise runs, all
-shaped by the trimmed loop. Nearly all of the 73 ps comes from flicker noise
-in the ring's bias mirrors, which moves every stage together like noise on
-vctrl. Three attempts are recorded in `runs/jitter_attempts.md`, made with
-the first filter (79 ps there). The best, 1:1 starving mirrors with a
-degenerated floor mirror, reached 47.5 ps but moved the fast band-drift
-margin from -0.014 to -0.043 V, so the ring in `circuits/` is still that of
-attempt 0. No attempt changed the device type of the ring's DC devices,
-which are of the kit's noisiest type (nfet_01v8), so the row has not been
-shown out of reach, and the ring is to be redone for noise
-(doc/design_review.rst).
+The jitter is a model estimate from simulated sensitivities and device
+noise, in two parts for the ring. The devices that carry DC only (the bias
+block, the floor, the V-to-I stage and the starving mirrors) are stationary,
+so .noise of the ring stopped at the lock point, through one output that
+sums the starving gate lines weighted by their measured sensitivities, gives
+their part. The switched devices take the ring's impulse sensitivity
+function from charge kicks and .noise at frozen points of the cycle, scaled
+to the ring's measured gain. The pump, filter and divider come from their
+own .noise runs, and all are shaped by the trimmed loop. At slow the ring's
+DC devices give 10.4 ps (the floor 6.5 and the bias block 3.2 of it), its
+switched devices 6.0 ps, and the total is 12.1 ps, inside the 15 ps row but
+not the 10 ps stretch. The ring's DC nfets are low-Vt, the starving mirrors
+1:1, the floor's diode long with a low-pass on the floor's gate, and the
+bias block's outputs take their gate through a 3 kHz filter that a timed
+bypass shorts during start-up. Every attempt, from 79 ps down, is in
+`runs/jitter_attempts.md`.
+
+The ring's floor takes nothing from vdd: it is a copy of ibias, which rises
+with temperature, plus a gate-source voltage over a resistor, which falls
+with it, and the V-to-I resistor is n-diffusion, whose rise with temperature
+cancels most of the V-to-I device's falling threshold. The band picked at any
+of the four temperature and supply extremes still locks at least 0.1 V inside
+the pump's range at the others at typical, but not at slow (+0.065 V) or fast
+(+0.092 V), and with fast transistors at 125 C band 0 reads 14 % above
+0.8 GHz, so N = 20 sets cal_error there (`runs/band_drift.md`,
+`runs/crossings.md`). Both stay on the pending list.
 
 The detector has equal input buffers on ref and div and drive stages wide
 enough to settle within its own shortest pulses, and the pump holds its idle
@@ -160,17 +173,21 @@ time constants (120 to 232 cycles), and read it at cycles 72 to 87 at typical
 and 48 to 63 at slow and fast.
 
 The loop filter is sized by `make design`. `python -m model.design` sets R1
-from the vco bench's band 4 at typical (446 MHz/V) for a 2.00 MHz bandwidth
-at N = 25 and pump code 30 (z-domain model). `python -m model.design
---corners` then sizes C1, C2 and R3 from the model bench's three corners,
-with R1 held because the pump trim is built on it: C1 is the largest that
-lets the model's response to the loop bench's 3 ns step at slow drift under
-2.2 ps over the last microsecond before 6 us, and C2 and R3 are the pair with
-the least peaking after trim at the worst corner (`runs/loop.md`, "Slow
-settling"). Over N = 20 to 27 at the three corners, calibration gives a
-bandwidth of 1.56 to 2.00 MHz, peaking of 0.83 to 1.45 dB and a lock time of
-13.2 to 13.9 us (`make sweep-n`, `runs/sweep_n.md`), with the least margin at
-fast for N = 20. What departs from Gardner's
+from the vco bench's band 3 at typical (614.4 MHz/V) for a 2.00 MHz bandwidth
+at N = 25 and pump code 30 (z-domain model), and the trim's target is built
+on that gain and R1. `python -m model.design --corners` then sizes C1, C2 and
+R3 from the model bench's three corners, with R1 held at the trim's: C1 is
+the largest that lets the model's response to the loop bench's 3 ns step at
+slow drift under 2.2 ps over the last microsecond before 6 us, and C2 and R3
+are the pair with the least peaking after trim at the worst corner
+(`runs/loop.md`, "Slow settling"). The redone ring's gain is 1.4 times the
+earlier ring's, so R1 fell from 12.46 to 9.05 kOhm and C1 grew from 63.8 to
+90.2 pF, which brought the trim codes at N = 25 back to 26 to 30. Over
+N = 20 to 27 at the three corners calibration gives a bandwidth of 1.80 to
+1.98 MHz, peaking of 0.79 to 1.25 dB, trim codes of 22 to 32 and a lock time
+of 13.2 to 13.9 us (`make sweep-n`, `runs/sweep_n.md`), with the least
+peaking margin at fast for N = 20 to 23.
+What departs from Gardner's
 published loop, and what each departure does to the difference equations,
 is in [doc/change_note.rst](doc/change_note.rst), and the IP as a user
 integrates it is in [doc/datasheet.rst](doc/datasheet.rst).
@@ -183,14 +200,13 @@ integrates it is in [doc/datasheet.rst](doc/datasheet.rst).
 
 ![Layout of the charge pump](doc/layout_sacpll_cp.png)
 
-The lock transient is drawn by `make records` from the loop bench's typical
-settling run of the sign-off run of commit 0db937d. The tuning curves are
-drawn by `make plots-tuning` from the ring tables that `make ring-tables`
-writes from the vco bench, and the phase noise by `make plots-noise` from
-the model bench's slow run (`runs/jitter_attempts.md`, final run). Both come
-from `signoff sim` runs on commit fb169a4, with the same ring as the sign-off
-run, and the phase noise with the first filter and the pump's schematic. The
-layout is drawn by `make plots-layout` from the pump of commit 3a44ecd.
+The lock transient and the phase noise by source are drawn by `make records`
+from the sign-off run named in their titles: the loop bench's typical
+settling run and the model bench's slow run. The tuning curves are drawn by
+`make plots-tuning` from the ring tables that `make ring-tables` writes from
+the vco bench at the three corners, on the ring of commit 5f046e7, which is
+the present ring. The layout is drawn by `make plots-layout` from the pump of
+commit 3a44ecd.
 
 ## Set-up and use
 

@@ -5,8 +5,8 @@ repeats its calibration for every N from 20 to 27 on the blocks of one model
 bench run a corner. It first runs the model bench at the three corners
 (`signoff sim signoff/sacpll.toml model --corner typical,slow,fast`), then
 `python -m benches.sweeps n` on each corner's run folder. The sweep reads the
-ring's curves at the corner and at both temperature and supply extremes from
-that run's data files, which are most of the bench's cost. It simulates the
+ring's curves at the corner and at the four temperature and supply extremes
+from that run's data files, which are most of the bench's cost. It simulates the
 short block runs again (filter devices, hold levels, bias points and the
 start-up) and, for each N, the refined band points around that N's lock point
 and the pump currents at its trim code, exactly as the bench does at N = 25
@@ -20,10 +20,57 @@ code, the trimmed loop's bandwidth and peaking, and the model's cold-start
 lock time (start-up wait, band search, counts and the slowest of eight
 acquisitions). The lock margin is the lock point's distance from the pump's
 0.5 to 1.2 V. The band-drift margin is the same distance when the band is
-picked at one extreme (-40 C and 1.89 V, or 125 C and 1.71 V) and used at the
-other, the worse of the two ways. The last column lists what misses the
-specification's limits (bandwidth 1.5 to 2.5 MHz, peaking at most 1.5 dB,
-lock time at most 15 us, both margins at least 0 V).
+picked at one of the four extremes (-40 C and 125 C, 1.71 V and 1.89 V) and
+used at any other, the worst of the twelve ways. The last column lists what
+misses the limits (bandwidth 1.5 to 2.5 MHz, peaking at most 1.5 dB, lock
+time at most 15 us, lock margin at least 0 V, band-drift margin at least
+0.1 V, the band_drift row's). The runs before commit 20b0503 paired only two
+extremes and held the band drift to 0 V.
+
+## Run on the redone ring and filter
+
+`make sweep-n SWEEP_JOBS=2` ran on the tree of commit ca72e77 (the redone
+ring and bias block, R1 9.05 kOhm and C1 90.2 pF) from 20:53 to 21:30 UTC on
+2026-12-21, beside a `.ci/run`. Its model bench runs are in
+`build/sweep_n/bench`. The per-N part then ran again on those runs with the
+gain fit of commit 4005df0 (`python -m benches.sweeps n --run-folder
+build/sweep_n/bench/spec/model/CORNER --out build/sweep_n2/CORNER`, 222, 165
+and 352 s of ngspice CPU), because the first pass read fast N = 23's gain as
+1148 MHz/V from two refined points 0.7 mV apart and its bandwidth as
+2.76 MHz (doc/design_failures.rst). The table is that second pass.
+
+| Corner | N | Band | Trim code | vctrl at lock (V) | Kvco (MHz/V) | Icp (uA) | Bandwidth (MHz) | Peaking (dB) | Lock time (us) | Lock margin (V) | Band-drift margin (V) | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 20 | 1 | 25 | 0.8023 | 565.1 | 32.039 | 1.8524 | 0.994 | 13.875 | 0.3033 | 0.1052 | none |
+| typical | 21 | 1 | 27 | 0.8727 | 561.5 | 34.563 | 1.8954 | 0.979 | 13.2 | 0.3262 | 0.2039 | none |
+| typical | 22 | 2 | 26 | 0.8027 | 603.0 | 33.308 | 1.87 | 0.988 | 13.2 | 0.3038 | 0.2144 | none |
+| typical | 23 | 2 | 27 | 0.8688 | 598.2 | 34.564 | 1.8382 | 0.999 | 13.2 | 0.3302 | 0.2385 | none |
+| typical | 24 | 3 | 27 | 0.8014 | 636.1 | 34.578 | 1.8779 | 0.985 | 13.2 | 0.3026 | 0.2337 | none |
+| typical | 25 | 3 | 28 | 0.8639 | 632.6 | 35.829 | 1.8556 | 0.993 | 13.2 | 0.3347 | 0.2448 | none |
+| typical | 26 | 4 | 27 | 0.8008 | 665.1 | 34.578 | 1.8059 | 1.01 | 13.2 | 0.3021 | 0.2069 | none |
+| typical | 27 | 4 | 30 | 0.8604 | 658.2 | 38.364 | 1.9207 | 0.971 | 13.2 | 0.3382 | 0.2033 | none |
+| slow | 20 | 3 | 28 | 0.7756 | 403.2 | 37.928 | 1.9151 | 0.804 | 13.2 | 0.2776 | 0.1711 | none |
+| slow | 21 | 4 | 27 | 0.7337 | 422.8 | 36.582 | 1.8356 | 0.825 | 13.2 | 0.236 | 0.2211 | none |
+| slow | 22 | 4 | 31 | 0.8288 | 414.5 | 41.923 | 1.9868 | 0.786 | 13.2 | 0.3312 | 0.2037 | none |
+| slow | 23 | 5 | 28 | 0.7019 | 457.0 | 37.944 | 1.8847 | 0.812 | 13.2 | 0.2048 | 0.178 | none |
+| slow | 24 | 5 | 29 | 0.7896 | 451.4 | 39.258 | 1.8411 | 0.823 | 13.2 | 0.2919 | 0.1704 | none |
+| slow | 25 | 6 | 30 | 0.7248 | 479.3 | 40.619 | 1.9552 | 0.794 | 13.2 | 0.2279 | 0.0646 | band drift +0.065 V |
+| slow | 26 | 6 | 32 | 0.8076 | 472.8 | 43.252 | 1.9772 | 0.788 | 13.2 | 0.3105 | 0.2129 | none |
+| slow | 27 | 7 | 30 | 0.7582 | 494.0 | 40.611 | 1.8542 | 0.82 | 13.2 | 0.2614 | 0.1341 | none |
+| fast | 20 | 0 | 22 | 0.8265 | 735.1 | 28.705 | 1.7974 | 1.254 | 13.875 | 0.3269 | 0.0915 | band drift +0.091 V |
+| fast | 21 | 0 | 23 | 0.8806 | 739.6 | 30.008 | 1.8005 | 1.253 | 13.875 | 0.319 | 0.166 | none |
+| fast | 22 | 0 | 25 | 0.9344 | 744.3 | 32.538 | 1.8786 | 1.217 | 13.875 | 0.2653 | 0.2388 | none |
+| fast | 23 | 1 | 24 | 0.7848 | 802.2 | 31.255 | 1.8596 | 1.225 | 13.875 | 0.2854 | 0.1391 | none |
+| fast | 24 | 1 | 25 | 0.8342 | 805.6 | 32.557 | 1.8645 | 1.223 | 13.875 | 0.3347 | 0.1575 | none |
+| fast | 25 | 1 | 26 | 0.8836 | 804.7 | 33.834 | 1.8577 | 1.226 | 13.2 | 0.3158 | 0.2863 | none |
+| fast | 26 | 1 | 27 | 0.9333 | 805.7 | 35.131 | 1.8569 | 1.226 | 13.2 | 0.2662 | 0.2354 | none |
+| fast | 27 | 2 | 26 | 0.8627 | 864.9 | 33.838 | 1.8487 | 1.23 | 13.2 | 0.3368 | 0.307 | none |
+
+Every N locks at every corner with bandwidth 1.80 to 1.98 MHz, peaking 0.79
+to 1.25 dB and a lock time of 13.2 to 13.9 us, and trim codes 22 to 32. The
+least peaking margin is at fast, N = 20 to 23 (1.25 dB). Two cases miss the
+band-drift margin, slow N = 25 (+0.065 V) and fast N = 20 (+0.091 V), which
+are the band_drift row's pending figures.
 
 ## Run on commit e513a60
 
