@@ -726,7 +726,9 @@ Total                  4.614
 
 The total agrees with the loop bench's own run of that commit (4.616 mW for
 the same cycles). It has not been run again since the detector was widened,
-the pump's switches narrowed and the pump drawn.
+the pump's switches narrowed and the pump drawn, nor since the ring and bias
+block were redone for noise. The redone ring alone takes 2.72 mW at typical
+in band 4 at vmid (vco bench, schematic), against the 1.40 mW above.
 
 Area
 ----
@@ -782,8 +784,8 @@ Plots
 
 Tuning curves of the eight bands at the three corners (schematic), drawn by
 ``make plots-tuning`` from the ring tables that ``make ring-tables`` writes
-from the vco bench, on commit fb169a4. The ring in ``circuits/`` has not
-changed since.
+from the vco bench, on the ring of commit 5f046e7, which is the present
+ring.
 
 .. image:: lock_transient_typical.png
    :alt: Phase error and vctrl after a 3 ns phase step at typical
@@ -795,13 +797,13 @@ behavioural ring and divider), drawn by ``make records``.
 .. image:: phase_noise_slow.png
    :alt: Phase noise by source at the slow corner, model estimate
 
-Phase noise by source at slow. This is a model estimate: the ring's impulse
-sensitivity from charge kicks in one transient, device noise from .noise at
-frozen points of the cycle, and the pump, filter and divider from their own
-.noise runs, all shaped by the trimmed loop. It is drawn by
-``make plots-noise`` from a slow model bench run made before the pump was
-drawn, so every block is schematic there. It was drawn on commit fb169a4,
-with the first filter, and is older than the sign-off run.
+Phase noise by source at slow. This is a model estimate from simulated
+sensitivities and device noise: the ring's DC devices from .noise of the
+stopped ring through its measured gate-line sensitivities, its switched
+devices from the impulse sensitivity of charge kicks and .noise at frozen
+points of the cycle, and the pump, filter and divider from their own .noise
+runs, all shaped by the trimmed loop. ``make records`` draws it from the
+slow model bench of the sign-off run named in its title.
 
 .. image:: layout_sacpll_cp.png
    :alt: Layout of the charge pump sacpll_cp
@@ -855,11 +857,12 @@ Copied by ``python -m model.signoff_record`` from ``signoff/pending`` of commit 
 
 .. end of generated text: known limits
 
-For the integrator, three of these matter most. The jitter estimate at slow
-is several times the specification's 15 ps, and the ring is being redone for
-noise (``doc/design_review.rst``). The band picked at one extreme of
-temperature and supply may lock outside the pump's 0.5 to 1.2 V range at the
-other (``runs/band_drift.md``). With fast transistors at 125 C and 1.71 V,
+For the integrator, three of these matter most. The random jitter at slow
+is a model estimate of 12.1 ps, inside the specification's 15 ps but not the
+10 ps stretch goal (``runs/jitter_attempts.md``). The band picked at one of
+the four temperature and supply extremes can lock as little as 0.065 V inside
+the pump's 0.5 to 1.2 V range at another with slow transistors, against the
+0.1 V the plan keeps (``runs/band_drift.md``). With fast transistors at 125 C,
 calibration sets cal_error for N = 20 (``runs/crossings.md``), and the
 sequencer then stops with the PFD off and c1 held, so the loop does not lock
 for N = 20 there.

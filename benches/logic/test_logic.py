@@ -383,6 +383,11 @@ async def largest_band_offset_pushed_counts(dut, corner):
     pattern = worst_push(corner, n, band)
     checks.check("largest band offset found", True, f"N = {n}, band {band}, lock point {vlock:.3f} V, "
                  f"pushes {pattern} on low, mid, high")
+    await pushed_calibration(dut, checks, corner, n, pattern)
+
+
+async def pushed_calibration(dut, checks, corner, n, pattern):
+    """Calibration with the three gain counts pushed by one each, then the trimmed loop."""
     bench = await begin(dut, corner, n=n)
     bench.push = {S_GAIN_DN: pattern[0], S_RECOUNT: pattern[1], S_GAIN_UP: pattern[2]}
     await bench.wait_for(lambda: bench.state() >= S_ACQUIRE, LOCK_TIME_LIMIT)
@@ -395,21 +400,14 @@ async def largest_band_offset_pushed_counts(dut, corner):
 
 @cocotb.test()
 async def fast_lowest_divide_pushed_counts(dut):
-    """N = 20 at fast had the least peaking margin of the N sweep, so its worst count pattern runs too."""
+    """N = 20 at fast has the least peaking margin of the N sweep, so its worst count pattern runs too."""
     checks = Checks("pushed_fast_n20")
     curves = ring("fast")
     n = calibration.DIVIDE_RANGE[0]
     band = band_search(lambda b: counter_reading(curves.frequency(b, curves.vmid), TIMING.band_window), n).band
     pattern = worst_push("fast", n, band)
     checks.check("worst pattern found", True, f"N = {n}, band {band}, pushes {pattern} on low, mid, high")
-    bench = await begin(dut, "fast", n=n)
-    bench.push = {S_GAIN_DN: pattern[0], S_RECOUNT: pattern[1], S_GAIN_UP: pattern[2]}
-    await bench.wait_for(lambda: bench.state() >= S_ACQUIRE, LOCK_TIME_LIMIT)
-    bench.push = {}
-    check_calibration(checks, bench, n)
-    check_loop(checks, bench, n)
-    await bench.finish()
-    checks.save()
+    await pushed_calibration(dut, checks, "fast", n, pattern)
 
 
 @cocotb.test()
