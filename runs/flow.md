@@ -149,3 +149,25 @@ prescaler clocks' latency taken from both corners on one path, which
 `signoff help closing` lists as a trap of multi-corner sessions. The hold
 buffers stay in the design. The figures above come from the single-corner
 OpenSTA runs.
+
+## Lock detector's span registers
+
+The lock detector gained two 4-bit registers and their compares (the count
+difference's lowest and highest value in the window). At 40 % core
+utilisation the flow's die then grew just enough that the pins on its right
+edge sat against a VSS shape on met3: the detailed router of the `.ci/run`
+on commit 2257d79 held 32 metal-spacing violations there, all at
+x = 232.4 um, from its fourth to its sixth iteration, and the run was
+stopped. At 38 % (`make flow` on commit 4a02f87, 12 min 43 s of wall time
+beside a sign-off run, 11 min 23 s of CPU) it routed clean:
+
+| Figure | Value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | 0.261 |
+| hold_slack_slow_ns | 0.566 |
+| setup_slack_fast_ns | 1.238 |
+| hold_slack_fast_ns | 0.117 |
+| Cells | 2599 |
+| Design area (um2) | 24953 |
+
