@@ -331,9 +331,10 @@ still open keeps its key in ``signoff/pending``.
        the starving devices' length, xnib and xnfloor are long with a 3 MHz
        low-pass on the floor's gate, and the bias block's outputs take pbias
        through a 3 kHz filter with a timed start-up bypass. The model bench
-       at slow reads 12.5 ps: DC devices 10.6 (floor 6.7, bias block 3.3),
-       switched devices 6.2, pump 1.3, filter 1.9 (runs/jitter_attempts.md,
-       attempt 7, and the bias block's section). The 10 ps stretch is not
+       of the sign-off run (runs/signoff_values.md) reads 12.2 ps at slow: DC
+       devices 10.4 (floor 6.5, bias block 3.2), switched devices 6.0, pump
+       1.1, filter 1.7 (runs/jitter_attempts.md, attempt 7, and the bias
+       block's section). The 10 ps stretch is not
        met.
      - ``jitter`` row (model bench, slow); pending ``jitter_stretch``
    * - 30
@@ -349,7 +350,7 @@ still open keeps its key in ``signoff/pending``.
        offsets, so their correlation is kept; the bench fails when a DC node
        sits over 3 mV from its oscillating mean. The ISF path's own figure
        for the DC devices, and its amplitude bound, are printed beside it.
-     - ``ring_dc_agreement`` row (model bench, slow, 0.714 to 1.4: 1.014);
+     - ``ring_dc_agreement`` row (model bench, slow, 0.714 to 1.4: 0.996);
        tests/test_noise_stationary.py
 
    * - 31
@@ -430,8 +431,9 @@ still open keeps its key in ``signoff/pending``.
      - moderate
      - Both benches count each band's ring at vmid as the logic would and
        keep the band that ``calibration.band_search`` keeps, and fail where
-       calibration would set cal_error. The three corners keep bands 4, 5
-       and 2 as before, and seed 18 of the mismatch sweep of e513a60 is a
+       calibration would set cal_error. The three corners kept bands 4, 5
+       and 2 as before (3, 6 and 1 on the redone ring), and seed 18 of the
+       mismatch sweep of e513a60 is a
        case where the two rules differ.
      - loop and spur benches; tests/test_pll_bench.py with a hand-worked
        case where the rules differ
@@ -440,7 +442,8 @@ still open keeps its key in ``signoff/pending``.
        5 and 18 still falling.
      - moderate
      - The cap is six of the model loop's slowest closed-loop time constants
-       at that corner (120 to 232 cycles), and the ripple is read once it
+       at that corner (120 to 232 cycles then, 128 to 240 on the redone
+       filter), and the ripple is read once it
        moves by under 0.35 % a cycle over two successive pairs of 8-cycle
        blocks. Seeds 5 and 18 of the sweep of e513a60, run again on that
        pump, then settle, and all 20 spur seeds of the sweep of 3a44ecd give a
@@ -489,7 +492,7 @@ was redone. Its findings changed the plan as below.
      - serious
      - The bias block is filtered at its outputs, the floor's gate has a
        low-pass, and the model bench prints the bias block's and the floor's
-       parts of the jitter (3.3 and 6.7 ps at slow).
+       parts of the jitter (3.2 and 6.5 ps at slow).
      - model bench (jitter_ring_bias_ps, jitter_ring_floor_ps)
    * - 42
      - The band-drift row accepted 0 V and paired only two extremes.

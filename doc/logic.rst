@@ -52,12 +52,12 @@ Acquisition        hold off, N applied, PFD    up to 320      up to 8 us
 From reset release to the first cycle of acquisition this is 398 cycles
 (9.95 us), or 425 cycles when the band search needs its fourth count, and
 ``calibration.sequence_cycles`` gives the same figure. In the logic bench of
-the sign-off run of commit 0db937d the loop then locked 13.2 to 14.0 us after
+the sign-off run of commit 4a02f87 the loop then locked 13.2 to 14.0 us after
 power-up (ring tables of all three corners, N = 20 to 27), against the
 specification's 15 us.
 
 The start-up wait comes from the bias bench: the bias starts within 1 us, and
-the class-AB hold slews the 63.8 pF of c1 to vmid at 250 uA or more, which
+the class-AB hold slews the 90.2 pF of c1 to vmid at 250 uA or more, which
 takes about 0.25 us from either rail. The recount and gain windows stay at
 64 cycles because the trim's error is mostly count quantisation (see below).
 
@@ -107,13 +107,13 @@ set when a count is saturated, when H - M or M - L is zero or negative, or when
 the code falls outside 16 to 127. The sequencer then stops as for a band error.
 
 At 64 cycles the side difference can be off by two counts, one on each of its
-counts. That is 7 % of the 29 and 30 counts it holds at typical and 8 % of
-the 25 and 26 at slow, where the ring's gain is lowest (model bench of the
-sign-off run of commit 0db937d). The logic bench pushes the three gain counts
+counts. That is 7 % of the 30 and 30 counts it holds at typical and 7 % of
+the 28 and 27 at slow, where the ring's gain is lowest (model bench of the
+sign-off run of commit 4a02f87). The logic bench pushes the three gain counts
 of the largest band offset at each corner by one count in the worst pattern.
-In the same run, bandwidth stayed within 1.79 to 2.09 MHz and peaking at or
-under 1.07 dB, which is also the range over all the bench's calibrations, and
-codes at the fast corner came out at 21 to 24, above the floor of 16.
+In the same run, bandwidth stayed within 1.76 to 2.11 MHz and peaking at or
+under 1.03 dB over all the bench's calibrations, and codes at the fast corner
+came out at 18 to 23, above the floor of 16.
 
 Lock and loss of lock
 ---------------------
@@ -166,11 +166,11 @@ recovers if the divided clock has stopped.
 
 Note that three divided edges must not fit in half a reference period, or a
 fast divided clock would trip the watchdog between reference edges. At N = 16
-this holds for a ring below 2.56 GHz, against its top of 2.16 GHz at fast
-(band 7 at vdd, ring tables of commit fb169a4).
+this holds for a ring below 2.56 GHz, against its top of 2.41 GHz at fast
+(band 7 at vdd, ring tables of commit 5f046e7).
 
 In the logic bench of the same run, with the reference stopped low for 2 us in lock, ``en``
-fell 59 ns after the first missing reference edge, the filter's charge did not
+fell 61 ns after the first missing reference edge, the filter's charge did not
 move during the gap, and the loop relocked 3.3 us after the reference
 returned.
 
@@ -180,20 +180,20 @@ div4 counter
 The counter has to work at the highest div4 rate it sees while counting. c1
 is then held within vmid +- dV, so the worst is band 7 at vmid + dV. The
 table takes vmid + dV from the model bench of the sign-off run of commit
-0db937d (1.006, 1.006 and 1.024 V) and the frequency from the ring tables of
-commit fb169a4 (schematic):
+4a02f87 (0.962, 0.950 and 0.986 V) and the frequency from the ring tables of
+commit 5f046e7 (schematic):
 
 =========  ==============  ============  ==============
 Corner     Ring frequency  div4 rate     div4 period
 =========  ==============  ============  ==============
-typical    1.42 GHz        356 MHz       2.81 ns
-slow       1.20 GHz        300 MHz       3.33 ns
-fast       1.65 GHz        412 MHz       2.43 ns
+typical    1.43 GHz        358 MHz       2.79 ns
+slow       1.17 GHz        293 MHz       3.42 ns
+fast       1.72 GHz        429 MHz       2.33 ns
 =========  ==============  ============  ==============
 
-The ring's top (band 7 at vdd) is 2.16 GHz at fast in the same tables, a
-div4 rate of 540 MHz, and the plan's earlier figure was 2.42 GHz (605 MHz).
-The flow constrains div4 at 605 MHz, 1.65 ns, to cover both.
+The ring's top (band 7 at vdd) is 2.41 GHz at fast in the same tables, a
+div4 rate of 602 MHz, close to the plan's earlier 2.42 GHz (605 MHz). The
+flow constrains div4 at 605 MHz, 1.65 ns, to cover both.
 
 Only two flops run at the div4 rate: the window synchroniser's second stage
 and the first toggle stage. A second and a third toggle stage, each clocked
@@ -283,13 +283,12 @@ Verification
 ``make logic-bench`` builds the RTL in Icarus and runs the cocotb cases of
 ``benches/logic/`` around a behavioural loop: the ring tables of each corner
 (``tests/cases/ring_*.csv``, schematic), the pump at code x 1.25 uA scaled by
-the pump bench's current at code 30 (1.022, 1.031 and 1.021 at typical, slow
-and fast, typed into ``benches/logic/plant.py`` on commit 141c9af, with the
-pump of that time), the filter from ``circuits/sacpll_lf.spice`` at the kit's
+the model bench's current at code 30 on the extracted pump and the bias
+block (1.023, 1.083 and 1.040 at typical, slow and fast, typed into
+``benches/logic/plant.py`` from the model bench runs of the ring of commit
+5f046e7), the filter from ``circuits/sacpll_lf.spice`` at the kit's
 typical values at every corner, the hold slewing at 250 uA after a 1 us bias start,
-and a tri-state PFD with an immediate reset. The model bench of the sign-off
-run of commit 0db937d reads 1.024, 1.082 and 1.041 on the extracted pump,
-so the plant's slow pump is 5 % weaker than the drawn one. The filter is advanced exactly
+and a tri-state PFD with an immediate reset. The filter is advanced exactly
 between edges, and ref_clk, div and div4 are driven with their edge times at
 1 ps resolution. Every case compares the counts the RTL read with the ring
 (within one count) and the mirror's band, code and cal_error with the RTL's

@@ -264,8 +264,9 @@ RESULT_ROWS = [
     ("jitter", "Integrated random jitter, 10 kHz to 20 MHz (ps rms)", 1,
      "model estimate, schematic blocks and extracted pump", "model"),
     ("jitter_stretch", "The same, stretch goal (ps rms)", 1, "as above", "model"),
-    ("band_drift", "Band-drift margin, band picked at one extreme of temperature and supply, lock at the other (V)",
-     3, "model on schematic ring curves", "model"),
+    ("band_drift", "Band-drift margin, band picked at any of the four extremes of temperature and supply, lock at "
+     "any other (V)", 3, "model on schematic ring curves", "model"),
+    ("ring_dc_agreement", "Ring DC devices' jitter, ISF figure over the stationary one", 3, "model estimate", "model"),
     ("lock_corners", "Locks, and counts N on transistors leading and lagging (1 is yes)", 0,
      "schematic, extracted pump", "loop (both runs)"),
     ("lock_typical", "The same, first closed loop at typical (1 is yes)", 0, "schematic, extracted pump",

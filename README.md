@@ -10,7 +10,7 @@ is set with the sampling accounted for.
 ```
             +------+ up/upb +------+ cp   +------+ vctrl +---------+ vco  +-----+  clk_out
 ref_clk --->| PFD  |------->| pump |----->|filter|------>|ring VCO |--+-->| buf |--> 0.5 pF
-       +--->|      | dn/dnb |+ buf |      |R1 C1 |       |3 stages |  |   +-----+
+       +--->|      | dn/dnb |+ buf |      |R1 C1 |       |3 stages | |   +-----+
        |    +------+        +------+      |C2 R3 |       |8 bands  |  |
        |       ^ en            ^ trim     |C3    |       +---------+  |
        |       |               |          +--+---+        ^ band      |
@@ -34,62 +34,62 @@ reference.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 0ed71e4
-(`runs/ci.md`). `signoff run signoff/sacpll.toml` ended SIGNOFF OPEN (42 of
-44 spec items passed, and the two rows marked unmet are on the pending list in
-`signoff/pending`), and `signoff run signoff/sacpll_cp.toml` ended SIGNOFF
-PASS. The charge pump is drawn (`layout/sacpll_cp.py`) and extracted, and
-every bench of the models configuration simulates its extracted netlist
+The figures below come from one `.ci/run` on a clean clone of commit 4a02f87
+(`runs/ci.md`). `signoff run signoff/sacpll.toml` ended SIGNOFF OPEN (44 of
+45 spec items passed, and the band-drift row, marked unmet, is on the pending
+list in `signoff/pending`), and `signoff run signoff/sacpll_cp.toml` ended
+SIGNOFF PASS. The charge pump is drawn (`layout/sacpll_cp.py`) and extracted,
+and every bench of the models configuration simulates its extracted netlist
 (Magic, capacitance only, each device's fingers joined again by
 `layout/merge_fingers.py`, 241 capacitors and 3.51 pF in all). Every other
 block is its schematic with estimated wire loads. The bench column names the
 run that made the figure, and the loop bench's two runs are described in
-`runs/loop.md`. The last sign-off run, of commit 0db937d, gave the same
-figures, since only records changed after 0ed71e4. Its values table, every
-row at every corner with its limit and verdict, is `runs/signoff_values.md`,
-which `make records` writes from `build/signoff` together with the
-datasheet's results and the change note's figures.
+`runs/loop.md`. The run's values table, every row at every corner with its
+limit and verdict, is `runs/signoff_values.md`, which `make records` writes
+from `build/signoff` together with the datasheet's results and the change
+note's figures.
 
 | Row | Limit | Typical | Slow | Fast | Bench (run) | Source |
 |---|---|---|---|---|---|---|
-| Lowest output frequency, all bands, vctrl 0.5 V (GHz) | at most 0.8 | 0.577 | 0.547 | 0.628 | vco | schematic |
-| Highest output frequency, all bands, vctrl 1.2 V (GHz) | at least 1.08 | 1.525 | 1.262 | 1.785 | vco | schematic |
-| Least overlap of adjacent bands (%) | at least 10 | 66.1 | 52.2 | 72.9 | vco | schematic |
+| Lowest output frequency, all bands, vctrl 0.5 V (GHz) | at most 0.8 | 0.536 | 0.514 | 0.589 | vco | schematic |
+| Highest output frequency, all bands, vctrl 1.2 V (GHz) | at least 1.08 | 1.608 | 1.284 | 1.947 | vco | schematic |
+| Least overlap of adjacent bands (%) | at least 10 | 71.4 | 69.2 | 73.5 | vco | schematic |
 | Pump up/down mismatch, 0.5 to 1.2 V, codes 16, 30, 127 (%) | at most 3 | 0.122 | 0.401 | 0.146 | pump | extracted pump |
 | The same, worst of 20 mismatch samples (%) | at most 3 | 1.12 | | | pump | extracted pump |
-| Reference spur at 40 MHz (dBc) | at most -35 (stretch -40) | -100.7 | -90.9 | -99.4 | spur | extracted pump, schematic rest, behavioural ring and divider |
-| Bandwidth after trim, N = 25 (MHz) | 1.5 to 2.5 | 1.87 | 1.94 | 1.77 | model | model, fitted to extracted pump, schematic rest |
-| Peaking after trim, N = 25 (dB) | at most 1.5 | 1.04 | 0.84 | 1.33 | model | model, fitted to extracted pump, schematic rest |
+| Reference spur at 40 MHz (dBc) | at most -35 (stretch -40) | -99.5 | -109.6 | -102.0 | spur | extracted pump, schematic rest, behavioural ring and divider |
+| Bandwidth after trim, N = 25 (MHz) | 1.5 to 2.5 | 1.86 | 1.96 | 1.86 | model | model, fitted to extracted pump, schematic rest |
+| Peaking after trim, N = 25 (dB) | at most 1.5 | 0.99 | 0.79 | 1.23 | model | model, fitted to extracted pump, schematic rest |
 | Cold start, calibration and lock (us) | at most 15 | 13.2 | 13.2 | 13.2 | model | model, closed around the logic's arithmetic |
-| Integrated random jitter, 10 kHz to 20 MHz (ps rms) | at most 15 (stretch 10) | | 72.9 (unmet) | | model | model estimate from schematic ring ISF and .noise |
+| Integrated random jitter, 10 kHz to 20 MHz (ps rms) | at most 15 (stretch 10) | | 12.2 (stretch unmet) | | model | model estimate: .noise of the stopped schematic ring for its DC devices, ISF for its switched devices |
 | Closed loop locks, and counts N on transistors leading and lagging | locked | yes | yes | yes | loop (both runs) | extracted pump, schematic rest |
-| Static phase error, before trim (ps) | at most 80 | 26.66 | 61.73 | 24.31 | loop (settling run) | extracted pump, schematic rest, behavioural ring and divider |
-| Model against transistors, phase step (%) | at most 20 | 5.78 | 5.64 | 6.24 | loop (settling run) | extracted pump, schematic rest, and model |
-| Power in lock, buffer and 0.5 pF included (mW) | at most 20 | 4.66 | | | loop (transistor cycles) | extracted pump, schematic rest |
-| Output duty cycle, stretch (%) | 45 to 55 | 49.1 | 47.9 | 50.8 | loop (transistor cycles) | extracted pump, schematic rest |
-| Logic bench failures, and checks made | 0, at least 1 | 0 of 755 | | | logic | RTL around the model |
+| Static phase error, before trim (ps) | at most 80 | 38.47 | 40.23 | 21.65 | loop (settling run) | extracted pump, schematic rest, behavioural ring and divider |
+| Model against transistors, phase step (%) | at most 20 | 4.74 | 5.13 | 5.36 | loop (settling run) | extracted pump, schematic rest, and model |
+| Power in lock, buffer and 0.5 pF included (mW) | at most 20 | 6.04 | | | loop (transistor cycles) | extracted pump, schematic rest |
+| Output duty cycle, stretch (%) | 45 to 55 | 50.0 | 48.4 | 51.1 | loop (transistor cycles) | extracted pump, schematic rest |
+| Logic bench failures, and checks made | 0, at least 1 | 0 of 775 | | | logic | RTL around the model |
 | Unknown outputs after reset | 0 | 0 | | | reset | RTL in Icarus |
 | Logic flow: violations after routing | 0 | 0 | | | flow | routed logic, sky130hd |
-| Logic flow: setup and hold slack, 5 % derate (ns) | at least 0 | | 0.261, 0.549 | 1.238, 0.130 | flow | routed logic, OpenSTA at the kit's ss and ff libraries |
+| Logic flow: setup and hold slack, 5 % derate (ns) | at least 0 | | 0.261, 0.566 | 1.238, 0.117 | flow | routed logic, OpenSTA at the kit's ss and ff libraries |
 
 Rows of the project's own, from the reviews and the block budgets:
 
 | Row | Limit | Typical | Slow | Fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| Ring drift at fixed vctrl, 0.3 to 1.5 us after enable (ppm) | at most 50 | 14.5 | 3.5 | 15.3 | vco_drift | schematic |
+| Ring drift at fixed vctrl, 0.3 to 1.5 us after enable (ppm) | at most 50 | 5.4 | 6.6 | 6.4 | vco_drift | schematic |
 | Divider count at the ring's top speed, error from N | at most 0.01 | 0 | 0 | 0 | vco_top | schematic |
 | Divider count error in every counted cycle, N = 20 to 27, at the ring's top speed, at 1.2 times it, and N = 27 at 0.2 GHz | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | divider | schematic |
-| Band-drift margin, band picked at one temperature and supply extreme, lock at the other (V) | at least 0 | 0.128 | 0.051 | -0.014 (unmet) | model | model on schematic ring curves |
-| Detector and pump gain within +-10 ps over the gain across +-100 ps | 0.9 to 1.1 | 1.068 | 1.080 | 1.080 | spur | extracted pump, schematic detector |
-| PFD reset pulse (ps) | 150 to 300 | 214.1 | 271.7 | 171.7 | digital | schematic, extracted pump as load |
+| Band-drift margin, band picked at any of the four temperature and supply extremes, lock at any other (V) | at least 0.1 | 0.105 | 0.065 (unmet) | 0.092 (unmet) | model | model on schematic ring curves |
+| Detector and pump gain within +-10 ps over the gain across +-100 ps | 0.9 to 1.1 | 1.054 | 1.056 | 1.072 | spur | extracted pump, schematic detector |
+| PFD reset pulse (ps) | 150 to 300 | 214.2 | 271.7 | 171.7 | digital | schematic, extracted pump as load |
 | PFD complementary output skew (ps) | at most 20 | 6.3 | 9.9 | 5.3 | digital | schematic, extracted pump as load |
 | Buffer rise and fall, 20 to 80 % (ps) | at most 100 | 63, 58 | 75, 76 | 53, 43 | digital | schematic |
 | Buffer duty cycle (%) | 45 to 55 | 51.5 | 51.5 | 51.3 | digital | schematic |
-| Bias start-up to within 20 % of the started current, from 0 V and from the zero-current state with vdd up (us) | at most 1 | 0.18, 0.10 | 0.19, 0.11 | 0.17, 0.09 | bias | schematic |
-| Hold current into and out of c1 (uA) | at least 250 | 1981, 1099 | 1491, 799 | 2786, 1655 | bias | schematic |
-| Hold slew of c1 to vmid, from 0 V and from vdd (us) | at most 1 | 0.40, 0.25 | 0.51, 0.22 | 0.32, 0.24 | bias | schematic |
+| Bias start-up to within 20 % of the started current, from 0 V and from the zero-current state with vdd up (us) | at most 1 | 0.20, 0.15 | 0.62, 0.72 | 0.23, 0.17 | bias | schematic |
+| Hold current into and out of c1 (uA) | at least 250 | 2075, 1269 | 1556, 957 | 2930, 1789 | bias | schematic |
+| Hold slew of c1 to vmid, from 0 V and from vdd (us) | at most 1 | 0.41, 0.18 | 0.52, 0.41 | 0.33, 0.22 | bias | schematic |
 | Pump idle node off cp with one branch on, 0.5 to 1.2 V, codes 16, 30, 127 (mV) | at most 20 | 4.52 | 7.01 | 3.62 | pump | extracted pump |
 | Hold error, and the same at 125 C and 1.71 V (mV) | at most 5 | 1.73, 1.73 | 1.75, 1.75 | 1.91, 1.19 | bias | schematic |
+| Ring DC devices' jitter, ISF figure over the stationary one | 0.714 to 1.4 | | 0.996 | | model | model estimate |
 
 The drawn pump passes DRC in Magic's full rules and KLayout's deck and
 matches its schematic in LVS. It measures 345.3 by 96.7 um (33,389 um2), and
@@ -123,10 +123,10 @@ phase error and the step agreement. Ten reference cycles with every block on
 transistors, started in lock with the reference leading and then lagging,
 count exactly 25 ring cycles in every cycle, correct in the right direction,
 and give power and duty cycle. The settling run meets its 2 ps criterion at
-every corner, at slow at the 6 us cap with 1.78 ps, and the bench prints no
+every corner, at slow at the 6 us cap with 1.75 ps, and the bench prints no
 static phase error for a run that has not met it, since an unsettled tail
 reads low. The loop and spur benches take the band that the logic's band
-search keeps from each band's counts at vmid (bands 4, 5 and 2 at typical,
+search keeps from each band's counts at vmid (bands 3, 6 and 1 at typical,
 slow and fast), and fail where calibration would set cal_error. The whole loop on
 transistors at slow (`make loop-full`'s run on commit e513a60,
 `runs/loop_full.md`, with the pump as drawn then) settled at 6 us with
@@ -144,7 +144,7 @@ function from charge kicks and .noise at frozen points of the cycle, scaled
 to the ring's measured gain. The pump, filter and divider come from their
 own .noise runs, and all are shaped by the trimmed loop. At slow the ring's
 DC devices give 10.4 ps (the floor 6.5 and the bias block 3.2 of it), its
-switched devices 6.0 ps, and the total is 12.1 ps, inside the 15 ps row but
+switched devices 6.0 ps, and the total is 12.2 ps, inside the 15 ps row but
 not the 10 ps stretch. The ring's DC nfets are low-Vt, the starving mirrors
 1:1, the floor's diode long with a low-pass on the floor's gate, and the
 bias block's outputs take their gate through a 3 kHz filter that a timed
@@ -164,13 +164,13 @@ the pump's range at the others at typical, but not at slow (+0.065 V) or fast
 The detector has equal input buffers on ref and div and drive stages wide
 enough to settle within its own shortest pulses, and the pump holds its idle
 node with a 2 pF capacitor, so the detector and pump's gain near zero offset
-is 6.8 to 8.0 % above their gain over +-100 ps with the two-stage idle
+is 5.4 to 7.2 % above their gain over +-100 ps with the two-stage idle
 follower (4.5 to 8.3 % with the one-stage follower, `runs/spur.md`). The
-spur is at least 55 dB inside its limit at every corner. The spur bench reads
+spur is at least 64 dB inside its limit at every corner. The spur bench reads
 the ripple once it moves by under 0.35 % a cycle over two successive pairs of
 8-cycle blocks, within a cap of six of the model loop's slowest closed-loop
-time constants (120 to 232 cycles), and read it at cycles 72 to 87 at typical
-and 48 to 63 at slow and fast.
+time constants (128 to 240 cycles), and read it at cycles 64 to 79 at
+typical, 120 to 135 at slow and 40 to 55 at fast.
 
 The loop filter is sized by `make design`. `python -m model.design` sets R1
 from the vco bench's band 3 at typical (614.4 MHz/V) for a 2.00 MHz bandwidth

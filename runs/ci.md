@@ -229,3 +229,48 @@ it now counts every divided cycle at sixteen ratio and speed settings where
 it averaged two ratios before, and the spur bench 406 s more, because it now
 runs on until the ripple has settled (cycles 72 to 87 at typical, against 56
 before). Every bench's limit is at least three times its longest run here.
+
+## Run of commit 4a02f87: the redone ring, bias block and filter
+
+`.ci/run` ran on a clean clone of commit 4a02f87 (empty HOME, CI=true) from
+22:18 UTC on 2026-12-21, beside a `make flow` of the same tree for its first
+12 minutes. It exited 0 after 1841 s (30 min 41 s): pytest passed 465 tests,
+`signoff/sacpll.toml` ended SIGNOFF OPEN (spec 44 of 45 items in 1036 s, the
+band-drift row on the pending list; the three faults caught in 594 s), and
+`signoff/sacpll_cp.toml` ended SIGNOFF PASS. `runs/signoff_values.md` holds
+its values. Two earlier runs of that evening did not finish clean: on
+ca72e77 the logic bench's acquisition-error case locked at -2 % (fixed in the
+lock detector, 2257d79), and on 2257d79 the flow's router held 32 violations
+at the die's right edge and was stopped (fixed by the flow's utilisation,
+4a02f87; `runs/flow.md`).
+
+CPU was sampled as before, every 2 s from /proc, summed by run folder.
+
+| Bench | typical (s) | slow (s) | fast (s) | sum (s) | limit a run (min) |
+|---|---|---|---|---|---|
+| vco | 128 | 119 | 140 | 387 | 30 |
+| vco_drift (10 ps step) | 184 | 162 | 185 | 531 | 30 |
+| vco_top | 57 | 52 | 64 | 174 | 30 |
+| pump, three corners and 20 samples | | | | 113 | 30 |
+| bias, with the 125 C and 1.71 V run of each corner | 8 | 6 | 7 | 21 | 30 |
+| digital | 25 | 24 | 27 | 76 | 15 |
+| divider, both decks | 128 | 128 | 142 | 397 | 20 |
+| loop | 544 | 514 | 426 | 1484 | 70 |
+| model (four extremes, jitter at slow) | 421 | 491 | 383 | 1296 | 35 |
+| spur | 485 | 632 | 433 | 1550 | 40 |
+| logic (one run) | 113 | | | 113 | 20 |
+| reset (one run) | under 2 | | | under 2 | 30 |
+| flow (one run) | 402 | | | 402 | 65 |
+| `signoff/sacpll_cp.toml`: pump, DRC, extraction and LVS | | | | 200 | 30 |
+| fault c1_units_short, model bench at three corners | | | | 904 | 35 |
+| fault startup_injector_removed, bias bench at three corners | | | | 13 | 30 |
+| fault lock_difference_cleared, logic bench | | | | 117 | 20 |
+
+The benches took 6,546 s of CPU (109 minutes), and 7,580 s (126 minutes)
+with the faults, against the 90-minute budget, so `bench_cpu` stays on the
+pending list. Against the run of d562bd8 the model bench takes 600 s more,
+because it simulates the ring's curves at four extremes instead of two and
+adds the stationary noise estimate, the spur bench 470 s more, because the
+larger C1 lengthens the filter's tail that it waits out (cycles 120 to 135 at
+slow, against 48 to 63), and vco_drift 177 s more at its finer time step.
+Every bench's limit is at least three times its longest run here.

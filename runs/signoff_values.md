@@ -1,6 +1,6 @@
 # Sign-off values
 
-Written by `python -m model.signoff_record` from the sign-off run of commit 0db937d (2026-12-21 17:47 UTC). Every row of each configuration's `spec/values.csv` is listed with the verdict that signoff gave the row as a whole. The worst column marks the corner that the verdict names.
+Written by `python -m model.signoff_record` from the sign-off run of commit 4a02f87 (2026-12-21 22:47 UTC). Every row of each configuration's `spec/values.csv` is listed with the verdict that signoff gave the row as a whole. The worst column marks the corner that the verdict names.
 
 ## sacpll
 
@@ -13,22 +13,22 @@ Verdict: SIGNOFF OPEN, from `build/signoff/sacpll/report.json`.
 | liberty | n/a | 0 |
 | arcs | n/a | 0 |
 | reference | n/a | 0 |
-| spec | open | 44 |
+| spec | open | 45 |
 | rebuilt | n/a | 0 |
 | goals | n/a | 0 |
 | faults | pass | 3 |
 
 | Row | Figure | Corner | Value | Unit | Limit | Verdict | Worst | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| vco_low | vco.f_low_ghz | typical | 0.576639 | GHz | at most 0.8 | met |  | schematic |
-| vco_low | vco.f_low_ghz | slow | 0.547396 | GHz | at most 0.8 | met |  | schematic |
-| vco_low | vco.f_low_ghz | fast | 0.628121 | GHz | at most 0.8 | met | worst | schematic |
-| vco_high | vco.f_high_ghz | typical | 1.52509 | GHz | at least 1.08 | met |  | schematic |
-| vco_high | vco.f_high_ghz | slow | 1.26229 | GHz | at least 1.08 | met | worst | schematic |
-| vco_high | vco.f_high_ghz | fast | 1.78514 | GHz | at least 1.08 | met |  | schematic |
-| vco_overlap | vco.overlap_pct | typical | 66.101 | % | at least 10 | met |  | schematic |
-| vco_overlap | vco.overlap_pct | slow | 52.1644 | % | at least 10 | met | worst | schematic |
-| vco_overlap | vco.overlap_pct | fast | 72.941 | % | at least 10 | met |  | schematic |
+| vco_low | vco.f_low_ghz | typical | 0.536392 | GHz | at most 0.8 | met |  | schematic |
+| vco_low | vco.f_low_ghz | slow | 0.513783 | GHz | at most 0.8 | met |  | schematic |
+| vco_low | vco.f_low_ghz | fast | 0.589243 | GHz | at most 0.8 | met | worst | schematic |
+| vco_high | vco.f_high_ghz | typical | 1.60834 | GHz | at least 1.08 | met |  | schematic |
+| vco_high | vco.f_high_ghz | slow | 1.28439 | GHz | at least 1.08 | met | worst | schematic |
+| vco_high | vco.f_high_ghz | fast | 1.94726 | GHz | at least 1.08 | met |  | schematic |
+| vco_overlap | vco.overlap_pct | typical | 71.3837 | % | at least 10 | met |  | schematic |
+| vco_overlap | vco.overlap_pct | slow | 69.1881 | % | at least 10 | met | worst | schematic |
+| vco_overlap | vco.overlap_pct | fast | 73.4575 | % | at least 10 | met |  | schematic |
 | pump_mismatch | pump.mismatch_pct | typical | 0.122103 | % | at most 3 | met |  | schematic |
 | pump_mismatch | pump.mismatch_pct | slow | 0.400939 | % | at most 3 | met | worst | schematic |
 | pump_mismatch | pump.mismatch_pct | fast | 0.145851 | % | at most 3 | met |  | schematic |
@@ -52,20 +52,20 @@ Verdict: SIGNOFF OPEN, from `build/signoff/sacpll/report.json`.
 | pump_mismatch_samples | pump.mismatch_pct | typical sample 18 | 0.24751 | % | at most 3 | met |  | schematic |
 | pump_mismatch_samples | pump.mismatch_pct | typical sample 19 | 0.298206 | % | at most 3 | met |  | schematic |
 | pump_mismatch_samples | pump.mismatch_pct | typical sample 20 | 0.319557 | % | at most 3 | met |  | schematic |
-| spur | spur.spur_dbc | typical | -100.73 | dBc | at most -35 | met |  | schematic |
-| spur | spur.spur_dbc | slow | -90.89 | dBc | at most -35 | met | worst | schematic |
-| spur | spur.spur_dbc | fast | -99.4 | dBc | at most -35 | met |  | schematic |
-| spur_stretch | spur.spur_dbc | typical | -100.73 | dBc | at most -40 | met (stretch) |  | schematic |
-| spur_stretch | spur.spur_dbc | slow | -90.89 | dBc | at most -40 | met (stretch) | worst | schematic |
-| spur_stretch | spur.spur_dbc | fast | -99.4 | dBc | at most -40 | met (stretch) |  | schematic |
-| bandwidth | model.bandwidth_mhz | typical | 1.8736 | MHz | at least 1.5, at most 2.5 | met |  | schematic |
-| bandwidth | model.bandwidth_mhz | slow | 1.9427 | MHz | at least 1.5, at most 2.5 | met |  | schematic |
-| bandwidth | model.bandwidth_mhz | fast | 1.7714 | MHz | at least 1.5, at most 2.5 | met | worst | schematic |
-| peaking | model.peaking_db | typical | 1.041 | dB | at most 1.5 | met |  | schematic |
-| peaking | model.peaking_db | slow | 0.844 | dB | at most 1.5 | met |  | schematic |
-| peaking | model.peaking_db | fast | 1.329 | dB | at most 1.5 | met | worst | schematic |
-| jitter | model.jitter_ps | slow | 72.892 | ps | at most 15 | unmet, pending | worst | schematic |
-| jitter_stretch | model.jitter_ps | slow | 72.892 | ps | at most 10 | missed (stretch) | worst | schematic |
+| spur | spur.spur_dbc | typical | -99.5 | dBc | at most -35 | met | worst | schematic |
+| spur | spur.spur_dbc | slow | -109.63 | dBc | at most -35 | met |  | schematic |
+| spur | spur.spur_dbc | fast | -102.02 | dBc | at most -35 | met |  | schematic |
+| spur_stretch | spur.spur_dbc | typical | -99.5 | dBc | at most -40 | met (stretch) | worst | schematic |
+| spur_stretch | spur.spur_dbc | slow | -109.63 | dBc | at most -40 | met (stretch) |  | schematic |
+| spur_stretch | spur.spur_dbc | fast | -102.02 | dBc | at most -40 | met (stretch) |  | schematic |
+| bandwidth | model.bandwidth_mhz | typical | 1.8556 | MHz | at least 1.5, at most 2.5 | met | worst | schematic |
+| bandwidth | model.bandwidth_mhz | slow | 1.9552 | MHz | at least 1.5, at most 2.5 | met |  | schematic |
+| bandwidth | model.bandwidth_mhz | fast | 1.8577 | MHz | at least 1.5, at most 2.5 | met |  | schematic |
+| peaking | model.peaking_db | typical | 0.993 | dB | at most 1.5 | met |  | schematic |
+| peaking | model.peaking_db | slow | 0.794 | dB | at most 1.5 | met |  | schematic |
+| peaking | model.peaking_db | fast | 1.226 | dB | at most 1.5 | met | worst | schematic |
+| jitter | model.jitter_ps | slow | 12.154 | ps | at most 15 | met | worst | schematic |
+| jitter_stretch | model.jitter_ps | slow | 12.154 | ps | at most 10 | missed (stretch) | worst | schematic |
 | lock_time | model.lock_time_us | typical | 13.2 | us | at most 15 | met | worst | schematic |
 | lock_time | model.lock_time_us | slow | 13.2 | us | at most 15 | met |  | schematic |
 | lock_time | model.lock_time_us | fast | 13.2 | us | at most 15 | met |  | schematic |
@@ -73,27 +73,27 @@ Verdict: SIGNOFF OPEN, from `build/signoff/sacpll/report.json`.
 | lock_corners | loop.locked | typical | 1 |  | at least 1 | met | worst | schematic |
 | lock_corners | loop.locked | slow | 1 |  | at least 1 | met |  | schematic |
 | lock_corners | loop.locked | fast | 1 |  | at least 1 | met |  | schematic |
-| static_phase_error | loop.phase_error_ps | typical | 26.66 | ps | at most 80 | met |  | schematic |
-| static_phase_error | loop.phase_error_ps | slow | 61.73 | ps | at most 80 | met | worst | schematic |
-| static_phase_error | loop.phase_error_ps | fast | 24.31 | ps | at most 80 | met |  | schematic |
-| step_agreement | loop.step_error_pct | typical | 5.78 | % | at most 20 | met |  | schematic |
-| step_agreement | loop.step_error_pct | slow | 5.64 | % | at most 20 | met |  | schematic |
-| step_agreement | loop.step_error_pct | fast | 6.24 | % | at most 20 | met | worst | schematic |
-| power | loop.power_mw | typical | 4.656 | mW | at most 20 | met | worst | schematic |
-| duty_stretch | loop.duty_pct | typical | 49.1 | % | at least 45, at most 55 | met (stretch) |  | schematic |
-| duty_stretch | loop.duty_pct | slow | 47.92 | % | at least 45, at most 55 | met (stretch) | worst | schematic |
-| duty_stretch | loop.duty_pct | fast | 50.78 | % | at least 45, at most 55 | met (stretch) |  | schematic |
+| static_phase_error | loop.phase_error_ps | typical | 38.47 | ps | at most 80 | met |  | schematic |
+| static_phase_error | loop.phase_error_ps | slow | 40.23 | ps | at most 80 | met | worst | schematic |
+| static_phase_error | loop.phase_error_ps | fast | 21.65 | ps | at most 80 | met |  | schematic |
+| step_agreement | loop.step_error_pct | typical | 4.74 | % | at most 20 | met |  | schematic |
+| step_agreement | loop.step_error_pct | slow | 5.13 | % | at most 20 | met |  | schematic |
+| step_agreement | loop.step_error_pct | fast | 5.36 | % | at most 20 | met | worst | schematic |
+| power | loop.power_mw | typical | 6.037 | mW | at most 20 | met | worst | schematic |
+| duty_stretch | loop.duty_pct | typical | 50.03 | % | at least 45, at most 55 | met (stretch) |  | schematic |
+| duty_stretch | loop.duty_pct | slow | 48.43 | % | at least 45, at most 55 | met (stretch) | worst | schematic |
+| duty_stretch | loop.duty_pct | fast | 51.09 | % | at least 45, at most 55 | met (stretch) |  | schematic |
 | logic_bench | logic.failures | typical | 0 |  | at most 0 | met | worst | configured |
-| logic_checks | logic.checks | typical | 755 |  | at least 1 | met | worst | configured |
+| logic_checks | logic.checks | typical | 775 |  | at least 1 | met | worst | configured |
 | logic_reset | reset.unknown_outputs | typical | 0 |  | at most 0 | met | worst | configured |
 | flow_routing | flow.route_violations | typical | 0 |  | at most 0 | met | worst | configured |
 | flow_setup_slow | flow.setup_slack_slow_ns | typical | 0.261 | ns | at least 0 | met | worst | configured |
-| flow_hold_slow | flow.hold_slack_slow_ns | typical | 0.549 | ns | at least 0 | met | worst | configured |
+| flow_hold_slow | flow.hold_slack_slow_ns | typical | 0.566 | ns | at least 0 | met | worst | configured |
 | flow_setup_fast | flow.setup_slack_fast_ns | typical | 1.238 | ns | at least 0 | met | worst | configured |
-| flow_hold_fast | flow.hold_slack_fast_ns | typical | 0.13 | ns | at least 0 | met | worst | configured |
-| vco_drift | vco_drift.drift_ppm | typical | 14.4989 | ppm | at most 50 | met |  | schematic |
-| vco_drift | vco_drift.drift_ppm | slow | 3.45295 | ppm | at most 50 | met |  | schematic |
-| vco_drift | vco_drift.drift_ppm | fast | 15.298 | ppm | at most 50 | met | worst | schematic |
+| flow_hold_fast | flow.hold_slack_fast_ns | typical | 0.117 | ns | at least 0 | met | worst | configured |
+| vco_drift | vco_drift.drift_ppm | typical | 5.39622 | ppm | at most 50 | met |  | schematic |
+| vco_drift | vco_drift.drift_ppm | slow | 6.55294 | ppm | at most 50 | met | worst | schematic |
+| vco_drift | vco_drift.drift_ppm | fast | 6.41098 | ppm | at most 50 | met |  | schematic |
 | div_top | vco_top.div_top_error | typical | 0 |  | at most 0.01 | met | worst | schematic |
 | div_top | vco_top.div_top_error | slow | 0 |  | at most 0.01 | met |  | schematic |
 | div_top | vco_top.div_top_error | fast | 0 |  | at most 0.01 | met |  | schematic |
@@ -124,36 +124,37 @@ Verdict: SIGNOFF OPEN, from `build/signoff/sacpll/report.json`.
 | buf_duty | digital.duty_pct | typical | 51.4861 | % | at least 45, at most 55 | met |  | schematic |
 | buf_duty | digital.duty_pct | slow | 51.4911 | % | at least 45, at most 55 | met | worst | schematic |
 | buf_duty | digital.duty_pct | fast | 51.2878 | % | at least 45, at most 55 | met |  | schematic |
-| bias_startup | bias.startup_us | typical | 0.1842 | us | at most 1 | met |  | schematic |
-| bias_startup | bias.startup_us | slow | 0.1872 | us | at most 1 | met | worst | schematic |
-| bias_startup | bias.startup_us | fast | 0.170034 | us | at most 1 | met |  | schematic |
-| bias_startup_high | bias.startup_vdd_us | typical | 0.1025 | us | at most 1 | met |  | schematic |
-| bias_startup_high | bias.startup_vdd_us | slow | 0.1125 | us | at most 1 | met | worst | schematic |
-| bias_startup_high | bias.startup_vdd_us | fast | 0.0881817 | us | at most 1 | met |  | schematic |
-| hold_current_up | bias.hold_current_up_ua | typical | 1981.07 | uA | at least 250 | met |  | schematic |
-| hold_current_up | bias.hold_current_up_ua | slow | 1490.53 | uA | at least 250 | met | worst | schematic |
-| hold_current_up | bias.hold_current_up_ua | fast | 2785.73 | uA | at least 250 | met |  | schematic |
-| hold_current_down | bias.hold_current_dn_ua | typical | 1098.87 | uA | at least 250 | met |  | schematic |
-| hold_current_down | bias.hold_current_dn_ua | slow | 799.465 | uA | at least 250 | met | worst | schematic |
-| hold_current_down | bias.hold_current_dn_ua | fast | 1655.2 | uA | at least 250 | met |  | schematic |
-| hold_slew_up | bias.hold_slew_up_us | typical | 0.402368 | us | at most 1 | met |  | schematic |
-| hold_slew_up | bias.hold_slew_up_us | slow | 0.511092 | us | at most 1 | met | worst | schematic |
-| hold_slew_up | bias.hold_slew_up_us | fast | 0.3175 | us | at most 1 | met |  | schematic |
-| hold_slew_down | bias.hold_slew_dn_us | typical | 0.254389 | us | at most 1 | met | worst | schematic |
-| hold_slew_down | bias.hold_slew_dn_us | slow | 0.2205 | us | at most 1 | met |  | schematic |
-| hold_slew_down | bias.hold_slew_dn_us | fast | 0.2375 | us | at most 1 | met |  | schematic |
-| hold_error | bias.hold_error_mv | typical | 1.72922 | mV | at most 5 | met |  | schematic |
-| hold_error | bias.hold_error_mv | slow | 1.74764 | mV | at most 5 | met |  | schematic |
-| hold_error | bias.hold_error_mv | fast | 1.91357 | mV | at most 5 | met | worst | schematic |
-| hold_error_hot_low | bias.hold_error_mv | typical temp=125 vdd=1.71 | 1.72609 | mV | at most 5 | met |  | schematic |
-| hold_error_hot_low | bias.hold_error_mv | slow temp=125 vdd=1.71 | 1.74764 | mV | at most 5 | met | worst | schematic |
-| hold_error_hot_low | bias.hold_error_mv | fast temp=125 vdd=1.71 | 1.19086 | mV | at most 5 | met |  | schematic |
-| dead_zone | spur.dead_zone_gain_ratio | typical | 1.0682 |  | at least 0.9, at most 1.1 | met |  | schematic |
-| dead_zone | spur.dead_zone_gain_ratio | slow | 1.0804 |  | at least 0.9, at most 1.1 | met | worst | schematic |
-| dead_zone | spur.dead_zone_gain_ratio | fast | 1.0797 |  | at least 0.9, at most 1.1 | met |  | schematic |
-| band_drift | model.band_drift_margin_v | typical | 0.1284 | V | at least 0 | unmet, pending |  | schematic |
-| band_drift | model.band_drift_margin_v | slow | 0.0508 | V | at least 0 | unmet, pending |  | schematic |
-| band_drift | model.band_drift_margin_v | fast | -0.0144 | V | at least 0 | unmet, pending | worst | schematic |
+| bias_startup | bias.startup_us | typical | 0.2012 | us | at most 1 | met |  | schematic |
+| bias_startup | bias.startup_us | slow | 0.6172 | us | at most 1 | met | worst | schematic |
+| bias_startup | bias.startup_us | fast | 0.2262 | us | at most 1 | met |  | schematic |
+| bias_startup_high | bias.startup_vdd_us | typical | 0.1515 | us | at most 1 | met |  | schematic |
+| bias_startup_high | bias.startup_vdd_us | slow | 0.7245 | us | at most 1 | met | worst | schematic |
+| bias_startup_high | bias.startup_vdd_us | fast | 0.1745 | us | at most 1 | met |  | schematic |
+| hold_current_up | bias.hold_current_up_ua | typical | 2075.47 | uA | at least 250 | met |  | schematic |
+| hold_current_up | bias.hold_current_up_ua | slow | 1555.61 | uA | at least 250 | met | worst | schematic |
+| hold_current_up | bias.hold_current_up_ua | fast | 2930.1 | uA | at least 250 | met |  | schematic |
+| hold_current_down | bias.hold_current_dn_ua | typical | 1268.63 | uA | at least 250 | met |  | schematic |
+| hold_current_down | bias.hold_current_dn_ua | slow | 957.056 | uA | at least 250 | met | worst | schematic |
+| hold_current_down | bias.hold_current_dn_ua | fast | 1789.29 | uA | at least 250 | met |  | schematic |
+| hold_slew_up | bias.hold_slew_up_us | typical | 0.411312 | us | at most 1 | met |  | schematic |
+| hold_slew_up | bias.hold_slew_up_us | slow | 0.522226 | us | at most 1 | met | worst | schematic |
+| hold_slew_up | bias.hold_slew_up_us | fast | 0.3255 | us | at most 1 | met |  | schematic |
+| hold_slew_down | bias.hold_slew_dn_us | typical | 0.183483 | us | at most 1 | met |  | schematic |
+| hold_slew_down | bias.hold_slew_dn_us | slow | 0.4115 | us | at most 1 | met | worst | schematic |
+| hold_slew_down | bias.hold_slew_dn_us | fast | 0.2195 | us | at most 1 | met |  | schematic |
+| hold_error | bias.hold_error_mv | typical | 1.72803 | mV | at most 5 | met |  | schematic |
+| hold_error | bias.hold_error_mv | slow | 1.74616 | mV | at most 5 | met |  | schematic |
+| hold_error | bias.hold_error_mv | fast | 1.91373 | mV | at most 5 | met | worst | schematic |
+| hold_error_hot_low | bias.hold_error_mv | typical temp=125 vdd=1.71 | 1.72528 | mV | at most 5 | met |  | schematic |
+| hold_error_hot_low | bias.hold_error_mv | slow temp=125 vdd=1.71 | 1.74616 | mV | at most 5 | met | worst | schematic |
+| hold_error_hot_low | bias.hold_error_mv | fast temp=125 vdd=1.71 | 1.19252 | mV | at most 5 | met |  | schematic |
+| dead_zone | spur.dead_zone_gain_ratio | typical | 1.0541 |  | at least 0.9, at most 1.1 | met |  | schematic |
+| dead_zone | spur.dead_zone_gain_ratio | slow | 1.056 |  | at least 0.9, at most 1.1 | met |  | schematic |
+| dead_zone | spur.dead_zone_gain_ratio | fast | 1.0717 |  | at least 0.9, at most 1.1 | met | worst | schematic |
+| band_drift | model.band_drift_margin_v | typical | 0.1052 | V | at least 0.1 | unmet, pending |  | schematic |
+| band_drift | model.band_drift_margin_v | slow | 0.0646 | V | at least 0.1 | unmet, pending | worst | schematic |
+| band_drift | model.band_drift_margin_v | fast | 0.0915 | V | at least 0.1 | unmet, pending |  | schematic |
+| ring_dc_agreement | model.ring_dc_isf_ratio | slow | 0.996 |  | at least 0.714, at most 1.4 | met | worst | schematic |
 
 ## sacpll_cp
 
