@@ -8,8 +8,8 @@
 * The floor keeps the ring running at vctrl = 0 V and has two parts, neither taken from
 * vdd: a copy of ibias, which rises with temperature, and a gate-source voltage over a
 * resistor (xnvgs, xnvgf, xrvgs), which falls with it and is largest at the slow corner.
-* Together they hold the low bands at the fast corner and the high bands at the slow
-* corner within about 7 % over -40 to 125 C and 1.71 to 1.89 V.
+* Together they narrow the low bands' rise with temperature at the fast corner, though
+* band 7 at the slow corner still spans about 15 % between -40 C, 1.89 V and 125 C, 1.71 V.
 xnib ibias ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA diode, lvt for low flicker, long for low gm so its white noise stays small in the floor's copy
 xnfloor psum ibf vss vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=4 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ about 5.7x ibias as before, the extra 0.5 um makes up for less channel-length modulation at l=4
 * The floor's gate sees ibias through a low-pass near 3 MHz, which trims the white noise of xnib
