@@ -13,7 +13,8 @@ xrs nsrc vss vss sky130_fd_pr__res_high_po w=1 l=18.3 ; about 6.2 kOhm for 10 uA
 * The outputs see pbias through a low-pass at 2.6 to 3.5 kHz, so the beta multiplier's noise
 * reaches ibias only below it. The bypass shorts the resistor until the timer runs out,
 * so the start-up does not wait on the filter, and pd or a dead core closes it again, so
-* pgate follows pbias to vdd in power-down and every restart goes through the bypass.
+* pgate follows pbias to vdd in power-down and a restart from a dead core goes through
+* the bypass.
 xrf1 pbias pr1 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; six units, about 9 MOhm in all
 xrf2 pr1 pr2 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; same as xrf1
 xrf3 pr2 pr3 vss sky130_fd_pr__res_high_po w=0.35 l=1500 ; same as xrf1

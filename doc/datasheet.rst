@@ -260,11 +260,13 @@ powered and keeps its registers.
 
 Releasing pd runs the same sequence as a cold start, so the loop locks within
 the time of row ``lock_time``, and the bias block starts from its power-down
-state as at a first power-up (row ``bias_pd_release``). After a supply dip the system's power-on reset
-must reset the logic, which then runs the same sequence. The bias block
-restarts through its start-up bypass after any dip, as at a first power-up,
-also when the dip leaves the bypass timer charged (rows ``bias_dip`` and
-``bias_charged_timer``).
+state as at a first power-up (row ``bias_pd_release``). After a supply dip the
+system's power-on reset must reset the logic, which then runs the same
+sequence. The bias block restarts through its start-up bypass after a dip to
+0 V, as at a first power-up, also when the dip leaves the bypass timer charged
+(rows ``bias_dip`` and ``bias_charged_timer``). A brown-out that stops
+part-way, with vdd held near half a volt, fails this restart, and the bias then
+stays low well past the start-up wait.
 
 Results
 -------

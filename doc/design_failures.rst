@@ -98,9 +98,11 @@ Supply dip left the bias on its filter
    2 us after the supply came back (slow transistors, -40 C, against
    7.17 uA before), and a start with the timer charged did not come back
    within 2.9 us at any corner. A minimum nfet (xmtc) gated by the start-up
-   node su now empties the timer whenever the core is dead, so every restart
-   goes through the bypass (rows ``bias_dip`` and ``bias_charged_timer``,
-   and runs/bias_dip.md for the same runs without it).
+   node su now empties the timer whenever the core is dead, so a restart
+   after a dip to 0 V goes through the bypass (rows ``bias_dip`` and
+   ``bias_charged_timer``, and runs/bias_dip.md for the same runs without
+   it). A brown-out that leaves the core partly on does not empty the timer,
+   and that restart still goes through the filter.
 
 Hold input pair conducted while off
    With the buffer off, xmgn holds gn at vss while c1 and vmid keep both

@@ -691,3 +691,25 @@ the last column says which.
        [[fault]] entry.
      - not yet for the ring's layout slip, which comes with the drawn ring;
        the timer-clearing slip is in runs/bias_dip.md (finding 45)
+
+Later findings
+--------------
+
+This finding came from a deck of the bias block with its loads, run outside
+the project's benches after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - A brown-out held near half a volt keeps the core half on and the timer
+       charged, so the bias recovers slowly through the filter.
+     - moderate
+     - Documents claim the restart for dips to 0 V only.
+     - no bench runs it

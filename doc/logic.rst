@@ -180,9 +180,12 @@ once the bias is up, and the loop must lock within 15 us of the write.
 After a supply dip the system's power-on reset asserts ``rst_n``. While it is
 low, ``locked``, ``en``, ``pd`` and ``ref_lost`` are low. Every register
 returns to its reset value (N = 25, no overrides), and on release the
-sequencer runs from start-up exactly as at power-up, with the same 15 us to
-lock. The bias block restarts through its filter bypass after any dip, so the
-start-up wait covers it (rows ``bias_dip`` and ``bias_charged_timer``).
+sequencer runs from start-up exactly as at power-up. After a dip to 0 V the
+bias block restarts through its filter bypass, so the start-up wait covers it
+and the loop has the same 15 us to lock (rows ``bias_dip`` and
+``bias_charged_timer``). A brown-out that stops part-way, with vdd held near
+half a volt, fails this restart. The bias then stays low well past the
+start-up wait, and the calibration that follows runs on that low bias.
 
 Reference watchdog
 ------------------
