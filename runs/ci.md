@@ -338,3 +338,13 @@ UTC and exited 0 after 2205 s (36 min 45 s) with the same verdicts:
 pytest passed 518 tests, `signoff/sacpll.toml` ended SIGNOFF OPEN (spec 52
 of 53 in 1233 s, band_drift pending; the three faults caught in 771 s) and
 `signoff/sacpll_cp.toml` SIGNOFF PASS. Its CPU was not sampled.
+
+A third `.ci/run`, on a clean clone of commit a66ab8d (documents and one
+comment of the bias netlist changed since 432b5df), ran from 22:37 UTC on
+2026-12-22 with an empty HOME and CI=true and exited 0 after 1045 s (17 min
+25 s) with the same verdicts: pytest passed 518 tests, `signoff/sacpll.toml`
+ended SIGNOFF OPEN (spec 52 of 53 in 541 s, band_drift pending; the three
+faults caught in 405 s) and `signoff/sacpll_cp.toml` SIGNOFF PASS. The shell's
+`time` read 4,596 s of user CPU for the whole run, set-up and tests included.
+The benches' CPU was not sampled, so `bench_cpu` keeps the figures of the run
+of 31c3aae.
