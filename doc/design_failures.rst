@@ -101,8 +101,7 @@ Supply dip left the bias on its filter
    node su now empties the timer whenever the core is dead, so a restart
    after a dip to 0 V goes through the bypass (rows ``bias_dip`` and
    ``bias_charged_timer``, and runs/bias_dip.md for the same runs without
-   it). A brown-out that leaves the core partly on does not empty the timer,
-   and that restart still goes through the filter.
+   it).
 
 Hold input pair conducted while off
    With the buffer off, xmgn holds gn at vss while c1 and vmid keep both
